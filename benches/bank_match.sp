@@ -1,0 +1,79 @@
+output bank, mismatch between the eight outputs
+
+* Supply
+vdd vdd 0 {vdd}
+vbank vdd vdd_bank 0
+
+* PTAT and CTAT gate lines
+* Each line comes from a 40-unit branch whose drain an ideal loop holds at 0.7 V, as the core
+* OTAs hold the emitters. A diode-connected branch would leave its own cascode in triode at
+* ff_hot and read the copies 3.7% high, and a drain that follows the supply would hide the
+* line sensitivity that the sum copies share with the core.
+vemitter emitter 0 0.7
+xptat_emulation ptat_emulation_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
+xptat_emulation_cascode ptat_emulation_out ptat_c ptat_emulation_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
+iptat ptat_emulation_out 0 5.1u
+eptat_loop ptat_g 0 ptat_emulation_out emitter 1000
+eptat_c ptat_c ptat_shift ptat_g 0 1
+vptat_shift ptat_shift 0 -0.22
+xctat_emulation ctat_emulation_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
+xctat_emulation_cascode ctat_emulation_out ctat_c ctat_emulation_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
+ictat ctat_emulation_out 0 4.9u
+ectat_loop ctat_g 0 ctat_emulation_out emitter 1000
+ectat_c ctat_c ctat_shift ctat_g 0 1
+vctat_shift ctat_shift 0 -0.22
+
+* Trim code 8 through 1 kOhm
+rtrim0 trim0 0 1k
+rtrim1 trim1 0 1k
+rtrim2 trim2 0 1k
+rtrim3 trim3 vdd 1k
+
+xdut ptat_g ptat_c ctat_g ctat_c trim0 trim1 trim2 trim3
++ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd_bank 0 output_bank
+
+* Next stages, diode-connected nfets
+vsense0 iout0 load0 0
+vsense1 iout1 load1 0
+vsense2 iout2 load2 0
+vsense3 iout3 load3 0
+vsense4 iout4 load4 0
+vsense5 iout5 load5 0
+vsense6 iout6 load6 0
+vsense7 iout7 load7 0
+xload0 load0 load0 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload3 load3 load3 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload4 load4 load4 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload5 load5 load5 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload6 load6 load6 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload7 load7 load7 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.control
+set num_threads=1
+op
+let i0 = 1e6*i(vsense0)
+let i1 = 1e6*i(vsense1)
+let i2 = 1e6*i(vsense2)
+let i3 = 1e6*i(vsense3)
+let i4 = 1e6*i(vsense4)
+let i5 = 1e6*i(vsense5)
+let i6 = 1e6*i(vsense6)
+let i7 = 1e6*i(vsense7)
+let mean = (i0 + i1 + i2 + i3 + i4 + i5 + i6 + i7)/8
+let squares = (i0 - mean)^2 + (i1 - mean)^2 + (i2 - mean)^2 + (i3 - mean)^2
+let squares = squares + (i4 - mean)^2 + (i5 - mean)^2 + (i6 - mean)^2 + (i7 - mean)^2
+let spread = 100*sqrt(squares/7)/mean
+
+* Liveness
+* The mean output within 20% of 10 uA.
+let alive = (mean gt 8) and (mean lt 12)
+if alive = 0
+  echo "output out of range: $&mean uA"
+  let spread = 100
+end
+echo "spread_pct = $&spread"
+echo "iout_mean_ua = $&mean"
+.endc
+.end

@@ -1,0 +1,31 @@
+* matte-bias top level
+.subckt matte_bias vdd vss iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
++ trim0 trim1 trim2 trim3 test_rst_n test_sck test_sdi test_cs_n itest
+
+* PTAT core and its loop
+xcore ea eb ec rc vss bjt_core
+xmirror ptat_g ptat_c ea eb ec ibias isense vdd core_mirror
+xota_ptat eb ea ptat_g vbn vdd vss ota tail=8 sink=32 load=4 cs=32 ccw=45 ccl=45 rzl=18
+
+* CTAT converter and its loop
+* ota_ctat runs on a quarter of the tail and 2.4 times the Miller capacitor, so
+* near a tenth of the bandwidth, because gm R2 is about 14 against gm R1 near 1.
+xctat ctat_g ctat_c rc vdd ctat_branch
+xota_ctat rc ec ctat_g vbn vdd vss ota tail=2 sink=16 load=1 cs=16 ccw=70 ccl=70 rzl=40
+
+* bias and start-up
+xbias ibias vbn ptat_c ctat_c vdd vss bias
+xstartup isense ptat_g ctat_g rc ec vdd vss startup
+
+* output bank
+xbank ptat_g ptat_c ctat_g ctat_c trim0 trim1 trim2 trim3
++ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd vss output_bank
+
+* test path
+xmux ptat_g ptat_c ctat_g ctat_c sel_ptat sel_ctat itest vdd vss test_mux
+.include circuits/test_ctrl_cosim.inc
+
+* gate-line wire estimates across the floorplan
+cwire_ptat_g ptat_g vdd 100f
+cwire_ctat_g ctat_g vdd 100f
+.ends matte_bias

@@ -1,0 +1,176 @@
+* matte-bias output bank
+.subckt output_bank ptat_g ptat_c ctat_g ctat_c trim0 trim1 trim2 trim3
++ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd vss
+
+* Trim drivers
+* Minimum-width inverters at l=0.5 keep the leakage of these always-static gates low.
+xtrim0_invert_n trim0_low trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim0_invert_p trim0_low trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim0_buffer_n trim0_high trim0_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim0_buffer_p trim0_high trim0_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xtrim1_invert_n trim1_low trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim1_invert_p trim1_low trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim1_buffer_n trim1_high trim1_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim1_buffer_p trim1_high trim1_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xtrim2_invert_n trim2_low trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim2_invert_p trim2_low trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim2_buffer_n trim2_high trim2_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim2_buffer_p trim2_high trim2_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+xtrim3_invert_n trim3_low trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim3_invert_p trim3_low trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim3_buffer_n trim3_high trim3_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim3_buffer_p trim3_high trim3_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* PTAT sum copy, 32 fixed units
+xptat_fixed ptat_fixed_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
+xptat_fixed_cascode sum ptat_c ptat_fixed_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
+
+* PTAT segments of 1, 2, 4 and 8 units
+* Each segment steers its current to sum or to vss through one of two cascodes, whose gates
+* go to the cascode line when on and to vdd when off. The mirror device conducts at every code,
+* so the core loops see the same load whatever the trim, and no switch sits in the copied current.
+* The unused cascode sees its source about 0.27 V below its gate and leaks picoamps. A segment
+* switched off at its only cascode has VSG near zero and leaks about 16 nA a unit at ff_hot.
+xptat_segment1 ptat_segment1_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xptat_segment1_cascode sum ptat_c_segment1 ptat_segment1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xptat_segment1_dump vss ptat_c_dump1 ptat_segment1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xptat_pass1_n ptat_c_segment1 trim0_high ptat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_pass1_p ptat_c_segment1 trim0_low ptat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_off1 ptat_c_segment1 trim0_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_dump_pass1_n ptat_c_dump1 trim0_low ptat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_dump_pass1_p ptat_c_dump1 trim0_high ptat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_dump_off1 ptat_c_dump1 trim0_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xptat_segment2 ptat_segment2_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xptat_segment2_cascode sum ptat_c_segment2 ptat_segment2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xptat_segment2_dump vss ptat_c_dump2 ptat_segment2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xptat_pass2_n ptat_c_segment2 trim1_high ptat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_pass2_p ptat_c_segment2 trim1_low ptat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_off2 ptat_c_segment2 trim1_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_dump_pass2_n ptat_c_dump2 trim1_low ptat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_dump_pass2_p ptat_c_dump2 trim1_high ptat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_dump_off2 ptat_c_dump2 trim1_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xptat_segment4 ptat_segment4_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xptat_segment4_cascode sum ptat_c_segment4 ptat_segment4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xptat_segment4_dump vss ptat_c_dump4 ptat_segment4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xptat_pass4_n ptat_c_segment4 trim2_high ptat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_pass4_p ptat_c_segment4 trim2_low ptat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_off4 ptat_c_segment4 trim2_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_dump_pass4_n ptat_c_dump4 trim2_low ptat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_dump_pass4_p ptat_c_dump4 trim2_high ptat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_dump_off4 ptat_c_dump4 trim2_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xptat_segment8 ptat_segment8_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xptat_segment8_cascode sum ptat_c_segment8 ptat_segment8_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xptat_segment8_dump vss ptat_c_dump8 ptat_segment8_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xptat_pass8_n ptat_c_segment8 trim3_high ptat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_pass8_p ptat_c_segment8 trim3_low ptat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_off8 ptat_c_segment8 trim3_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_dump_pass8_n ptat_c_dump8 trim3_low ptat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_dump_pass8_p ptat_c_dump8 trim3_high ptat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xptat_dump_off8 ptat_c_dump8 trim3_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* CTAT sum copy, 32 fixed units
+xctat_fixed ctat_fixed_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
+xctat_fixed_cascode sum ctat_c ctat_fixed_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
+
+* CTAT segments of 1, 2, 4 and 8 units
+xctat_segment1 ctat_segment1_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xctat_segment1_cascode sum ctat_c_segment1 ctat_segment1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xctat_segment1_dump vss ctat_c_dump1 ctat_segment1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xctat_pass1_n ctat_c_segment1 trim0_high ctat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_pass1_p ctat_c_segment1 trim0_low ctat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_off1 ctat_c_segment1 trim0_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_dump_pass1_n ctat_c_dump1 trim0_low ctat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_dump_pass1_p ctat_c_dump1 trim0_high ctat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_dump_off1 ctat_c_dump1 trim0_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xctat_segment2 ctat_segment2_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xctat_segment2_cascode sum ctat_c_segment2 ctat_segment2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xctat_segment2_dump vss ctat_c_dump2 ctat_segment2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xctat_pass2_n ctat_c_segment2 trim1_high ctat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_pass2_p ctat_c_segment2 trim1_low ctat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_off2 ctat_c_segment2 trim1_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_dump_pass2_n ctat_c_dump2 trim1_low ctat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_dump_pass2_p ctat_c_dump2 trim1_high ctat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_dump_off2 ctat_c_dump2 trim1_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xctat_segment4 ctat_segment4_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xctat_segment4_cascode sum ctat_c_segment4 ctat_segment4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xctat_segment4_dump vss ctat_c_dump4 ctat_segment4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xctat_pass4_n ctat_c_segment4 trim2_high ctat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_pass4_p ctat_c_segment4 trim2_low ctat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_off4 ctat_c_segment4 trim2_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_dump_pass4_n ctat_c_dump4 trim2_low ctat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_dump_pass4_p ctat_c_dump4 trim2_high ctat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_dump_off4 ctat_c_dump4 trim2_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xctat_segment8 ctat_segment8_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xctat_segment8_cascode sum ctat_c_segment8 ctat_segment8_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xctat_segment8_dump vss ctat_c_dump8 ctat_segment8_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xctat_pass8_n ctat_c_segment8 trim3_high ctat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_pass8_p ctat_c_segment8 trim3_low ctat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_off8 ctat_c_segment8 trim3_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_dump_pass8_n ctat_c_dump8 trim3_low ctat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_dump_pass8_p ctat_c_dump8 trim3_high ctat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xctat_dump_off8 ctat_c_dump8 trim3_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Turnaround, low-voltage cascoded NMOS mirror
+* W/L of 40 keeps both devices in weak inversion at 10 uA, so the pair fits under bank_g.
+xturnaround_in turnaround_in_drain sum vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 mult=8
+xturnaround_in_cascode sum turnaround_c turnaround_in_drain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+xturnaround_out turnaround_out_drain sum vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 mult=8
+xturnaround_out_cascode bank_g turnaround_c turnaround_out_drain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
+
+* Turnaround cascode line
+* The diode is a standard-VT nfet at the lvt cascodes' current density, so the VT step between
+* the two flavours (about 0.11 V at every corner) is the VDS left to the turnaround devices.
+* Its current is an 8-unit PTAT copy, so the line needs no start-up of its own.
+xturnaround_bias_copy turnaround_bias_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xturnaround_bias_copy_cascode turnaround_c ptat_c turnaround_bias_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xturnaround_bias turnaround_c turnaround_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Bank cascode line
+* The narrow lvt diode runs in strong inversion, so its VSG exceeds the output cascodes' by the
+* 0.25 to 0.35 V that each output device keeps across its source and drain.
+xbank_bias_sink bank_c sum vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xbank_bias bank_c bank_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Bank reference
+xbank_reference bank_reference_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbank_reference_cascode bank_g bank_c bank_reference_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Outputs
+* WL = 70 um2 at gm/I near 9 puts the VT mismatch of each output near 0.6% sigma. The wide lvt
+* cascode runs in moderate inversion to leave the output device most of the 0.5 V stack.
+xout0 out0_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout0_cascode iout0 bank_c out0_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout1 out1_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout1_cascode iout1 bank_c out1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout2 out2_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout2_cascode iout2 bank_c out2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout3 out3_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout3_cascode iout3 bank_c out3_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout4 out4_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout4_cascode iout4 bank_c out4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout5 out5_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout5_cascode iout5 bank_c out5_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout6 out6_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout6_cascode iout6 bank_c out6_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout7 out7_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout7_cascode iout7 bank_c out7_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Wire estimates
+cwire_ptat_g ptat_g vss 60f
+cwire_ptat_c ptat_c vss 60f
+cwire_ctat_g ctat_g vss 60f
+cwire_ctat_c ctat_c vss 60f
+cwire_sum sum vss 50f
+cwire_turnaround_c turnaround_c vss 30f
+cwire_bank_g bank_g vss 100f
+cwire_bank_c bank_c vss 100f
+.ends output_bank
