@@ -1,25 +1,29 @@
 output bank, supply from 1.62 to 1.98 V
 
 * Supply
-vdd vdd 0 {vdd}
+* It ramps to the corner's supply, settles, drops to 1.62 V and climbs to 1.98 V in 100 us.
+vdd vdd 0 pwl(0 0 10u {vdd} 30u {vdd} 40u 1.62 140u 1.98)
 vbank vdd vdd_bank 0
 
 * PTAT and CTAT gate lines, tracking the supply
-* Each line comes from a 40-unit branch whose drain an ideal loop holds at 0.7 V, as the core
-* OTAs hold the emitters. A diode-connected branch would leave its own cascode in triode at
-* ff_hot and read the copies 3.7% high, and a drain that follows the supply would hide the
-* line sensitivity that the sum copies share with the core.
-vemitter emitter 0 0.7
+* Each line comes from a 40-unit branch, diode-connected through an ideal shift of VDD - 1.2 V.
+* That holds the branch drain at 1.2 V - VSG (0.5 V at ss_cold to 0.95 V at ff_hot) whatever the
+* supply, as the core OTAs hold the emitters. A plain diode connection leaves the branch cascode
+* in triode at ff_hot and reads the copies 3.7% high, and a drain that follows the supply hides
+* the line sensitivity that the sum copies share with the core.
+vdrop drop 0 -1.2
 xptat_emulation ptat_emulation_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 xptat_emulation_cascode ptat_emulation_out ptat_c ptat_emulation_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 iptat ptat_emulation_out 0 5.1u
-eptat_loop ptat_g 0 ptat_emulation_out emitter 1000
+eptat_loop ptat_g ptat_lift ptat_emulation_out 0 1
+eptat_lift ptat_lift drop vdd 0 1
 eptat_c ptat_c ptat_shift ptat_g 0 1
 vptat_shift ptat_shift 0 -0.22
 xctat_emulation ctat_emulation_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 xctat_emulation_cascode ctat_emulation_out ctat_c ctat_emulation_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 ictat ctat_emulation_out 0 4.9u
-ectat_loop ctat_g 0 ctat_emulation_out emitter 1000
+ectat_loop ctat_g ctat_lift ctat_emulation_out 0 1
+ectat_lift ctat_lift drop vdd 0 1
 ectat_c ctat_c ctat_shift ctat_g 0 1
 vctat_shift ctat_shift 0 -0.22
 
@@ -52,31 +56,34 @@ xload7 load7 load7 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 p
 
 .control
 set num_threads=1
-op
-dc vdd 1.62 1.98 0.005
-let iout = 1e6*(i(vsense0) + i(vsense1) + i(vsense2) + i(vsense3) + i(vsense4) + i(vsense5) + i(vsense6) + i(vsense7))/8
-let mean = mean(iout)
-let change = 100*(vecmax(iout) - vecmin(iout))/mean
+tran 0.2u 140u
+let iout = (i(vsense0) + i(vsense1) + i(vsense2) + i(vsense3) + i(vsense4) + i(vsense5) + i(vsense6) + i(vsense7))/8
 let vds = v(xdut.turnaround_out_drain)
 let vds_cascode = v(xdut.bank_g) - v(xdut.turnaround_out_drain)
-let vds_min = vecmin(vds)
-let vds_max = vecmax(vds)
-let vds_cascode_min = vecmin(vds_cascode)
-let idd = 1e6*(i(vbank)) - 8*iout
-let idd_max = vecmax(idd)
+let idd = i(vbank) - 8*iout
+meas tran iout_max max iout from=40u to=140u
+meas tran iout_min min iout from=40u to=140u
+meas tran iout_average avg iout from=40u to=140u
+meas tran vds_min min vds from=40u to=140u
+meas tran vds_max max vds from=40u to=140u
+meas tran vds_cascode_min min vds_cascode from=40u to=140u
+meas tran idd_max max idd from=40u to=140u
+let change = 100*(iout_max - iout_min)/iout_average
+let iout_ua = 1e6*iout_average
+let idd_ua = 1e6*idd_max
 
 * Liveness
 * The mean output within 20% of 10 uA over the whole sweep.
-let alive = (vecmin(iout) gt 8) and (vecmax(iout) lt 12)
+let alive = (iout_min gt 8u) and (iout_max lt 12u)
 if alive = 0
-  echo "output out of range, mean $&mean uA"
+  echo "output out of range, mean $&iout_ua uA"
   let change = 100
 end
 echo "change_pct = $&change"
-echo "iout_ua = $&mean"
+echo "iout_ua = $&iout_ua"
 echo "turnaround_vds_min_v = $&vds_min"
 echo "turnaround_vds_max_v = $&vds_max"
 echo "turnaround_cascode_vds_min_v = $&vds_cascode_min"
-echo "bank_idd_max_ua = $&idd_max"
+echo "bank_idd_max_ua = $&idd_ua"
 .endc
 .end

@@ -1,25 +1,28 @@
 output bank, one output from 0.3 V to VDD - 0.5 V
 
 * Supply
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 10u {vdd})
 vbank vdd vdd_bank 0
 
 * PTAT and CTAT gate lines
-* Each line comes from a 40-unit branch whose drain an ideal loop holds at 0.7 V, as the core
-* OTAs hold the emitters. A diode-connected branch would leave its own cascode in triode at
-* ff_hot and read the copies 3.7% high, and a drain that follows the supply would hide the
-* line sensitivity that the sum copies share with the core.
-vemitter emitter 0 0.7
+* Each line comes from a 40-unit branch, diode-connected through an ideal shift of VDD - 1.2 V.
+* That holds the branch drain at 1.2 V - VSG (0.5 V at ss_cold to 0.95 V at ff_hot) whatever the
+* supply, as the core OTAs hold the emitters. A plain diode connection leaves the branch cascode
+* in triode at ff_hot and reads the copies 3.7% high, and a drain that follows the supply hides
+* the line sensitivity that the sum copies share with the core.
+vdrop drop 0 -1.2
 xptat_emulation ptat_emulation_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 xptat_emulation_cascode ptat_emulation_out ptat_c ptat_emulation_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 iptat ptat_emulation_out 0 5.1u
-eptat_loop ptat_g 0 ptat_emulation_out emitter 1000
+eptat_loop ptat_g ptat_lift ptat_emulation_out 0 1
+eptat_lift ptat_lift drop vdd 0 1
 eptat_c ptat_c ptat_shift ptat_g 0 1
 vptat_shift ptat_shift 0 -0.22
 xctat_emulation ctat_emulation_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 xctat_emulation_cascode ctat_emulation_out ctat_c ctat_emulation_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 ictat ctat_emulation_out 0 4.9u
-ectat_loop ctat_g 0 ctat_emulation_out emitter 1000
+ectat_loop ctat_g ctat_lift ctat_emulation_out 0 1
+ectat_lift ctat_lift drop vdd 0 1
 ectat_c ctat_c ctat_shift ctat_g 0 1
 vctat_shift ctat_shift 0 -0.22
 
@@ -33,7 +36,8 @@ xdut ptat_g ptat_c ctat_g ctat_c trim0 trim1 trim2 trim3
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd_bank 0 output_bank
 
 * Output 0 held by the sweep source
-vhold iout0 0 0.3
+* It rests at 0.3 V while the supply ramps and settles, then climbs to VDD - 0.5 V in 100 us.
+vhold iout0 0 pwl(0 0 10u 0.3 40u 0.3 140u {vdd-0.5})
 
 * Other outputs into their next stages, diode-connected nfets
 vsense1 iout1 load1 0
@@ -53,25 +57,27 @@ xload7 load7 load7 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 p
 
 .control
 set num_threads=1
-op
-let top = v(vdd) - 0.5
-dc vhold 0.3 $&top 0.005
-let iout = 1e6*i(vhold)
-let mean = mean(iout)
-let change = 100*(vecmax(iout) - vecmin(iout))/mean
-let low_end = iout[0]
-let high_end = iout[length(iout) - 1]
+tran 0.2u 140u
+meas tran iout_max max i(vhold) from=40u to=140u
+meas tran iout_min min i(vhold) from=40u to=140u
+meas tran iout_average avg i(vhold) from=40u to=140u
+meas tran iout_bottom find i(vhold) at=40u
+meas tran iout_top find i(vhold) at=140u
+let change = 100*(iout_max - iout_min)/iout_average
+let iout_ua = 1e6*iout_average
+let iout_bottom_ua = 1e6*iout_bottom
+let iout_top_ua = 1e6*iout_top
 
 * Liveness
 * Every point of the sweep within 20% of 10 uA.
-let alive = (vecmin(iout) gt 8) and (vecmax(iout) lt 12)
+let alive = (iout_min gt 8u) and (iout_max lt 12u)
 if alive = 0
-  echo "output out of range, mean $&mean uA"
+  echo "output out of range, mean $&iout_ua uA"
   let change = 100
 end
 echo "change_pct = $&change"
-echo "iout_ua = $&mean"
-echo "iout_ua_at_0v3 = $&low_end"
-echo "iout_ua_at_top = $&high_end"
+echo "iout_ua = $&iout_ua"
+echo "iout_ua_at_0v3 = $&iout_bottom_ua"
+echo "iout_ua_at_top = $&iout_top_ua"
 .endc
 .end

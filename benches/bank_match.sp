@@ -5,21 +5,24 @@ vdd vdd 0 {vdd}
 vbank vdd vdd_bank 0
 
 * PTAT and CTAT gate lines
-* Each line comes from a 40-unit branch whose drain an ideal loop holds at 0.7 V, as the core
-* OTAs hold the emitters. A diode-connected branch would leave its own cascode in triode at
-* ff_hot and read the copies 3.7% high, and a drain that follows the supply would hide the
-* line sensitivity that the sum copies share with the core.
-vemitter emitter 0 0.7
+* Each line comes from a 40-unit branch, diode-connected through an ideal shift of VDD - 1.2 V.
+* That holds the branch drain at 1.2 V - VSG (0.5 V at ss_cold to 0.95 V at ff_hot) whatever the
+* supply, as the core OTAs hold the emitters. A plain diode connection leaves the branch cascode
+* in triode at ff_hot and reads the copies 3.7% high, and a drain that follows the supply hides
+* the line sensitivity that the sum copies share with the core.
+vdrop drop 0 -1.2
 xptat_emulation ptat_emulation_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 xptat_emulation_cascode ptat_emulation_out ptat_c ptat_emulation_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 iptat ptat_emulation_out 0 5.1u
-eptat_loop ptat_g 0 ptat_emulation_out emitter 1000
+eptat_loop ptat_g ptat_lift ptat_emulation_out 0 1
+eptat_lift ptat_lift drop vdd 0 1
 eptat_c ptat_c ptat_shift ptat_g 0 1
 vptat_shift ptat_shift 0 -0.22
 xctat_emulation ctat_emulation_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 xctat_emulation_cascode ctat_emulation_out ctat_c ctat_emulation_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 ictat ctat_emulation_out 0 4.9u
-ectat_loop ctat_g 0 ctat_emulation_out emitter 1000
+ectat_loop ctat_g ctat_lift ctat_emulation_out 0 1
+ectat_lift ctat_lift drop vdd 0 1
 ectat_c ctat_c ctat_shift ctat_g 0 1
 vctat_shift ctat_shift 0 -0.22
 
@@ -65,15 +68,36 @@ let mean = (i0 + i1 + i2 + i3 + i4 + i5 + i6 + i7)/8
 let squares = (i0 - mean)^2 + (i1 - mean)^2 + (i2 - mean)^2 + (i3 - mean)^2
 let squares = squares + (i4 - mean)^2 + (i5 - mean)^2 + (i6 - mean)^2 + (i7 - mean)^2
 let spread = 100*sqrt(squares/7)/mean
+let outputs = vector(8)
+let outputs[0] = i0
+let outputs[1] = i1
+let outputs[2] = i2
+let outputs[3] = i3
+let outputs[4] = i4
+let outputs[5] = i5
+let outputs[6] = i6
+let outputs[7] = i7
+let lowest = vecmin(outputs)
+let highest = vecmax(outputs)
+
+* Sum to output gain
+* Code 8 routes the fixed units and the 8-unit segments of both sides to sum.
+let sum = abs(@m.xdut.xptat_fixed_cascode.msky130_fd_pr__pfet_01v8_lvt[id])
+let sum = sum + abs(@m.xdut.xptat_segment8_cascode.msky130_fd_pr__pfet_01v8_lvt[id])
+let sum = sum + abs(@m.xdut.xctat_fixed_cascode.msky130_fd_pr__pfet_01v8_lvt[id])
+let sum = sum + abs(@m.xdut.xctat_segment8_cascode.msky130_fd_pr__pfet_01v8_lvt[id])
+let gain_error = 100*(mean/(1e6*sum) - 1)
 
 * Liveness
-* The mean output within 20% of 10 uA.
-let alive = (mean gt 8) and (mean lt 12)
+* Every output within 20% of 10 uA.
+let alive = (lowest gt 8) and (highest lt 12)
 if alive = 0
-  echo "output out of range: $&mean uA"
+  echo "output out of range: $&lowest to $&highest uA"
   let spread = 100
+  let gain_error = 100
 end
 echo "spread_pct = $&spread"
 echo "iout_mean_ua = $&mean"
+echo "sum_to_output_err_pct = $&gain_error"
 .endc
 .end

@@ -3,7 +3,7 @@
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd vss
 
 * Trim drivers
-* Minimum-width inverters at l=0.5 keep the leakage of these always-static gates low.
+* 0.42/0.84 by 0.5: they only switch gates, and the longer channel cuts leakage at 125 C
 xtrim0_invert_n trim0_low trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtrim0_invert_p trim0_low trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtrim0_buffer_n trim0_high trim0_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -25,15 +25,18 @@ xtrim3_buffer_n trim3_high trim3_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.
 xtrim3_buffer_p trim3_high trim3_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PTAT sum copy, 32 fixed units
+* Core unit and its cascode, so the copy ratio is a count of fingers
 xptat_fixed ptat_fixed_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
 xptat_fixed_cascode sum ptat_c ptat_fixed_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
 
 * PTAT segments of 1, 2, 4 and 8 units
-* Each segment steers its current to sum or to vss through one of two cascodes, whose gates
-* go to the cascode line when on and to vdd when off. The mirror device conducts at every code,
-* so the core loops see the same load whatever the trim, and no switch sits in the copied current.
-* The unused cascode sees its source about 0.27 V below its gate and leaks picoamps. A segment
-* switched off at its only cascode has VSG near zero and leaks about 16 nA a unit at ff_hot.
+* Each segment steers its current to sum or to vss through one of two cascodes. The pass gate
+* ties the active cascode's gate to the cascode line and the pull-up ties the idle one's to vdd.
+* The mirror device conducts at every code, so the core loops see the same load whatever the
+* trim, and no switch sits in the copied current. The idle cascode has its gate 0.27 V above its
+* source and leaks picoamps, where a segment simply switched off at its cascode leaks about
+* 16 nA a unit at ff_hot (2% of the sum at code 0).
+* Switches are 0.42 by 0.5: they carry no DC current
 xptat_segment1 ptat_segment1_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xptat_segment1_cascode sum ptat_c_segment1 ptat_segment1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xptat_segment1_dump vss ptat_c_dump1 ptat_segment1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -75,6 +78,7 @@ xptat_dump_pass8_p ptat_c_dump8 trim3_high ptat_c vdd sky130_fd_pr__pfet_01v8 w=
 xptat_dump_off8 ptat_c_dump8 trim3_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CTAT sum copy, 32 fixed units
+* Core unit and its cascode, so the copy ratio is a count of fingers
 xctat_fixed ctat_fixed_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
 xctat_fixed_cascode sum ctat_c ctat_fixed_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
 
@@ -119,34 +123,37 @@ xctat_dump_pass8_n ctat_c_dump8 trim3_low ctat_c vss sky130_fd_pr__nfet_01v8 w=0
 xctat_dump_pass8_p ctat_c_dump8 trim3_high ctat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xctat_dump_off8 ctat_c_dump8 trim3_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Turnaround, low-voltage cascoded NMOS mirror
-* W/L of 40 keeps both devices in weak inversion at 10 uA, so the pair fits under bank_g.
+* Turnaround
+* 160/4: W/L of 40 keeps it in weak inversion at 10 uA, and 640 um2 holds its mismatch near 0.3%
+* 80/2 lvt cascodes: the same density as the line's diode, with length against DIBL
 xturnaround_in turnaround_in_drain sum vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 mult=8
 xturnaround_in_cascode sum turnaround_c turnaround_in_drain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
 xturnaround_out turnaround_out_drain sum vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=8 mult=8
 xturnaround_out_cascode bank_g turnaround_c turnaround_out_drain vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8 mult=8
 
 * Turnaround cascode line
-* The diode is a standard-VT nfet at the lvt cascodes' current density, so the VT step between
-* the two flavours (about 0.11 V at every corner) is the VDS left to the turnaround devices.
-* Its current is an 8-unit PTAT copy, so the line needs no start-up of its own.
+* The diode is a standard-VT nfet at three times the lvt cascodes' density, so the VT step between
+* the flavours plus that density step (0.13 to 0.14 V at every corner) is the VDS left to the
+* turnaround devices. Its current is an 8-unit PTAT copy, so the line needs no start-up of its own.
 xturnaround_bias_copy turnaround_bias_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 xturnaround_bias_copy_cascode turnaround_c ptat_c turnaround_bias_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 xturnaround_bias turnaround_c turnaround_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Bank cascode line
-* The narrow lvt diode runs in strong inversion, so its VSG exceeds the output cascodes' by the
-* 0.25 to 0.35 V that each output device keeps across its source and drain.
+* 16/4 sink: a tenth of the turnaround, about 1 uA
+* The 1/6 lvt diode runs in strong inversion, so its VSG exceeds the output cascodes' by the
+* 0.30 V (ss_cold) to 0.43 V (ff_hot) that each output device keeps from source to drain.
 xbank_bias_sink bank_c sum vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xbank_bias bank_c bank_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbank_bias bank_c bank_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bank reference
+* The same devices as each output, so the ratio is 1:1
 xbank_reference bank_reference_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xbank_reference_cascode bank_g bank_c bank_reference_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Outputs
-* WL = 70 um2 at gm/I near 9 puts the VT mismatch of each output near 0.6% sigma. The wide lvt
-* cascode runs in moderate inversion to leave the output device most of the 0.5 V stack.
+* 20/3.5: WL of 70 um2 at gm/I of 8.4 puts each output's VT mismatch near 0.6% sigma
+* 40/1 lvt cascodes: moderate inversion, so they need only 0.1 to 0.2 V of the 0.5 V stack
 xout0 out0_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xout0_cascode iout0 bank_c out0_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xout1 out1_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -165,12 +172,14 @@ xout7 out7_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8
 xout7_cascode iout7 bank_c out7_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Wire estimates
+* Gate and cascode lines across the sum copies
 cwire_ptat_g ptat_g vss 60f
 cwire_ptat_c ptat_c vss 60f
 cwire_ctat_g ctat_g vss 60f
 cwire_ctat_c ctat_c vss 60f
 cwire_sum sum vss 50f
 cwire_turnaround_c turnaround_c vss 30f
+* Bank lines along the eight outputs
 cwire_bank_g bank_g vss 100f
 cwire_bank_c bank_c vss 100f
 .ends output_bank

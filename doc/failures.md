@@ -1,0 +1,56 @@
+# Design failures
+
+Each entry is a failure we met while building the first cut, with its cause and the fix. The runs named are `signoff sim signoff/matte_bias.toml BENCH --corner CORNER` unless said otherwise.
+
+## Bias reference diode left unconnected
+
+The first transient stayed dead, with vbn at 11 mV. The ibias port of `bias` went nowhere, because the diode was drawn between vbn and vss. The diode now sits on ibias, and vbn is taken from it through the filter resistor.
+
+## Start-up sense left unconnected
+
+With the core overdriven, the kick never let go. The isense port of `startup` was not tied to the sense diode. Fixed by wiring the diode to isense.
+
+## Pull-ups off at low supply
+
+During the ramp the kick and tie gates stayed near 0 V, so the kick only fired late, near VDD = 1.3 V. The pull-ups were pfet_01v8 devices with their gates at vss, which are off until VDD passes their threshold of about 0.9 V. They are now strings of lvt devices, on from about 0.5 V.
+
+## OTA sinks latched the gate lines low
+
+Once the kick had overdriven the core, ptat_g stayed at 0.1 V. The uncascoded ibias copy carried hundreds of microamps, vbn rose to 1.35 V, and the OTA second-stage sinks held the gate lines down harder than the output PMOS could pull them up. We tried a push-pull sink driven from the first stage instead. It removed the latch, but the sink path bypasses the Miller capacitor and threw ctat_g 0.35 V past its final value at release. We went back to the vbn sink and put about 100 kOhm in series with the bias diode in `bias`, which squeezes the ibias copy out of saturation near ten times its nominal current.
+
+## A second loop through the bias line
+
+The first Tian-probe run of loop_ptat at tt gave -1.7 degrees of phase margin, and the PTAT loop rang in the transient. ptat_g sets ibias, ibias sets vbn, and vbn sets the sink current of ota_ptat, so a positive loop closes at the same output with a gain near 2 at the crossover. A break at the OTA input had hidden it. The vbn filter is now about 190 kOhm against 3.2 pF of MIM and the gate load, a pole near 140 kHz, and loop_ptat gives 58.9 to 60.6 degrees at the three corners.
+
+## Tie half on at low supply
+
+The line bench at tt read I_C 19% high at 1.62 V and the circuit failed its liveness check. The window comparator that holds the tie had its upper threshold at 180% of the sense current, and the pull-up current falls with the supply, so at 1.62 V the comparator sat at mid-rail and the tie was half on. The thresholds are now 40% and 300% of nominal.
+
+## ota_ctat output reversal at high common mode
+
+After the kick the overdriven converter can lift rc above 1.1 V. The input pair's tail then rises with it, the first-stage output can't fall below it, and the pfet_01v8 second stage turns off while the sink pulls ctat_g down. The loop drives the wrong way until rc falls. An lvt load and second stage removed this, but the larger gate area cut the PTAT loop's margin to 38 degrees, so we went back. The tie now holds ctat_g to ptat_g, and shorts rc to ec, until the core current is back inside its window, which keeps rc low during the kick.
+
+## ota_ctat windup during the tie
+
+While the tie holds ctat_g, ota_ctat sees rc tens of millivolts off ec and winds its Miller capacitor up. At release it throws ctat_g off, and at about 0.03 V/us it takes 10 to 20 us to come back. Shorting rc to ec while tied removed most of it. The rest still shows in the startup bench: t90 is 20.8 us at ss_cold, -40 C, and the outputs settle within 10% only after 17 to 31 us at the three corners. startup_time stays open.
+
+## Start-up still slow after the tie
+
+startup_time misses at ss_cold, -40 C with t90 at 20.8 us, and the outputs stay more than 10% off their final value for 17 to 31 us at the three corners (settle_us in the startup bench). The kick overdrives the core, eb and rc rise above 1.2 V, and both OTAs lose their pull-up until the overdrive has decayed. We tried four fixes in the startup bench, none of which is kept.
+
+| Attempt | Result |
+|---|---|
+| A pfet pull-up on ptat_g while the sense copy is above 300% | Kick and pull-up took turns, a relaxation oscillation at ss_cold, t90 30.5 us |
+| lvt load and second stage in the OTA | Settling 16 to 18 us at ss_cold and tt, but PTAT loop margin 25 to 44 degrees, and ff_hot failed its liveness check |
+| An lvt follower from VDD to the OTA output with its gate on inp | At ss_cold rc saturates near VDD, so the follower can lift ctat_g only to 0.8 V, still overdriven |
+| Tie brought back by an rc-above-ec detector | The tie and the detector chattered at tt, and ss_cold stopped with a time-step error |
+
+A weaker kick with the tie held only below 40% of nominal gave t90 of 8 to 10 us, but the outputs then ran at up to four times nominal for 20 us, so a pass on t90 there would hide a reference that is not up. The row stays open.
+
+## Tester read the copies before the CTAT loop had settled
+
+The function bench at ss_cold read 14.6 uA at code 8 and called the circuit dead. The reading window at 24 to 28 us fell inside the slow CTAT settling at 1.62 V. The tester now waits until 40 us before it reads, and the trimmed run until 56 us.
+
+## Liveness band too narrow for I_C
+
+The release bench at tt, -40 C failed its liveness check with a live circuit, because I_C was held to 20% of a single 4.65 uA. I_C moves from 58.6% to 34.6% of the output over temperature by design. The check now takes the nominal as the design's share of the measured output at the bench's temperature.
