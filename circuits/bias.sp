@@ -20,12 +20,14 @@ xrf nd vbn vss sky130_fd_pr__res_high_po_0p35 l=200
 xcf vbn vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * cascode lines
-* A long lvt diode at 0.5 uA sits 0.3 to 0.5 V deeper than the U mirror
-* device, which leaves each mirror finger 0.33 to 0.48 V across the corners
-* and still 0.45 V across its cascode over a 0.84 V emitter at ss, -40 C.
-xmp ptat_c ptat_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A long lvt diode at 0.5 uA sits deeper than the U mirror device by what
+* each strong-inversion mirror finger needs, 0.15 V above its saturation
+* voltage at ss, -40 C, and still leaves 0.3 V across its cascode over a 0.84 V
+* emitter there. The CTAT diode is narrower, because I_C runs 1.4 times I_P
+* at -40 C and the converter finger needs more.
+xmp ptat_c ptat_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnp ptat_c vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-xmc ctat_c ctat_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmc ctat_c ctat_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xnc ctat_c vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 
 * wire estimates

@@ -26,7 +26,7 @@ xtrim3_buffer_p trim3_high trim3_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.
 
 * PTAT sum copy, 32 fixed units
 * Core unit and its cascode, so the copy ratio is a count of fingers
-xptat_fixed ptat_fixed_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
+xptat_fixed ptat_fixed_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
 xptat_fixed_cascode sum ptat_c ptat_fixed_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
 
 * PTAT segments of 1, 2, 4 and 8 units
@@ -37,7 +37,7 @@ xptat_fixed_cascode sum ptat_c ptat_fixed_drain vdd sky130_fd_pr__pfet_01v8_lvt 
 * source and leaks picoamps, where a segment simply switched off at its cascode leaks about
 * 16 nA a unit at ff_hot (2% of the sum at code 0).
 * Switches are 0.42 by 0.5: they carry no DC current
-xptat_segment1 ptat_segment1_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xptat_segment1 ptat_segment1_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xptat_segment1_cascode sum ptat_c_segment1 ptat_segment1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xptat_segment1_dump vss ptat_c_dump1 ptat_segment1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xptat_pass1_n ptat_c_segment1 trim0_high ptat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -47,7 +47,7 @@ xptat_dump_pass1_n ptat_c_dump1 trim0_low ptat_c vss sky130_fd_pr__nfet_01v8 w=0
 xptat_dump_pass1_p ptat_c_dump1 trim0_high ptat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xptat_dump_off1 ptat_c_dump1 trim0_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xptat_segment2 ptat_segment2_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xptat_segment2 ptat_segment2_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
 xptat_segment2_cascode sum ptat_c_segment2 ptat_segment2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 xptat_segment2_dump vss ptat_c_dump2 ptat_segment2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 xptat_pass2_n ptat_c_segment2 trim1_high ptat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -57,7 +57,7 @@ xptat_dump_pass2_n ptat_c_dump2 trim1_low ptat_c vss sky130_fd_pr__nfet_01v8 w=0
 xptat_dump_pass2_p ptat_c_dump2 trim1_high ptat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xptat_dump_off2 ptat_c_dump2 trim1_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xptat_segment4 ptat_segment4_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xptat_segment4 ptat_segment4_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
 xptat_segment4_cascode sum ptat_c_segment4 ptat_segment4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 xptat_segment4_dump vss ptat_c_dump4 ptat_segment4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 xptat_pass4_n ptat_c_segment4 trim2_high ptat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -67,7 +67,7 @@ xptat_dump_pass4_n ptat_c_dump4 trim2_low ptat_c vss sky130_fd_pr__nfet_01v8 w=0
 xptat_dump_pass4_p ptat_c_dump4 trim2_high ptat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xptat_dump_off4 ptat_c_dump4 trim2_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xptat_segment8 ptat_segment8_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xptat_segment8 ptat_segment8_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
 xptat_segment8_cascode sum ptat_c_segment8 ptat_segment8_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 xptat_segment8_dump vss ptat_c_dump8 ptat_segment8_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 xptat_pass8_n ptat_c_segment8 trim3_high ptat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -79,11 +79,11 @@ xptat_dump_off8 ptat_c_dump8 trim3_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=
 
 * CTAT sum copy, 32 fixed units
 * Core unit and its cascode, so the copy ratio is a count of fingers
-xctat_fixed ctat_fixed_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
+xctat_fixed ctat_fixed_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32
 xctat_fixed_cascode sum ctat_c ctat_fixed_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
 
 * CTAT segments of 1, 2, 4 and 8 units
-xctat_segment1 ctat_segment1_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xctat_segment1 ctat_segment1_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xctat_segment1_cascode sum ctat_c_segment1 ctat_segment1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xctat_segment1_dump vss ctat_c_dump1 ctat_segment1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xctat_pass1_n ctat_c_segment1 trim0_high ctat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -93,7 +93,7 @@ xctat_dump_pass1_n ctat_c_dump1 trim0_low ctat_c vss sky130_fd_pr__nfet_01v8 w=0
 xctat_dump_pass1_p ctat_c_dump1 trim0_high ctat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xctat_dump_off1 ctat_c_dump1 trim0_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xctat_segment2 ctat_segment2_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+xctat_segment2 ctat_segment2_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
 xctat_segment2_cascode sum ctat_c_segment2 ctat_segment2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 xctat_segment2_dump vss ctat_c_dump2 ctat_segment2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 xctat_pass2_n ctat_c_segment2 trim1_high ctat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -103,7 +103,7 @@ xctat_dump_pass2_n ctat_c_dump2 trim1_low ctat_c vss sky130_fd_pr__nfet_01v8 w=0
 xctat_dump_pass2_p ctat_c_dump2 trim1_high ctat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xctat_dump_off2 ctat_c_dump2 trim1_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xctat_segment4 ctat_segment4_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
+xctat_segment4 ctat_segment4_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
 xctat_segment4_cascode sum ctat_c_segment4 ctat_segment4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 xctat_segment4_dump vss ctat_c_dump4 ctat_segment4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 xctat_pass4_n ctat_c_segment4 trim2_high ctat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -113,7 +113,7 @@ xctat_dump_pass4_n ctat_c_dump4 trim2_low ctat_c vss sky130_fd_pr__nfet_01v8 w=0
 xctat_dump_pass4_p ctat_c_dump4 trim2_high ctat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xctat_dump_off4 ctat_c_dump4 trim2_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-xctat_segment8 ctat_segment8_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xctat_segment8 ctat_segment8_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
 xctat_segment8_cascode sum ctat_c_segment8 ctat_segment8_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 xctat_segment8_dump vss ctat_c_dump8 ctat_segment8_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 xctat_pass8_n ctat_c_segment8 trim3_high ctat_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -135,7 +135,7 @@ xturnaround_out_cascode bank_g turnaround_c turnaround_out_drain vss sky130_fd_p
 * The diode is a standard-VT nfet at three times the lvt cascodes' density, so the VT step between
 * the flavours plus that density step (0.13 to 0.14 V at every corner) is the VDS left to the
 * turnaround devices. Its current is an 8-unit PTAT copy, so the line needs no start-up of its own.
-xturnaround_bias_copy turnaround_bias_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xturnaround_bias_copy turnaround_bias_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
 xturnaround_bias_copy_cascode turnaround_c ptat_c turnaround_bias_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 xturnaround_bias turnaround_c turnaround_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -148,27 +148,29 @@ xbank_bias bank_c bank_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 ad=0.29 as=
 
 * Bank reference
 * The same devices as each output, so the ratio is 1:1
-xbank_reference bank_reference_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbank_reference bank_reference_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_reference_cascode bank_g bank_c bank_reference_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Outputs
-* 20/3.5: WL of 70 um2 at gm/I of 8.4 puts each output's VT mismatch near 0.6% sigma
+* 40/7: the same W/L as a 20/3.5, so the same overdrive in the 0.5 V stack, and 280 um2 puts
+* each device's current mismatch near 0.3% sigma. The reference's share of that reaches every
+* output at once, so it goes straight into the trimmed output.
 * 40/1 lvt cascodes: moderate inversion, so they need only 0.1 to 0.2 V of the 0.5 V stack
-xout0 out0_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout0 out0_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xout0_cascode iout0 bank_c out0_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout1 out1_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout1 out1_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xout1_cascode iout1 bank_c out1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout2 out2_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout2 out2_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xout2_cascode iout2 bank_c out2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout3 out3_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout3 out3_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xout3_cascode iout3 bank_c out3_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout4 out4_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout4 out4_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xout4_cascode iout4 bank_c out4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout5 out5_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout5 out5_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xout5_cascode iout5 bank_c out5_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout6 out6_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout6 out6_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xout6_cascode iout6 bank_c out6_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout7 out7_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=3.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xout7 out7_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xout7_cascode iout7 bank_c out7_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Wire estimates

@@ -6,8 +6,8 @@
 * The copy is switched at its cascode gate, not at ptat_g. The 40 U gates then
 * stay on ptat_g in either state, so selecting the copy neither glitches the
 * core loop nor changes the pole at ptat_g that the loop was compensated for.
-xptat_mirror ptat_mid ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
+xptat_mirror ptat_mid ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 mult=40
 xptat_cascode ptat_out ptat_cg ptat_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 
@@ -44,8 +44,8 @@ xptat_inv2_p ptat_en ptat_en_n vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CTAT copy
-xctat_mirror ctat_mid ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
+xctat_mirror ctat_mid ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 mult=40
 xctat_cascode ctat_out ctat_cg ctat_mid vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 
