@@ -40,7 +40,9 @@ let end_share = 0.486 - 1.466e-3*(end_temp - 27) + 3.9e-7*(end_temp - 27)^2
 let end_icnom = end_share*mean(end_outs)
 let end_alive = end_alive and (end_ictat gt 0.8*end_icnom) and (end_ictat lt 1.2*end_icnom)
 let end_alive = end_alive and (abs(end_rc - end_ec) lt 0.02) and (end_kick lt end_vdd/2)
-let spread = 100*sqrt(mean((end_outs - mean(end_outs))^2)*8/7)/mean(end_outs)
+* The sample standard deviation of eight values averages c4(8) = 0.965 times
+* sigma, so we divide by c4(8) to estimate sigma
+let spread = 100*sqrt(mean((end_outs - mean(end_outs))^2)*8/7)/mean(end_outs)/0.965
 if end_alive eq 0
   let spread = 100
 end

@@ -1,6 +1,8 @@
 pnp_05v5 emitter curves of Q1, Q8 and Q3 at -40, 27 and 125 C
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* ngspice expands $PDK_ROOT. tools.weighting replaces this line with the
+* kit and corner in use.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * All emitters share one swept source, each through its own ammeter, so
 * one sweep gives the three curves. VEB at I_P (Q1, Q8) and at I_P/2 (Q3)

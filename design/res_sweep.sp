@@ -1,6 +1,8 @@
 res_high_po stripe against temperature, for the stripe law fit
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* ngspice expands $PDK_ROOT. tools.weighting replaces this line with the
+* kit and corner in use.
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * One stripe of R1 by default. The heads carry no TC, so the fitted TC1 of
 * a stripe this short sits below the body's 5.14e-4.

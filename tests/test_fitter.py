@@ -123,3 +123,54 @@ def test_command_fails_on_garbled_sweep():
     assert result.returncode != 0
     assert "not a line of numbers" in result.stderr
     assert result.stdout == ""
+
+
+def test_kit_sweep_fits_within_the_limit():
+    # The kit's own tt sweep of one 21.3 um stripe, from design/res_sweep.sp
+    law = fit_sweep_file(CASES / "sweep_kit_tt.dat", 21.3, 1.41)
+    assert law.rsh == pytest.approx(343.632, rel=1e-5)
+    assert law.tc1 == pytest.approx(4.92117e-4, rel=1e-5)
+    assert law.tc2 == pytest.approx(1.16806e-6, rel=1e-5)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("sweep_one_point_high.dat", "point at 50 C is .* ppm off the fit"),
+    ("sweep_out_of_order.dat", "not in rising order: point 2 is at 10 C after 120 C"),
+    ("sweep_descending.dat", "not in rising order: point 2 is at 120 C after 125 C"),
+])
+def test_sweep_off_the_law_fails(case, message):
+    with pytest.raises(SweepError, match=message):
+        fit_sweep_file(CASES / case, 21.3, 1.41)
+
+
+def test_swapped_pair_fails():
+    temperatures = np.arange(-40.0, 126.0, 5.0)
+    law = StripeLaw(343.632, 4.92e-4, 1.17e-6)
+    resistances = law.resistance(temperatures, 21.3, 1.41)
+    temperatures[[10, 11]] = temperatures[[11, 10]]
+    with pytest.raises(SweepError, match="point 12 is at 10 C after 15 C"):
+        fit_stripe(temperatures, resistances, 21.3, 1.41)
+
+
+@pytest.mark.parametrize("error_ppm, fails", [(5, False), (-5, False), (20, True), (-20, True)])
+def test_residual_limit_is_10_ppm(error_ppm, fails):
+    temperatures = np.arange(-40.0, 126.0, 5.0)
+    law = StripeLaw(343.632, 4.92e-4, 1.17e-6)
+    resistances = law.resistance(temperatures, 21.3, 1.41)
+    resistances[0] *= 1 + error_ppm * 1e-6
+    if fails:
+        with pytest.raises(SweepError, match="at -40 C is .* ppm off the fit, more than 10 ppm"):
+            fit_stripe(temperatures, resistances, 21.3, 1.41)
+    else:
+        assert fit_stripe(temperatures, resistances, 21.3, 1.41).tc1 == pytest.approx(
+            4.92e-4, rel=1e-3)
+
+
+def test_command_fails_on_sweep_off_the_law():
+    result = subprocess.run(
+        [sys.executable, "-m", "tools.fitter", str(CASES / "sweep_one_point_high.dat"),
+         "--length", "21.3", "--width", "1.41"],
+        cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "does not follow the stripe law" in result.stderr
+    assert result.stdout == ""

@@ -1,9 +1,11 @@
+import math
 from pathlib import Path
 
 import pytest
 
-from tools.measure import (MeasurementError, box_variation_pct, liveness, read_log_file,
-                           read_log_values, read_wrdata, spread_pct, worst_of)
+from tools.measure import (MeasurementError, box_variation_pct, c4, drift, liveness,
+                           read_log_file, read_log_values, read_wrdata, spread_pct, trim_band,
+                           worst_of)
 
 CASES = Path(__file__).parent / "cases"
 TEMPERATURES = [-40.0, 27.0, 125.0]
@@ -71,64 +73,135 @@ LIVE_OUTPUTS = [10e-6] * 8
 
 
 def test_live_reference():
-    assert liveness(LIVE_OUTPUTS, 4.9e-6, 4.9e-6, 2e-10) == (True, "")
-    assert liveness(LIVE_OUTPUTS, 4.9e-6, 4.9e-6, -2e-10)[0]
+    assert liveness(LIVE_OUTPUTS, 4.9e-6, 4.9e-6, 2e-10, 8) == (True, "")
+    assert liveness(LIVE_OUTPUTS, 4.9e-6, 4.9e-6, -2e-10, 8)[0]
 
 
-@pytest.mark.parametrize("index, current", [(0, 7.9e-6), (7, 12.1e-6), (3, -10e-6), (5, 0.0)])
+@pytest.mark.parametrize("index, current", [(0, 8.4e-6), (7, 12.6e-6), (3, -10e-6), (5, 0.0)])
 def test_one_output_out_of_band_is_dead(index, current):
     outputs = list(LIVE_OUTPUTS)
     outputs[index] = current
-    alive, reason = liveness(outputs, 4.9e-6, 4.9e-6, 0.0)
+    alive, reason = liveness(outputs, 4.9e-6, 4.9e-6, 0.0, 8)
     assert not alive
     assert f"output {index}" in reason
+    assert "at code 8" in reason
 
 
-def test_band_edges():
-    assert liveness([8.1e-6] * 8, 4.9e-6, 4.9e-6, 0.0)[0]
-    assert liveness([11.9e-6] * 8, 4.9e-6, 4.9e-6, 0.0)[0]
+@pytest.mark.parametrize("code, low, high", [
+    (8, 400e-6 / 47, 12.5e-6),
+    (0, 320e-6 / 47, 10e-6),
+    (15, 10e-6, 14.6875e-6),
+])
+def test_trim_band_by_hand(code, low, high):
+    assert trim_band(code) == (pytest.approx(low, rel=1e-12), pytest.approx(high, rel=1e-12))
+
+
+@pytest.mark.parametrize("code", [0, 8, 15])
+def test_band_edges_follow_the_code(code):
+    low, high = trim_band(code)
+    for current, alive in [(low * 1.001, True), (low * 0.999, False),
+                           (high * 0.999, True), (high * 1.001, False)]:
+        outputs = [10e-6] * 7 + [current]
+        result = liveness(outputs, 4.9e-6, 4.9e-6, 0.0, code)
+        assert result[0] is alive, (code, current, result)
+        # Same outputs in the other order
+        assert liveness(outputs[::-1], 4.9e-6, 4.9e-6, 0.0, code)[0] is alive
+
+
+def test_band_is_not_a_fixed_20_percent():
+    # 8.3 uA at code 8 is more than code 15 can lift to 10 uA
+    assert not liveness([8.3e-6] * 8, 4.9e-6, 4.9e-6, 0.0, 8)[0]
+    # Beyond 20% of 10 uA, and still trimmable at the end codes
+    assert liveness([13.0e-6] * 8, 4.9e-6, 4.9e-6, 0.0, 15)[0]
+    assert liveness([7.5e-6] * 8, 4.9e-6, 4.9e-6, 0.0, 0)[0]
 
 
 @pytest.mark.parametrize("i_ctat", [3.8e-6, 6.0e-6, -4.9e-6])
 def test_ctat_out_of_band_is_dead(i_ctat):
-    alive, reason = liveness(LIVE_OUTPUTS, i_ctat, 4.9e-6, 0.0)
+    alive, reason = liveness(LIVE_OUTPUTS, i_ctat, 4.9e-6, 0.0, 8)
     assert not alive
     assert "I_C" in reason
 
 
 @pytest.mark.parametrize("kick", [10e-9, 2e-8, -2e-8])
 def test_kick_not_released_is_dead(kick):
-    alive, reason = liveness(LIVE_OUTPUTS, 4.9e-6, 4.9e-6, kick)
+    alive, reason = liveness(LIVE_OUTPUTS, 4.9e-6, 4.9e-6, kick, 8)
     assert not alive
     assert "kick" in reason
 
 
 def test_release_threshold_is_a_parameter():
-    assert liveness(LIVE_OUTPUTS, 4.9e-6, 4.9e-6, 5e-9)[0]
-    assert not liveness(LIVE_OUTPUTS, 4.9e-6, 4.9e-6, 5e-9, release=2e-9)[0]
+    assert liveness(LIVE_OUTPUTS, 4.9e-6, 4.9e-6, 5e-9, 8)[0]
+    assert not liveness(LIVE_OUTPUTS, 4.9e-6, 4.9e-6, 5e-9, 8, release=2e-9)[0]
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (([], 4.9e-6, 4.9e-6, 0.0), "outputs is empty"),
-    ((None, 4.9e-6, 4.9e-6, 0.0), "outputs is missing"),
-    ((LIVE_OUTPUTS, None, 4.9e-6, 0.0), "i_ctat is missing"),
-    ((LIVE_OUTPUTS, 4.9e-6, 0.0, 0.0), "i_ctat_nominal is not positive"),
-    ((LIVE_OUTPUTS, 4.9e-6, 4.9e-6, "high"), "kick is not a number"),
-    ((LIVE_OUTPUTS, 4.9e-6, 4.9e-6, float("nan")), "kick is not a finite number"),
+    (([], 4.9e-6, 4.9e-6, 0.0, 8), "outputs is empty"),
+    ((None, 4.9e-6, 4.9e-6, 0.0, 8), "outputs is missing"),
+    ((LIVE_OUTPUTS, None, 4.9e-6, 0.0, 8), "i_ctat is missing"),
+    ((LIVE_OUTPUTS, 4.9e-6, 0.0, 0.0, 8), "i_ctat_nominal is not positive"),
+    ((LIVE_OUTPUTS, 4.9e-6, 4.9e-6, "high", 8), "kick is not a number"),
+    ((LIVE_OUTPUTS, 4.9e-6, 4.9e-6, float("nan"), 8), "kick is not a finite number"),
+    ((LIVE_OUTPUTS, 4.9e-6, 4.9e-6, 0.0, 16), "code is outside 0 to 15"),
+    ((LIVE_OUTPUTS, 4.9e-6, 4.9e-6, 0.0, -1), "code is outside 0 to 15"),
+    ((LIVE_OUTPUTS, 4.9e-6, 4.9e-6, 0.0, 8.0), "code is not an integer"),
+    ((LIVE_OUTPUTS, 4.9e-6, 4.9e-6, 0.0, None), "code is not an integer"),
 ])
 def test_liveness_bad_input_fails(arguments, message):
     with pytest.raises(MeasurementError, match=message):
         liveness(*arguments)
 
 
+# Settling
+
+def test_drift_by_hand():
+    assert drift(10e-6, 10.01e-6, 1e-6) == pytest.approx(0.01 / 10.01)
+    assert drift(10.01e-6, 10e-6, 1e-6) == pytest.approx(0.01 / 10.01)
+    assert drift(5e-6, -5e-6, 1e-6) == pytest.approx(2.0)
+
+
+def test_drift_near_zero_uses_the_floor():
+    # 0.1 nA to 0.3 nA is a third of the larger reading, but 2% of a 10 nA floor
+    assert drift(0.1e-9, 0.3e-9, 10e-9) == pytest.approx(0.02)
+    assert drift(0.3e-9, 0.1e-9, 10e-9) == pytest.approx(0.02)
+    assert drift(0.0, 0.0, 10e-9) == 0.0
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((None, 1e-6, 1e-6), "early is missing"),
+    ((1e-6, "x", 1e-6), "late is not a number"),
+    ((1e-6, float("nan"), 1e-6), "late is not a finite number"),
+    ((1e-6, 1e-6, 0.0), "floor is not positive"),
+])
+def test_drift_bad_input_fails(arguments, message):
+    with pytest.raises(MeasurementError, match=message):
+        drift(*arguments)
+
+
 # Spread between outputs
 
+def test_c4_by_hand():
+    # c4(2) = sqrt(2/pi), c4(3) = sqrt(pi)/2, and 0.9650 for eight outputs
+    assert c4(2) == pytest.approx((2 / math.pi) ** 0.5, rel=1e-12)
+    assert c4(3) == pytest.approx(math.pi**0.5 / 2, rel=1e-12)
+    assert c4(8) == pytest.approx(0.96503, abs=1e-5)
+
+
 def test_spread_by_hand():
-    # Mean 10, sample sigma 1 (n - 1), so 10%
-    assert spread_pct([9.0, 10.0, 11.0]) == pytest.approx(10.0)
-    assert spread_pct([11.0, 9.0, 10.0]) == pytest.approx(10.0)
-    # Two values: sigma = |a - b| / sqrt(2)
-    assert spread_pct([9.9e-6, 10.1e-6]) == pytest.approx(0.2 / 2**0.5 / 10 * 100)
+    # Mean 10, sample sigma 1 (n - 1), over c4(3)
+    assert spread_pct([9.0, 10.0, 11.0]) == pytest.approx(10.0 / (math.pi**0.5 / 2))
+    assert spread_pct([11.0, 9.0, 10.0]) == pytest.approx(10.0 / (math.pi**0.5 / 2))
+    # Two values: sample sigma = |a - b| / sqrt(2), over sqrt(2/pi)
+    assert spread_pct([9.9e-6, 10.1e-6]) == pytest.approx(
+        0.2 / 2**0.5 / 10 * 100 / (2 / math.pi) ** 0.5)
+
+
+def test_spread_of_eight_outputs_is_divided_by_c4():
+    # Eight outputs alternating 9.9 and 10.1: sample sigma 0.1069, over 0.9650
+    outputs = [9.9e-6, 10.1e-6] * 4
+    sample = (8 * 0.1**2 / 7) ** 0.5
+    assert spread_pct(outputs) == pytest.approx(sample / 0.96503 * 10, rel=1e-4)
+    assert spread_pct(outputs) == pytest.approx(1.1078, abs=1e-3)
 
 
 @pytest.mark.parametrize("values, message", [

@@ -1,8 +1,16 @@
-"""Tests of the tester's pin waveforms and deck plumbing."""
+"""Tests of the tester's pin waveforms, deck plumbing and readings."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
 from tools import tester
+
+CASES = Path(__file__).parent / "cases"
 
 
 def level_at(points, time):
@@ -88,3 +96,201 @@ def test_flatten_inlines_and_expands_root(tmp_path):
     text = tester.flatten(deck)
     assert str(tester.ROOT / "build" / "x.vvp") in text
     assert ".include" not in text
+
+
+# Compiled logic and the ngspice log
+
+def test_compiled_logic_is_staged_under_a_lowercase_name(tmp_path):
+    source = tmp_path / "Caps Folder" / "Test_Ctrl.vvp"
+    source.parent.mkdir()
+    source.write_text("#! vvp\n")
+    run = tmp_path / "Run Folder"
+    run.mkdir()
+    text = f'.model m d_cosim simulation="ivlng"\n+ sim_args=["{source}"] delay=300p\n'
+    staged = tester.stage_cosim(text, run)
+    assert 'sim_args=["./test_ctrl.vvp"]' in staged
+    assert str(source) not in staged
+    assert (run / "test_ctrl.vvp").read_text() == "#! vvp\n"
+
+
+def test_missing_compiled_logic_fails(tmp_path):
+    text = f'.model m d_cosim sim_args=["{tmp_path}/build/rtl/test_ctrl.vvp"]\n'
+    with pytest.raises(tester.TesterError, match="compiled logic not found"):
+        tester.stage_cosim(text, tmp_path)
+
+
+def test_cosim_warning_fails_the_run():
+    log = ("Circuit: tester readings at itest\n"
+           "Instance: a.xdut.atest_ctrl   Message: Warning: mismatched XSPICE/co-simulator "
+           "input counts: 4/0.\n"
+           "before_out0_early = 1.0e-05\n")
+    assert tester.log_problems(log) == [log.splitlines()[1]]
+    assert tester.log_problems("ERROR: fatal error in ngspice, exit(1)\n")
+    assert tester.log_problems("Circuit: tester readings at itest\nx = 1\n") == []
+
+
+# Copy readings
+
+LIVE_BEFORE = [10.25e-6] * 8
+
+
+def copies(ptat, ctat, iddq=1.2e-12):
+    return {"ptat_test": ptat, "ctat_test": ctat, "iddq_test": iddq}
+
+
+def test_live_copies_pass():
+    assert tester.copy_reason(copies(5.27e-6, 4.98e-6), LIVE_BEFORE) == ""
+
+
+@pytest.mark.parametrize("ptat, ctat", [(1.6e-12, 1.6e-12), (0.0, 4.98e-6), (5.27e-6, -4.98e-6)])
+def test_copies_of_a_dead_path_are_rejected(ptat, ctat):
+    # The selects never rose in a folder with capitals: ITEST read 1.6 pA
+    assert tester.copy_reason(copies(ptat, ctat), LIVE_BEFORE)
+
+
+@pytest.mark.parametrize("total, accepted", [
+    (400e-6 / 47.49, True), (400e-6 / 47.51, False),
+    (400e-6 / 31.51, True), (400e-6 / 31.49, False),
+])
+def test_copies_outside_the_trim_range_are_rejected(total, accepted):
+    # Half steps round away from zero, so 47.5 and 31.5 steps are the edges
+    before = [total] * 8
+    reason = tester.copy_reason(copies(total * 0.51, total * 0.49), before)
+    assert (reason == "") is accepted, reason
+    if not accepted:
+        assert "no code from 0 to 15" in reason
+
+
+@pytest.mark.parametrize("scale, accepted", [(1.09, True), (0.91, True), (1.11, False),
+                                             (0.89, False)])
+def test_copies_must_agree_with_the_outputs(scale, accepted):
+    reason = tester.copy_reason(copies(5.27e-6 * scale, 4.98e-6 * scale), LIVE_BEFORE)
+    assert (reason == "") is accepted, reason
+
+
+@pytest.mark.parametrize("iddq, accepted", [(90e-9, True), (-90e-9, True), (120e-9, False),
+                                            (-120e-9, False)])
+def test_iddq_reading_must_be_near_zero(iddq, accepted):
+    reason = tester.copy_reason(copies(5.27e-6, 4.98e-6, iddq), LIVE_BEFORE)
+    assert (reason == "") is accepted, reason
+
+
+# Settled readings
+
+def windows(pairs):
+    values = {}
+    for name, (early, late) in pairs.items():
+        values[f"{name}_early"] = early
+        values[f"{name}_late"] = late
+    return values
+
+
+def test_settled_readings_are_the_window_mean():
+    readings, reason = tester.settled_readings(
+        windows({"before_out0": (10e-6, 10.005e-6)}), ["before_out0"])
+    assert reason == ""
+    assert readings["before_out0"] == pytest.approx(10.0025e-6)
+
+
+@pytest.mark.parametrize("early, late", [(10e-6, 10.02e-6), (10.02e-6, 10e-6)])
+def test_moving_reading_fails(early, late):
+    _, reason = tester.settled_readings(
+        windows({"before_out0": (10e-6, 10e-6), "ptat_test": (early, late)}),
+        ["before_out0", "ptat_test"])
+    assert reason.startswith("ptat_test moved")
+
+
+@pytest.mark.parametrize("name, early, late, settled", [
+    ("before_kick", 0.1e-9, 0.105e-9, True),
+    ("before_kick", 0.1e-9, 0.2e-9, False),
+    ("iddq_test", 1e-12, 50e-12, True),
+    ("iddq_test", 1e-12, 1e-9, False),
+])
+def test_readings_near_zero_use_their_scale(name, early, late, settled):
+    _, reason = tester.settled_readings(windows({name: (early, late)}), [name])
+    assert (reason == "") is settled, reason
+
+
+def test_missing_window_fails():
+    with pytest.raises(tester.TesterError, match="no reading"):
+        tester.settled_readings({"ptat_test_early": 5e-6}, ["ptat_test"])
+
+
+# Netlist of the drawn core
+
+BLOCKS = ["bjt_core", "core_mirror", "ota", "ctat_branch", "bias", "startup", "output_bank",
+          "test_mux"]
+
+
+def test_top_level_blocks():
+    assert tester.instanced_cells(tester.TOP.read_text()) == BLOCKS
+
+
+def test_rest_includes_the_missing_schematics():
+    core = (tester.ROOT / "circuits" / "bjt_core.sp").read_text()
+    netlist = tester.complete_netlist(core, rest=True)
+    assert sorted(tester.defined_cells(netlist)) == sorted(BLOCKS)
+    assert netlist.lower().count(".subckt bjt_core ") == 1
+
+
+def test_missing_blocks_fail_without_rest():
+    core = (tester.ROOT / "circuits" / "bjt_core.sp").read_text()
+    with pytest.raises(tester.TesterError, match="defines no core_mirror, ota, .*--rest"):
+        tester.complete_netlist(core, rest=False)
+
+
+def test_whole_netlist_is_kept():
+    whole = "\n".join((tester.ROOT / "circuits" / f"{cell}.sp").read_text() for cell in BLOCKS)
+    assert tester.complete_netlist(whole, rest=False) == whole
+    assert tester.complete_netlist(whole, rest=True) == whole
+
+
+def test_unknown_bench_is_a_usage_error():
+    with pytest.raises(SystemExit) as stop:
+        tester.main(["trim"])
+    assert stop.value.code == 2
+
+
+# Whole procedure from a checkout with capitals and a space in its path
+
+def figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            values.setdefault(name, []).append(float(value))
+    return values
+
+
+def test_function_bench_from_a_path_with_capitals_and_a_space(tmp_path):
+    # About ten seconds: make rtl in the copy, then the two transients of the
+    # function bench at tt with the core from the netlist and --rest.
+    copy = tmp_path / "Caps Test" / "Matte Bias"
+    for folder in ("tools", "circuits", "benches", "rtl"):
+        shutil.copytree(tester.ROOT / folder, copy / folder,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(tester.ROOT / "Makefile", copy)
+    build = subprocess.run(["make", "rtl"], cwd=copy, capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    assert (copy / "build" / "rtl" / "test_ctrl.vvp").is_file()
+
+    run = copy / "Run Folder"
+    run.mkdir()
+    environment = dict(os.environ,
+                       SIGNOFF_HEADER=str(CASES / "header_tt.spice"),
+                       SIGNOFF_NETLIST=str(copy / "circuits" / "bjt_core.sp"),
+                       SIGNOFF_VDD="1.8", SIGNOFF_DIR=str(run))
+    result = subprocess.run([sys.executable, "-m", "tools.tester", "function", "--rest"],
+                            cwd=copy, env=environment, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+
+    # The tester read live copies, not the 1.6 pA of selects that never rose
+    assert 4.0 < values["ptat_test_ua"][0] < 6.5
+    assert 3.8 < values["ctat_test_ua"][0] < 6.2
+    assert len(values["iout_ua"]) == 8
+    assert all(9.7 <= current <= 10.3 for current in values["iout_ua"])
+    assert 9.7 <= values["iout_mean_ua"][0] <= 10.3
+    assert (run / "test_ctrl.vvp").is_file()
+    assert "co-simulator" not in (run / "tester.log").read_text()

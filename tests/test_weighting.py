@@ -129,3 +129,13 @@ def test_command_on_the_kit():
     assert 12 < figures["r2_over_r1"] < 16
     assert 45 < figures["ptat_share_27c_pct"] < 57
     assert figures["isum_m40c_ua"] == pytest.approx(figures["isum_125c_ua"], rel=1e-4)
+
+
+@pytest.mark.parametrize("deck", ["res_sweep.sp", "pnp_sweep.sp"])
+def test_design_decks_take_the_kit_from_pdk_root(deck, tmp_path):
+    text = (ROOT / "design" / deck).read_text()
+    lib_lines = [line for line in text.splitlines() if line.startswith(".lib")]
+    assert lib_lines == [".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"]
+
+    prepare_deck(ROOT / "design" / deck, tmp_path / deck, "/kit/lib.spice", "hh")
+    assert ".lib /kit/lib.spice hh\n" in (tmp_path / deck).read_text()

@@ -14,6 +14,13 @@ KIT_TNOM = 30.0
 MINIMUM_POINTS = 5
 MINIMUM_SPAN = 50.0
 
+# The kit's own sweeps of a 21.3 um stripe at tt, ss, ff, hh and ll fit within
+# 0.002 ppm, the nine digits that wrdata writes, since the model is exactly
+# quadratic. 10 ppm leaves room for a kit with a small voltage coefficient and
+# is still far below what moves the weighting: a 10 ppm bow across -40 to
+# 125 C is a TC2 error of 1.5e-9/K^2, about 0.1% of the kit's TC2.
+RESIDUAL_LIMIT = 1e-5
+
 
 class SweepError(MeasurementError):
     """A sweep that the fitter cannot use."""
@@ -58,12 +65,31 @@ def fit_stripe(temperatures, resistances, length, width, tnom=KIT_TNOM):
     if np.any(resistances <= 0):
         raise SweepError(f"sweep holds a non-positive resistance ({resistances.min():g})")
 
+    # A temperature sweep runs upward, as ngspice's dc temp writes it. A point
+    # out of place would pair a resistance with the wrong temperature.
+    steps = np.diff(temperatures)
+    if np.any(steps <= 0):
+        point = int(np.flatnonzero(steps <= 0)[0]) + 1
+        raise SweepError(
+            f"temperatures are not in rising order: point {point + 1} is at "
+            f"{temperatures[point]:g} C after {temperatures[point - 1]:g} C")
+
     # Quadratic in (T - Tnom)/100, scaled to keep the columns comparable
     scaled = (temperatures - tnom) / 100.0
     design = np.column_stack([np.ones_like(scaled), scaled, scaled**2])
     (r0, slope, curvature), *_ = np.linalg.lstsq(design, resistances, rcond=None)
     if r0 <= 0:
         raise SweepError(f"fitted resistance at Tnom is not positive ({r0:g})")
+
+    # Residual against the law
+    fitted = design @ np.array([r0, slope, curvature])
+    residual = np.abs(resistances / fitted - 1.0)
+    worst = int(np.argmax(residual))
+    if residual[worst] > RESIDUAL_LIMIT:
+        raise SweepError(
+            f"sweep does not follow the stripe law: the point at "
+            f"{temperatures[worst]:g} C is {residual[worst] * 1e6:.4g} ppm off the fit, "
+            f"more than {RESIDUAL_LIMIT * 1e6:g} ppm")
 
     return StripeLaw(rsh=float(r0 * width / length),
                      tc1=float(slope / r0 / 100.0),

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tools.trim import CODE_MAX, CODE_OFFSET
+
 TARGET_CURRENT = 10e-6
 LIVE_BAND = 0.2
 KICK_RELEASE = 10e-9
@@ -79,8 +81,23 @@ def worst_of(values, target):
     return float(values[index]), index
 
 
-def liveness(outputs, i_ctat, i_ctat_nominal, kick, release=KICK_RELEASE):
-    """Whether the reference is up, and the reason when it is not.
+def trim_band(code):
+    """Output range at a code from which the trim still reaches 10 uA.
+
+    Code 15 lifts the least trimmable output to 10 uA, and code 0 lowers the
+    greatest, so at code c that is 10 uA (32 + c)/47 to 10 uA (32 + c)/32.
+    """
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
+        raise MeasurementError(f"code is not an integer: {code!r}")
+    if not 0 <= code <= CODE_MAX:
+        raise MeasurementError(f"code is outside 0 to {CODE_MAX}: {code}")
+    steps = CODE_OFFSET + int(code)
+    return (TARGET_CURRENT * steps / (CODE_OFFSET + CODE_MAX),
+            TARGET_CURRENT * steps / CODE_OFFSET)
+
+
+def liveness(outputs, i_ctat, i_ctat_nominal, kick, code, release=KICK_RELEASE):
+    """Whether the reference is up at a trim code, and the reason when it is not.
 
     The kick is compared by magnitude, since its sign depends only on the
     bench's ammeter. The outputs are not: a reversed output is dead.
@@ -92,15 +109,16 @@ def liveness(outputs, i_ctat, i_ctat_nominal, kick, release=KICK_RELEASE):
     i_ctat_nominal = _finite_number(i_ctat_nominal, "i_ctat_nominal")
     kick = _finite_number(kick, "kick")
     release = _finite_number(release, "release")
+    low, high = trim_band(code)
     if i_ctat_nominal <= 0:
         raise MeasurementError(f"i_ctat_nominal is not positive: {i_ctat_nominal:g}")
     if release <= 0:
         raise MeasurementError(f"release is not positive: {release:g}")
 
     for index, current in enumerate(outputs):
-        if abs(current - TARGET_CURRENT) > LIVE_BAND * TARGET_CURRENT:
-            return False, (f"output {index} is {current:.4g} A, "
-                           f"outside 20% of {TARGET_CURRENT:g} A")
+        if not low <= current <= high:
+            return False, (f"output {index} is {current:.4g} A, outside "
+                           f"{low:.4g} to {high:.4g} A at code {code}")
     if abs(i_ctat - i_ctat_nominal) > LIVE_BAND * i_ctat_nominal:
         return False, (f"I_C is {i_ctat:.4g} A, "
                        f"outside 20% of {i_ctat_nominal:.4g} A")
@@ -109,15 +127,42 @@ def liveness(outputs, i_ctat, i_ctat_nominal, kick, release=KICK_RELEASE):
     return True, ""
 
 
+def drift(early, late, floor):
+    """Change between the averages of two adjacent windows, as a fraction.
+
+    The change is taken against the larger of the two readings, or against
+    floor when both are smaller, so readings near zero are judged on the
+    scale that matters for them.
+    """
+    early = _finite_number(early, "early")
+    late = _finite_number(late, "late")
+    floor = _finite_number(floor, "floor")
+    if floor <= 0:
+        raise MeasurementError(f"floor is not positive: {floor:g}")
+    return abs(late - early) / max(abs(early), abs(late), floor)
+
+
+def c4(count):
+    """Mean of the sample standard deviation of count normal values, over sigma."""
+    if count < 2:
+        raise MeasurementError(f"need at least 2 values, got {count}")
+    return math.sqrt(2.0 / (count - 1)) * math.exp(
+        math.lgamma(count / 2) - math.lgamma((count - 1) / 2))
+
+
 def spread_pct(values):
-    """Sample standard deviation over mean, in percent."""
+    """Estimate of sigma over mean, in percent.
+
+    The sample standard deviation (n - 1) reads low on average, by c4(n), which
+    is 0.965 for eight outputs, so it is divided by c4(n).
+    """
     values = _finite_array(values, "values")
     if values.size < 2:
         raise MeasurementError(f"need at least 2 values, got {values.size}")
     mean = values.mean()
     if mean <= 0:
         raise MeasurementError(f"mean is not positive: {mean:g}")
-    return float(values.std(ddof=1) / mean * 100.0)
+    return float(values.std(ddof=1) / c4(values.size) / mean * 100.0)
 
 
 # ngspice output

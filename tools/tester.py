@@ -1,22 +1,26 @@
 """The production tester's procedure in ngspice, and the box sweep after it.
 
 Run from the project root as a signoff command bench:
-`python3 -m tools.tester function` or `python3 -m tools.tester box`.
+`python3 -m tools.tester function|box [--rest]`.
 """
 
-import math
+import argparse
 import os
 import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 from tools import measure
-from tools.trim import trim_code
+from tools.measure import TARGET_CURRENT
+from tools.trim import (CODE_MAX, CODE_OFFSET, STEPS_PER_TARGET, TrimResult, round_half_away,
+                        trim_code)
 
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "benches" / "harness.inc"
+TOP = ROOT / "circuits" / "matte_bias.sp"
 
 SCK_PERIOD = 100e-9
 PIN_EDGE = 3e-9
@@ -29,6 +33,24 @@ ROOM = 27.0
 
 # Share of I_C in the code-8 output, from the weighting, for the liveness check
 SHARE_CTAT = (0.486, -1.466e-3, 3.9e-7)
+
+# Every reading is the average of two adjacent windows, which must agree
+# within 0.1%. That is a twenty-fifth of a trim step and a thirtieth of the
+# 27 C row's 3%, so a reading that passes moves the code by no more than a
+# rounding already does. Readings that belong near zero (the kick, and ITEST
+# with nothing selected) are judged against their own scale instead.
+SETTLE_FRACTION = 1e-3
+SETTLE_FLOOR = 1e-6
+KICK_FLOOR = measure.KICK_RELEASE
+IDDQ_FLOOR = 0.01 * measure.TARGET_CURRENT
+
+# A live part's copies sum to its code-8 output within the copies' own
+# mismatch (2 to 3% sigma each), and ITEST with nothing selected carries only
+# the open gates' leakage.
+COPY_AGREEMENT = 0.1
+IDDQ_SHARE = 0.01
+
+COSIM_WARNING = "co-simulator"
 
 SPICEINIT = """set ngbehavior=hsa
 set num_threads=1
@@ -140,18 +162,60 @@ def pins_deck(vdd, code, frames, reset_release):
     return "\n".join(lines)
 
 
-def state_measures(tag, start, stop):
-    window = f"from={start:g} to={stop:g}"
-    lines = [f"meas tran {tag}_out{k} avg i(vprobe{k}) {window}" for k in range(8)]
-    lines += [
-        f"meas tran {tag}_ictat avg @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id] {window}",
-        f"meas tran {tag}_kick avg @m.xdut.xstartup.xmk.msky130_fd_pr__nfet_01v8[id] {window}",
+def window_measures(name, quantity, start, stop):
+    """Two adjacent half-window averages of one quantity, NAME_early and NAME_late."""
+    middle = (start + stop) / 2
+    return [f"meas tran {name}_early avg {quantity} from={start:g} to={middle:g}",
+            f"meas tran {name}_late avg {quantity} from={middle:g} to={stop:g}"]
+
+
+def window_names(names):
+    return [f"{name}_{half}" for name in names for half in ("early", "late")]
+
+
+def state_quantities(tag):
+    quantities = [(f"{tag}_out{k}", f"i(vprobe{k})") for k in range(8)]
+    quantities += [
+        (f"{tag}_ictat", "@m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]"),
+        (f"{tag}_kick", "@m.xdut.xstartup.xmk.msky130_fd_pr__nfet_01v8[id]"),
     ]
+    return quantities
+
+
+def state_measures(tag, start, stop):
+    lines = []
+    for name, quantity in state_quantities(tag):
+        lines += window_measures(name, quantity, start, stop)
     return lines
 
 
 def state_names(tag):
-    return [f"{tag}_out{k}" for k in range(8)] + [f"{tag}_ictat", f"{tag}_kick"]
+    return [name for name, _ in state_quantities(tag)]
+
+
+def settle_floor(name):
+    if name.endswith("_kick"):
+        return KICK_FLOOR
+    if name.startswith("iddq"):
+        return IDDQ_FLOOR
+    return SETTLE_FLOOR
+
+
+def settled_readings(windows, names):
+    """Readings from their half windows, and the reason when one still moves."""
+    readings = {}
+    reason = ""
+    for name in names:
+        try:
+            early, late = windows[f"{name}_early"], windows[f"{name}_late"]
+        except KeyError as missing:
+            raise TesterError(f"no reading {missing}") from None
+        readings[name] = (early + late) / 2
+        change = measure.drift(early, late, settle_floor(name))
+        if change > SETTLE_FRACTION and not reason:
+            reason = (f"{name} moved from {early:.6g} to {late:.6g} A between two "
+                      f"windows, {change * 100:.3g}% against {SETTLE_FRACTION * 100:g}%")
+    return readings, reason
 
 
 def write_deck(title, header, netlist, pins, measures, stop):
@@ -164,6 +228,35 @@ def write_deck(title, header, netlist, pins, measures, stop):
         ".control", f"tran 0.1u {stop:g}", *measures, ".endc", ".end", ""])
 
 
+def stage_cosim(text, directory):
+    """Copy each compiled design that d_cosim loads into the run folder.
+
+    ngspice lowercases the file name in sim_args and stops on a space in it,
+    so a design under a path with capitals loads nothing, with only a
+    warning. We hand it a copy under a lowercase relative name instead.
+    """
+    staged = {}
+
+    def replace(match):
+        source = Path(match.group(1))
+        if not source.is_file():
+            raise TesterError(f"compiled logic not found: {source} (make rtl builds it)")
+        name = re.sub(r"[^a-z0-9_.]", "_", source.name.lower())
+        if staged.setdefault(name, source) != source:
+            raise TesterError(f"two compiled designs would share the name {name}")
+        shutil.copyfile(source, Path(directory) / name)
+        return f'sim_args=["./{name}"]'
+
+    return re.sub(r'sim_args\s*=\s*\[\s*"([^"]+)"\s*\]', replace, text)
+
+
+def log_problems(log):
+    """Error lines of an ngspice log, and d_cosim's warnings."""
+    return [line for line in log.splitlines()
+            if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE)
+            or COSIM_WARNING in line.lower()]
+
+
 def run_deck(text, directory, name):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -172,17 +265,16 @@ def run_deck(text, directory, name):
     directory.mkdir(parents=True, exist_ok=True)
     (directory / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     deck = directory / f"{name}.sp"
-    deck.write_text(text)
+    deck.write_text(stage_cosim(text, directory))
     # One transient a process, because a second one in the same run loses Icarus.
     result = subprocess.run([ngspice, "-b", deck.name], cwd=directory,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (directory / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        tail = "\n".join((errors or log.splitlines())[-10:])
-        raise TesterError(f"{name}: ngspice failed (exit {result.returncode})\n{tail}")
+    problems = log_problems(log)
+    if result.returncode != 0 or problems:
+        tail = "\n".join((problems or log.splitlines())[-10:])
+        raise TesterError(f"{deck.name}: ngspice failed (exit {result.returncode})\n{tail}")
     return log
 
 
@@ -194,29 +286,51 @@ def ctat_share(celsius):
     return a + b * offset + c * offset * offset
 
 
-def check_live(values, tag, code, celsius):
-    outputs = [values[f"{tag}_out{k}"] for k in range(8)]
-    gain = (32 + code) / 40
+def check_live(readings, tag, code, celsius):
+    outputs = [readings[f"{tag}_out{k}"] for k in range(8)]
+    gain = (CODE_OFFSET + code) / STEPS_PER_TARGET
     nominal = ctat_share(celsius) * (sum(outputs) / len(outputs)) / gain
-    alive, reason = measure.liveness(outputs, values[f"{tag}_ictat"], nominal,
-                                     values[f"{tag}_kick"])
+    alive, reason = measure.liveness(outputs, readings[f"{tag}_ictat"], nominal,
+                                     readings[f"{tag}_kick"], code)
     return outputs, alive, reason
 
 
+def copy_reason(readings, before):
+    """Why the copy readings are not those of a live, trimmable part, or ''."""
+    ptat, ctat, iddq = (readings[name] for name in ("ptat_test", "ctat_test", "iddq_test"))
+    if ptat <= 0 or ctat <= 0:
+        return (f"the PTAT and CTAT copies read {ptat:.4g} and {ctat:.4g} A, "
+                f"where both must be positive")
+    total = ptat + ctat
+    steps = round_half_away(STEPS_PER_TARGET * TARGET_CURRENT / total)
+    if not CODE_OFFSET <= steps <= CODE_OFFSET + CODE_MAX:
+        return (f"the copies sum to {total:.4g} A, which no code from 0 to {CODE_MAX} "
+                f"brings to {TARGET_CURRENT:g} A")
+    mean = sum(before) / len(before)
+    if abs(total / mean - 1) > COPY_AGREEMENT:
+        return (f"the copies sum to {total:.4g} A against a code-8 output of {mean:.4g} A, "
+                f"more than {COPY_AGREEMENT * 100:g}% apart")
+    if abs(iddq) > IDDQ_SHARE * total:
+        return (f"ITEST carries {iddq:.4g} A with nothing selected, more than "
+                f"{IDDQ_SHARE * 100:g}% of the copies")
+    return ""
+
+
+TESTER_NAMES = state_names("before") + ["ptat_test", "ctat_test", "iddq_test"]
+
+
 def tester_run(context, directory):
-    """Code-8 outputs, then the PTAT, CTAT and IDDQ readings at ITEST."""
+    """Half windows of the code-8 state, then of PTAT, CTAT and IDDQ at ITEST."""
     header, netlist, vdd = context
     frames = [(PTAT_FRAME, 46e-6), (CTAT_FRAME, 60e-6), (IDDQ_FRAME, 74e-6)]
-    measures = state_measures("before", 40e-6, 44e-6) + [
-        "meas tran ptat_test avg i(vitest) from=54u to=58u",
-        "meas tran ctat_test avg i(vitest) from=68u to=72u",
-        "meas tran iddq_test avg i(vitest) from=80u to=82u",
-    ]
+    measures = (state_measures("before", 40e-6, 44e-6)
+                + window_measures("ptat_test", "i(vitest)", 54e-6, 58e-6)
+                + window_measures("ctat_test", "i(vitest)", 68e-6, 72e-6)
+                + window_measures("iddq_test", "i(vitest)", 80e-6, 82e-6))
     text = write_deck("Tester readings at ITEST", header_at(header, ROOM), netlist,
                       pins_deck(vdd, CODE_BEFORE_TRIM, frames, 12e-6), measures, 82e-6)
     log = run_deck(text, directory, "tester")
-    return measure.read_log_values(
-        log, state_names("before") + ["ptat_test", "ctat_test", "iddq_test"])
+    return measure.read_log_values(log, window_names(TESTER_NAMES))
 
 
 def trimmed_run(context, directory, code, celsius, name):
@@ -225,10 +339,60 @@ def trimmed_run(context, directory, code, celsius, name):
                       pins_deck(vdd, code, [], 12e-6), state_measures("after", 56e-6, 60e-6),
                       60e-6)
     log = run_deck(text, directory, name)
-    return measure.read_log_values(log, state_names("after"))
+    return measure.read_log_values(log, window_names(state_names("after")))
 
 
-def signoff_context():
+# Netlist
+
+def logical_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def instanced_cells(text):
+    """Names of the subcircuits that a netlist instantiates, in order."""
+    cells = []
+    for line in logical_lines(text):
+        if line[0] not in "xX":
+            continue
+        fields = [field for field in line.split() if "=" not in field]
+        if len(fields) < 2:
+            raise TesterError(f"instance without a subcircuit: {line}")
+        if fields[-1].lower() not in cells:
+            cells.append(fields[-1].lower())
+    return cells
+
+
+def defined_cells(text):
+    return {name.lower() for name in
+            re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.IGNORECASE | re.MULTILINE)}
+
+
+def complete_netlist(netlist, rest):
+    """The netlist, with the schematics of the blocks that it leaves out when rest is set."""
+    if not TOP.is_file():
+        raise TesterError(f"{TOP}: file not found")
+    missing = [cell for cell in instanced_cells(TOP.read_text())
+               if cell not in defined_cells(netlist)]
+    if not missing:
+        return netlist
+    if not rest:
+        raise TesterError(f"the netlist defines no {', '.join(missing)} "
+                          f"(--rest includes their schematics)")
+    schematics = [flatten(ROOT / "circuits" / f"{cell}.sp") for cell in missing]
+    return "\n".join([netlist, *schematics])
+
+
+def signoff_context(rest=False):
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -236,57 +400,91 @@ def signoff_context():
         directory = Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         raise TesterError(f"run under signoff: {missing} is not set") from None
-    return (header, netlist, vdd), directory
+    return (header, complete_netlist(netlist, rest), vdd), directory
+
+
+# Benches
+
+class RoomTrim(NamedTuple):
+    readings: dict
+    before: list | None
+    result: TrimResult | None
+    reason: str
 
 
 def trim_at_room(context, directory):
-    readings = tester_run(context, directory)
+    """The tester's readings and code at 27 C, or the reason that it gives none."""
+    readings, reason = settled_readings(tester_run(context, directory), TESTER_NAMES)
+    if reason:
+        return RoomTrim(readings, None, None, f"not settled before trim: {reason}")
     before, alive, reason = check_live(readings, "before", CODE_BEFORE_TRIM, ROOM)
     if not alive:
-        return None, readings, before, reason
+        return RoomTrim(readings, None, None, f"dead before trim: {reason}")
+    reason = copy_reason(readings, before)
+    if reason:
+        return RoomTrim(readings, before, None, f"copy readings rejected: {reason}")
     result = trim_code(readings["ptat_test"], readings["ctat_test"])
-    return result, readings, before, ""
+    return RoomTrim(readings, before, result, "")
 
 
-def function_bench():
-    context, directory = signoff_context()
-    result, readings, before, reason = trim_at_room(context, directory)
-    if result is None:
-        print(f"dead before trim: {reason}")
-        for _ in range(8):
-            print("iout_ua = 0")
-        return
-    worst, _ = measure.worst_of(before, measure.TARGET_CURRENT)
-    print(f"untrimmed_err_pct = {(worst / measure.TARGET_CURRENT - 1) * 100:.4f}")
-    print(f"ptat_test_ua = {readings['ptat_test'] * 1e6:.5f}")
-    print(f"ctat_test_ua = {readings['ctat_test'] * 1e6:.5f}")
-    print(f"iddq_test_na = {abs(readings['iddq_test']) * 1e9:.4f}")
-    print(f"ratio = {result.ratio:.5f}")
-    print(f"code = {result.code}")
-
-    values = trimmed_run(context, directory, result.code, ROOM, "trimmed")
-    outputs, alive, reason = check_live(values, "after", result.code, ROOM)
+def trimmed_outputs(context, directory, code, celsius, name):
+    """Settled, live outputs at a code and temperature, or None and the reason."""
+    windows = trimmed_run(context, directory, code, celsius, name)
+    readings, reason = settled_readings(windows, state_names("after"))
+    if reason:
+        return None, f"not settled at {celsius:g} C: {reason}"
+    outputs, alive, reason = check_live(readings, "after", code, celsius)
     if not alive:
-        print(f"dead after trim: {reason}")
-        outputs = [0.0] * 8
+        return None, f"dead at {celsius:g} C: {reason}"
+    return outputs, ""
+
+
+def print_failed_outputs(reason):
+    print(reason)
+    for _ in range(8):
+        print("iout_ua = 0")
+    print("iout_mean_ua = 0")
+
+
+def function_bench(rest=False):
+    context, directory = signoff_context(rest)
+    room = trim_at_room(context, directory)
+    if room.before is not None:
+        readings = room.readings
+        worst, _ = measure.worst_of(room.before, TARGET_CURRENT)
+        print(f"untrimmed_err_pct = {(worst / TARGET_CURRENT - 1) * 100:.4f}")
+        print(f"ptat_test_ua = {readings['ptat_test'] * 1e6:.5f}")
+        print(f"ctat_test_ua = {readings['ctat_test'] * 1e6:.5f}")
+        print(f"iddq_test_na = {abs(readings['iddq_test']) * 1e9:.4f}")
+    if room.result is None:
+        print_failed_outputs(room.reason)
+        return
+    print(f"ratio = {room.result.ratio:.5f}")
+    print(f"code = {room.result.code}")
+
+    outputs, reason = trimmed_outputs(context, directory, room.result.code, ROOM, "trimmed")
+    if outputs is None:
+        print_failed_outputs(reason)
+        return
     for current in outputs:
         print(f"iout_ua = {current * 1e6:.5f}")
+    print(f"iout_mean_ua = {sum(outputs) / len(outputs) * 1e6:.5f}")
 
 
-def box_bench():
-    context, directory = signoff_context()
-    result, _, _, reason = trim_at_room(context, directory)
-    if result is None:
-        print(f"dead before trim: {reason}")
+def box_bench(rest=False):
+    context, directory = signoff_context(rest)
+    room = trim_at_room(context, directory)
+    if room.result is None:
+        print(room.reason)
         print("variation_pct = 100")
         return
-    print(f"code = {result.code}")
+    print(f"code = {room.result.code}")
     means = []
     for celsius in BOX_TEMPERATURES:
-        values = trimmed_run(context, directory, result.code, celsius, f"box_{celsius:+d}")
-        outputs, alive, reason = check_live(values, "after", result.code, celsius)
-        if not alive:
-            print(f"dead at {celsius} C: {reason}")
+        outputs, reason = trimmed_outputs(context, directory, room.result.code, celsius,
+                                          f"box_{celsius:+d}")
+        if outputs is None:
+            print(reason)
             print("variation_pct = 100")
             return
         means.append(sum(outputs) / len(outputs))
@@ -297,13 +495,14 @@ def box_bench():
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="python3 -m tools.tester")
+    parser.add_argument("bench", choices=["function", "box"])
+    parser.add_argument("--rest", action="store_true",
+                        help="include the schematics of the blocks that the netlist leaves out")
+    arguments = parser.parse_args(argv)
     benches = {"function": function_bench, "box": box_bench}
-    if len(argv) != 1 or argv[0] not in benches:
-        print("usage: python3 -m tools.tester function|box", file=sys.stderr)
-        return 2
     try:
-        benches[argv[0]]()
+        benches[arguments.bench](arguments.rest)
     except (TesterError, measure.MeasurementError, ValueError) as error:
         print(f"tester: {error}", file=sys.stderr)
         return 1
