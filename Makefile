@@ -27,11 +27,11 @@ main: rtl
 
 test: test-python test-rtl signoff
 
-test-python:
+test-python: rtl
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # Every configuration, whole. Only a last line of SIGNOFF PASS is signed off.
-signoff: rtl
+signoff: rtl layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -59,6 +59,12 @@ $(RTL_BUILD)/$(RTL_BENCH_TOP).vvp: $(RTL_SOURCES) $(RTL_BENCH) | $(RTL_BUILD)
 
 $(RTL_BUILD):
 	mkdir -p $@
+
+# Drawn PTAT core, always redrawn from the script and the schematic's stripe lengths
+PYTHON_EXE ?= python3
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/bjt_core.py --out $(BUILD)/layout/bjt_core.gds
 
 clean:
 	rm -rf $(BUILD)

@@ -56,10 +56,4 @@ xr2s27 r2n26 vss vss sky130_fd_pr__res_high_po_1p41 l=28.2
 * dummy stripes at both ends of the resistor array
 xrd1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=21.3
 xrd2 vss vss vss sky130_fd_pr__res_high_po_1p41 l=21.3
-
-* wire estimates
-cwrc rc vss 40f
-cweb eb vss 20f
-cwea ea vss 20f
-cwec ec vss 20f
 .ends bjt_core
