@@ -11,7 +11,7 @@ vsdi drive_sdi 0 0
 vcs drive_cs 0 pwl(0 0 10u {vdd})
 vitest itest 0 0.6
 .include benches/harness.inc
-.save v(vdd) v(temperature) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7) i(vdd) i(vitest) v(xdut.rc) v(xdut.ec) v(xdut.xstartup.k) @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
+.save v(vdd) v(temperature) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7) i(vdd) i(vitest) v(xdut.rc) v(xdut.ec) v(xdut.hold) @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 tran 0.2u 50u
@@ -26,7 +26,7 @@ meas tran end_out7 find i(vprobe7) at=49u
 meas tran end_ictat find @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id] at=49u
 meas tran end_rc find v(xdut.rc) at=49u
 meas tran end_ec find v(xdut.ec) at=49u
-meas tran end_kick find v(xdut.xstartup.k) at=49u
+meas tran end_kick find v(xdut.hold) at=49u
 meas tran end_temp find v(temperature) at=49u
 meas tran end_vdd find v(vdd) at=49u
 let end_outs = vector(8)
@@ -35,7 +35,8 @@ foreach name end_out0 end_out1 end_out2 end_out3 end_out4 end_out5 end_out6 end_
   let end_outs[k] = $name
   let k = k + 1
 end
-let end_alive = (vecmin(end_outs) gt 8e-6) and (vecmax(end_outs) lt 12e-6)
+* outputs the trim can still bring to 10 uA, at code 8
+let end_alive = (vecmin(end_outs) gt 8.42e-6) and (vecmax(end_outs) lt 12.7e-6)
 * I_C share of the code-8 output from the weighting, -40 to 125 C
 let end_share = 0.486 - 1.466e-3*(end_temp - 27) + 3.9e-7*(end_temp - 27)^2
 let end_icnom = end_share*mean(end_outs)

@@ -12,7 +12,7 @@ vsdi drive_sdi 0 0
 vcs drive_cs 0 pwl(0 0 10u 1.62)
 vitest itest 0 0.6
 .include benches/harness.inc
-.save v(vdd) v(temperature) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7) i(vdd) i(vitest) v(xdut.rc) v(xdut.ec) v(xdut.xstartup.k) @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
+.save v(vdd) v(temperature) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7) i(vdd) i(vitest) v(xdut.rc) v(xdut.ec) v(xdut.hold) @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 tran 0.2u 160u
@@ -27,7 +27,7 @@ meas tran low_out7 find i(vprobe7) at=49u
 meas tran low_ictat find @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id] at=49u
 meas tran low_rc find v(xdut.rc) at=49u
 meas tran low_ec find v(xdut.ec) at=49u
-meas tran low_kick find v(xdut.xstartup.k) at=49u
+meas tran low_kick find v(xdut.hold) at=49u
 meas tran low_temp find v(temperature) at=49u
 meas tran low_vdd find v(vdd) at=49u
 meas tran high_out0 find i(vprobe0) at=159u
@@ -41,7 +41,7 @@ meas tran high_out7 find i(vprobe7) at=159u
 meas tran high_ictat find @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id] at=159u
 meas tran high_rc find v(xdut.rc) at=159u
 meas tran high_ec find v(xdut.ec) at=159u
-meas tran high_kick find v(xdut.xstartup.k) at=159u
+meas tran high_kick find v(xdut.hold) at=159u
 meas tran high_temp find v(temperature) at=49u
 meas tran high_vdd find v(vdd) at=159u
 let low_outs = vector(8)
@@ -50,7 +50,8 @@ foreach name low_out0 low_out1 low_out2 low_out3 low_out4 low_out5 low_out6 low_
   let low_outs[k] = $name
   let k = k + 1
 end
-let low_alive = (vecmin(low_outs) gt 8e-6) and (vecmax(low_outs) lt 12e-6)
+* outputs the trim can still bring to 10 uA, at code 8
+let low_alive = (vecmin(low_outs) gt 8.42e-6) and (vecmax(low_outs) lt 12.7e-6)
 * I_C share of the code-8 output from the weighting, -40 to 125 C
 let low_share = 0.486 - 1.466e-3*(low_temp - 27) + 3.9e-7*(low_temp - 27)^2
 let low_icnom = low_share*mean(low_outs)
@@ -62,7 +63,8 @@ foreach name high_out0 high_out1 high_out2 high_out3 high_out4 high_out5 high_ou
   let high_outs[k] = $name
   let k = k + 1
 end
-let high_alive = (vecmin(high_outs) gt 8e-6) and (vecmax(high_outs) lt 12e-6)
+* outputs the trim can still bring to 10 uA, at code 8
+let high_alive = (vecmin(high_outs) gt 8.42e-6) and (vecmax(high_outs) lt 12.7e-6)
 * I_C share of the code-8 output from the weighting, -40 to 125 C
 let high_share = 0.486 - 1.466e-3*(high_temp - 27) + 3.9e-7*(high_temp - 27)^2
 let high_icnom = high_share*mean(high_outs)

@@ -1,7 +1,7 @@
 Start-up injection left after release
-* The kick device and the tie gates are the only paths the start-up has into
-* the gate lines and the ota_ctat inputs. Their drain currents are read once the
-* circuit has settled.
+* The replica and tie switches, the rc-ec short, the bias injector and the OTA
+* hold switches are the only paths the start-up has into the loops. Their drain
+* currents are read once the circuit has settled.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vtrim3 drive_trim3 0 pwl(0 0 10u {vdd})
 vtrim2 drive_trim2 0 0
@@ -13,7 +13,7 @@ vsdi drive_sdi 0 0
 vcs drive_cs 0 pwl(0 0 10u {vdd})
 vitest itest 0 0.6
 .include benches/harness.inc
-.save v(vdd) v(temperature) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7) i(vdd) i(vitest) v(xdut.rc) v(xdut.ec) v(xdut.xstartup.k) @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xstartup.xmk.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup.xtn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup.xtp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstartup.xsn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup.xsp.msky130_fd_pr__pfet_01v8[id]
+.save v(vdd) v(temperature) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7) i(vdd) i(vitest) v(xdut.rc) v(xdut.ec) v(xdut.hold) @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xstartup.xpn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstartup.xpp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstartup.xtn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstartup.xtp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xstartup.xsn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstartup.xsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xstartup.xib.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota_ptat.xhn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota_ptat.xhp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota_ctat.xhn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota_ctat.xhp.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 tran 0.2u 50u
@@ -28,7 +28,7 @@ meas tran end_out7 find i(vprobe7) at=49u
 meas tran end_ictat find @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id] at=49u
 meas tran end_rc find v(xdut.rc) at=49u
 meas tran end_ec find v(xdut.ec) at=49u
-meas tran end_kick find v(xdut.xstartup.k) at=49u
+meas tran end_kick find v(xdut.hold) at=49u
 meas tran end_temp find v(temperature) at=49u
 meas tran end_vdd find v(vdd) at=49u
 let end_outs = vector(8)
@@ -37,18 +37,25 @@ foreach name end_out0 end_out1 end_out2 end_out3 end_out4 end_out5 end_out6 end_
   let end_outs[k] = $name
   let k = k + 1
 end
-let end_alive = (vecmin(end_outs) gt 8e-6) and (vecmax(end_outs) lt 12e-6)
+* outputs the trim can still bring to 10 uA, at code 8
+let end_alive = (vecmin(end_outs) gt 8.42e-6) and (vecmax(end_outs) lt 12.7e-6)
 * I_C share of the code-8 output from the weighting, -40 to 125 C
 let end_share = 0.486 - 1.466e-3*(end_temp - 27) + 3.9e-7*(end_temp - 27)^2
 let end_icnom = end_share*mean(end_outs)
 let end_alive = end_alive and (end_ictat gt 0.8*end_icnom) and (end_ictat lt 1.2*end_icnom)
 let end_alive = end_alive and (abs(end_rc - end_ec) lt 0.02) and (end_kick lt end_vdd/2)
-meas tran kick find @m.xdut.xstartup.xmk.msky130_fd_pr__nfet_01v8[id] at=49u
-meas tran tie_n find @m.xdut.xstartup.xtn.msky130_fd_pr__nfet_01v8[id] at=49u
-meas tran tie_p find @m.xdut.xstartup.xtp.msky130_fd_pr__pfet_01v8[id] at=49u
-meas tran short_n find @m.xdut.xstartup.xsn.msky130_fd_pr__nfet_01v8[id] at=49u
-meas tran short_p find @m.xdut.xstartup.xsp.msky130_fd_pr__pfet_01v8[id] at=49u
-let kick_na = 1e9*(abs(kick) + abs(tie_n) + abs(tie_p) + abs(short_n) + abs(short_p))
+meas tran replica_n find @m.xdut.xstartup.xpn.msky130_fd_pr__nfet_01v8_lvt[id] at=49u
+meas tran replica_p find @m.xdut.xstartup.xpp.msky130_fd_pr__pfet_01v8[id] at=49u
+meas tran tie_n find @m.xdut.xstartup.xtn.msky130_fd_pr__nfet_01v8_lvt[id] at=49u
+meas tran tie_p find @m.xdut.xstartup.xtp.msky130_fd_pr__pfet_01v8_lvt[id] at=49u
+meas tran short_n find @m.xdut.xstartup.xsn.msky130_fd_pr__nfet_01v8_lvt[id] at=49u
+meas tran short_p find @m.xdut.xstartup.xsp.msky130_fd_pr__pfet_01v8_lvt[id] at=49u
+meas tran bias_inject find @m.xdut.xstartup.xib.msky130_fd_pr__pfet_01v8_lvt[id] at=49u
+meas tran hold_ptat_n find @m.xdut.xota_ptat.xhn.msky130_fd_pr__nfet_01v8_lvt[id] at=49u
+meas tran hold_ptat_p find @m.xdut.xota_ptat.xhp.msky130_fd_pr__pfet_01v8_lvt[id] at=49u
+meas tran hold_ctat_n find @m.xdut.xota_ctat.xhn.msky130_fd_pr__nfet_01v8_lvt[id] at=49u
+meas tran hold_ctat_p find @m.xdut.xota_ctat.xhp.msky130_fd_pr__pfet_01v8_lvt[id] at=49u
+let kick_na = 1e9*(abs(replica_n) + abs(replica_p) + abs(tie_n) + abs(tie_p) + abs(short_n) + abs(short_p) + abs(bias_inject) + abs(hold_ptat_n) + abs(hold_ptat_p) + abs(hold_ctat_n) + abs(hold_ctat_p))
 if end_alive eq 0
   let kick_na = 1000
 end

@@ -13,7 +13,7 @@ vsdi drive_sdi 0 0
 vcs drive_cs 0 pwl(0 0 10u {vdd})
 vitest itest 0 0.6
 .include benches/harness.inc
-.save v(vdd) v(temperature) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7) i(vdd) i(vitest) v(xdut.rc) v(xdut.ec) v(xdut.xstartup.k) @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
+.save v(vdd) v(temperature) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7) i(vdd) i(vitest) v(xdut.rc) v(xdut.ec) v(xdut.hold) @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 tran 0.05u 80u
@@ -28,7 +28,7 @@ meas tran end_out7 find i(vprobe7) at=79u
 meas tran end_ictat find @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id] at=79u
 meas tran end_rc find v(xdut.rc) at=79u
 meas tran end_ec find v(xdut.ec) at=79u
-meas tran end_kick find v(xdut.xstartup.k) at=79u
+meas tran end_kick find v(xdut.hold) at=79u
 meas tran end_temp find v(temperature) at=49u
 meas tran end_vdd find v(vdd) at=79u
 let end_outs = vector(8)
@@ -37,7 +37,8 @@ foreach name end_out0 end_out1 end_out2 end_out3 end_out4 end_out5 end_out6 end_
   let end_outs[k] = $name
   let k = k + 1
 end
-let end_alive = (vecmin(end_outs) gt 8e-6) and (vecmax(end_outs) lt 12e-6)
+* outputs the trim can still bring to 10 uA, at code 8
+let end_alive = (vecmin(end_outs) gt 8.42e-6) and (vecmax(end_outs) lt 12.7e-6)
 * I_C share of the code-8 output from the weighting, -40 to 125 C
 let end_share = 0.486 - 1.466e-3*(end_temp - 27) + 3.9e-7*(end_temp - 27)^2
 let end_icnom = end_share*mean(end_outs)
@@ -66,10 +67,23 @@ while k lt 8
   let k = k + 1
 end
 let settle_us = settle*1e6
+* peak output during start-up, against its settled value
+let peak_pct = 0
+let k = 0
+while k lt 8
+  meas tran peak_out max i(vprobe$&k) from=0 to=79u
+  let ratio = 100*peak_out/end_outs[k]
+  if ratio gt peak_pct
+    let peak_pct = ratio
+  end
+  let k = k + 1
+end
 if end_alive eq 0
   let t90_us = 1000
+  let peak_pct = 1000
 end
 echo "settle_us = $&settle_us"
+echo "peak_pct = $&peak_pct"
 echo "t90_us = $&t90_us"
 .endc
 .end

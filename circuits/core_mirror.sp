@@ -24,7 +24,10 @@ xmcc ic ptat_c sc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.5
 xmd ibias ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
 
 * start-up sense, 4 U, about 0.5 uA
-xme isense ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+* Cascoded like the core branches, so the start-up sees current only once the
+* cascode line is up and the core itself can conduct.
+xme se ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+xmec isense ptat_c se vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 
 * wire estimates
 cwg ptat_g vdd 60f

@@ -5,17 +5,17 @@
 * PTAT core and its loop
 xcore ea eb ec rc vss bjt_core
 xmirror ptat_g ptat_c ea eb ec ibias isense vdd core_mirror
-xota_ptat eb ea ptat_g vbn vdd vss ota tail=8 sink=32 load=4 cs=32 ccw=45 ccl=45 rzl=18
+xota_ptat eb ea ptat_g vbn hold hold_n vdd vss ota tail=8 sink=32 load=16 cs=32 ccw=45 ccl=45 rzl=18 rdl=157 pw=20 pl=20
 
 * CTAT converter and its loop
 * ota_ctat runs on a quarter of the tail and 2.4 times the Miller capacitor, so
 * near a tenth of the bandwidth, because gm R2 is about 14 against gm R1 near 1.
 xctat ctat_g ctat_c rc vdd ctat_branch
-xota_ctat rc ec ctat_g vbn vdd vss ota tail=2 sink=16 load=1 cs=16 ccw=70 ccl=70 rzl=40
+xota_ctat rc ec ctat_g vbn hold hold_n vdd vss ota tail=2 sink=16 load=8 cs=28 ccw=70 ccl=70 rzl=60 rdl=627 pw=14 pl=14
 
 * bias and start-up
 xbias ibias vbn ptat_c ctat_c vdd vss bias
-xstartup isense ptat_g ctat_g rc ec vdd vss startup
+xstartup isense ptat_g ctat_g rc ec ibias hold hold_n vdd vss startup
 
 * output bank
 xbank ptat_g ptat_c ctat_g ctat_c trim0 trim1 trim2 trim3

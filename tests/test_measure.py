@@ -77,7 +77,7 @@ def test_live_reference():
     assert liveness(LIVE_OUTPUTS, 4.9e-6, 4.9e-6, -2e-10, 8)[0]
 
 
-@pytest.mark.parametrize("index, current", [(0, 8.4e-6), (7, 12.6e-6), (3, -10e-6), (5, 0.0)])
+@pytest.mark.parametrize("index, current", [(0, 8.4e-6), (7, 12.8e-6), (3, -10e-6), (5, 0.0)])
 def test_one_output_out_of_band_is_dead(index, current):
     outputs = list(LIVE_OUTPUTS)
     outputs[index] = current
@@ -88,9 +88,9 @@ def test_one_output_out_of_band_is_dead(index, current):
 
 
 @pytest.mark.parametrize("code, low, high", [
-    (8, 400e-6 / 47, 12.5e-6),
-    (0, 320e-6 / 47, 10e-6),
-    (15, 10e-6, 14.6875e-6),
+    (8, 400e-6 / 47.5, 400e-6 / 31.5),
+    (0, 320e-6 / 47.5, 320e-6 / 31.5),
+    (15, 470e-6 / 47.5, 470e-6 / 31.5),
 ])
 def test_trim_band_by_hand(code, low, high):
     assert trim_band(code) == (pytest.approx(low, rel=1e-12), pytest.approx(high, rel=1e-12))

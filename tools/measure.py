@@ -85,15 +85,17 @@ def trim_band(code):
     """Output range at a code from which the trim still reaches 10 uA.
 
     Code 15 lifts the least trimmable output to 10 uA, and code 0 lowers the
-    greatest, so at code c that is 10 uA (32 + c)/47 to 10 uA (32 + c)/32.
+    greatest. The tester rounds to the nearest code, so a part up to half a
+    step past either end still lands within half a step of 10 uA, and at code
+    c the band is 10 uA (32 + c)/47.5 to 10 uA (32 + c)/31.5.
     """
     if isinstance(code, bool) or not isinstance(code, (int, np.integer)):
         raise MeasurementError(f"code is not an integer: {code!r}")
     if not 0 <= code <= CODE_MAX:
         raise MeasurementError(f"code is outside 0 to {CODE_MAX}: {code}")
     steps = CODE_OFFSET + int(code)
-    return (TARGET_CURRENT * steps / (CODE_OFFSET + CODE_MAX),
-            TARGET_CURRENT * steps / CODE_OFFSET)
+    return (TARGET_CURRENT * steps / (CODE_OFFSET + CODE_MAX + 0.5),
+            TARGET_CURRENT * steps / (CODE_OFFSET - 0.5))
 
 
 def liveness(outputs, i_ctat, i_ctat_nominal, kick, code, release=KICK_RELEASE):

@@ -177,7 +177,7 @@ def state_quantities(tag):
     quantities = [(f"{tag}_out{k}", f"i(vprobe{k})") for k in range(8)]
     quantities += [
         (f"{tag}_ictat", "@m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]"),
-        (f"{tag}_kick", "@m.xdut.xstartup.xmk.msky130_fd_pr__nfet_01v8[id]"),
+        (f"{tag}_kick", "@m.xdut.xstartup.xpn.msky130_fd_pr__nfet_01v8_lvt[id]"),
     ]
     return quantities
 
@@ -222,7 +222,7 @@ def write_deck(title, header, netlist, pins, measures, stop):
     saves = " ".join([f"i(vprobe{k})" for k in range(8)] + [
         "i(vitest)",
         "@m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]",
-        "@m.xdut.xstartup.xmk.msky130_fd_pr__nfet_01v8[id]"])
+        "@m.xdut.xstartup.xpn.msky130_fd_pr__nfet_01v8_lvt[id]"])
     return "\n".join([
         title, header, netlist, pins, flatten(HARNESS), f".save {saves}",
         ".control", f"tran 0.1u {stop:g}", *measures, ".endc", ".end", ""])

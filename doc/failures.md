@@ -54,3 +54,30 @@ The function bench at ss_cold read 14.6 uA at code 8 and called the circuit dead
 ## Liveness band too narrow for I_C
 
 The release bench at tt, -40 C failed its liveness check with a live circuit, because I_C was held to 20% of a single 4.65 uA. I_C moves from 58.6% to 34.6% of the output over temperature by design. The check now takes the nominal as the design's share of the measured output at the bench's temperature.
+
+## Tester copies in weak inversion
+
+Over 20 seeds at tt the tester picked codes 4 to 8 and one output landed at 9.525 uA after trim. Every gate-line finger was a pfet_01v8_lvt w=1 l=2 near gm/I of 14 /V, so a 40-finger copy carried 1.7% sigma and each test copy differed from its sum copy by 2 to 3%. The finger is now w=0.5 l=16, in strong inversion at gm/I near 5 /V, which puts a copy near 0.3% sigma (`signoff sim` of function at tt with 20 samples: trimmed outputs 9.80 to 10.22 uA). The bank reference and outputs went from 20/3.5 to 40/7 at the same W/L, because the reference's mismatch reaches every output at once.
+
+## Mirror fingers at the edge of saturation
+
+With the long fingers the cascode lines left the mirror devices only 0.03 V above their saturation voltage, and the CTAT converter 0.015 V below it at ss_cold. The cascode diodes in `bias` went from w=1 l=10 to l=20, with the CTAT one narrower (w=0.7) because I_C runs 1.4 times I_P at -40 C. Each mirror finger now keeps 0.15 V of margin at ss_cold and the cascodes 0.3 V.
+
+## nfet_01v8 w=0.42 l=20 has no valid model at ss
+
+A long nfet current sink in the start-up made every ss run fail at the operating point. The kit's bin for w=0.42 l=20 gives Pclm = -0.0043 at ss, which ngspice rejects as fatal. The start-up no longer uses that size.
+
+## Start-up attempts with the power-up hold
+
+The first cut's kick pulled ptat_g to ground while VDD was still low, and its tie window latched on at ss, 125 C, 1.62 V. We replaced the window with a hold that only a dead core sets, and tried these ways of bringing the core up under it, at ss_cold, -40 C in a probe deck.
+
+| Attempt | Result |
+|---|---|
+| Bias both OTAs through vbn and lift ea above eb, so ota_ptat pulls ptat_g itself | The OTA slews through the mirror's dead zone and overshoots, outputs 415% of their final value, t90 17 us |
+| The same with equal injection into ea and eb | No change, the OTA saturates on a 30 mV error while the mirror is off |
+| ptat_g switched onto a 40-finger replica diode fed by a 271 kOhm resistor | The unbiased OTA output stages source more than the replica sinks, and ptat_g stays 0.26 V above it |
+| A replica of 240 fingers at 30 uA, OTA first stages shorted x to out while held | The core sits at its pre-bias, but at release each second stage has to move its gate by a VT and ptat_g drops 0.16 V, outputs 250% |
+| The same with x shorted to d, the first stage held at its balanced point | Peak 115 to 125% at ss_cold, t90 15 to 20 us, limited by vbn rising at only 0.17 V/us |
+| Plus 2 uA into ibias while the core is dead, a cascoded sense copy and a Schmitt trigger on the release | t90 13 to 16 us at ss_cold and 9 to 12 us elsewhere; kept |
+
+The CTAT loop still overshoots after release at fast and hot corners, because the tie gives I_C = I_P while the design needs 0.53 to 1.42 times that, and ota_ctat can't correct a 50% error without slewing.
