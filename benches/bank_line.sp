@@ -54,8 +54,8 @@ let iout_ua = 1e6*iout_average
 let idd_ua = 1e6*idd_max
 
 * Liveness
-* The mean output within 20% of 10 uA over the whole sweep.
-let alive = (iout_min gt 8u) and (iout_max lt 12u)
+* The mean output inside the range the trim can still bring to 10 uA, over the whole sweep
+let alive = (iout_min gt 8.42u) and (iout_max lt 12.7u)
 if alive = 0
   echo "output out of range, mean $&iout_ua uA"
   let change = 100

@@ -50,8 +50,8 @@ let iout_bottom_ua = 1e6*iout_bottom
 let iout_top_ua = 1e6*iout_top
 
 * Liveness
-* Every point of the sweep within 20% of 10 uA.
-let alive = (iout_min gt 8u) and (iout_max lt 12u)
+* Every point of the sweep inside the range the trim can still bring to 10 uA
+let alive = (iout_min gt 8.42u) and (iout_max lt 12.7u)
 if alive = 0
   echo "output out of range, mean $&iout_ua uA"
   let change = 100

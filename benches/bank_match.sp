@@ -48,7 +48,8 @@ let i7 = 1e6*i(vsense7)
 let mean = (i0 + i1 + i2 + i3 + i4 + i5 + i6 + i7)/8
 let squares = (i0 - mean)^2 + (i1 - mean)^2 + (i2 - mean)^2 + (i3 - mean)^2
 let squares = squares + (i4 - mean)^2 + (i5 - mean)^2 + (i6 - mean)^2 + (i7 - mean)^2
-let spread = 100*sqrt(squares/7)/mean
+* divided by c4(8) = 0.965, the mean ratio of a sample deviation of eight to sigma
+let spread = 100*sqrt(squares/7)/mean/0.965
 let outputs = vector(8)
 let outputs[0] = i0
 let outputs[1] = i1
@@ -70,8 +71,8 @@ let sum = sum + abs(@m.xdut.xctat_segment8_cascode.msky130_fd_pr__pfet_01v8_lvt[
 let gain_error = 100*(mean/(1e6*sum) - 1)
 
 * Liveness
-* Every output within 20% of 10 uA.
-let alive = (lowest gt 8) and (highest lt 12)
+* Every output inside the range the trim can still bring to 10 uA, at code 8
+let alive = (lowest gt 8.42) and (highest lt 12.7)
 if alive = 0
   echo "output out of range: $&lowest to $&highest uA"
   let spread = 100

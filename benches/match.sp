@@ -47,7 +47,7 @@ let spread = 100*sqrt(mean((end_outs - mean(end_outs))^2)*8/7)/mean(end_outs)/0.
 if end_alive eq 0
   let spread = 100
 end
-let iout_mean = mean(end_outs)
+let iout_mean = 1e6*mean(end_outs)
 echo "iout_mean_ua = $&iout_mean"
 echo "spread_pct = $&spread"
 .endc

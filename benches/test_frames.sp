@@ -14,26 +14,26 @@ vvdd vdd vss pwl(0 0 1u {vdd})
 * Each line is set as the core sets it: a cascoded 40 U branch into a stand-in
 * for the pnp emitter, with an ideal integrator in place of the OTA that
 * forces the branch current. The cascode lines sit 0.22 V below the gate
-* lines, and 2 pF stands for the other copies on each gate line. The
+* lines, and 8 pF stands for the other copies on each gate line. The
 * integrator is held at 0 V while the supply is too low for the branch to
 * conduct, so it has no windup to recover from.
-xref_ptat_mirror ref_ptat_mid ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
+xref_ptat_mirror ref_ptat_mid ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 mult=40
 xref_ptat_cascode ref_ptat_drain ptat_c ref_ptat_mid vdd sky130_fd_pr__pfet_01v8_lvt
 + w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 vref_ptat_emitter ref_ptat_drain vss 0.7
 bref_ptat_loop vss ptat_g i=i(vref_ptat_emitter) - 5.1u*min(time/1u, 1) - 1m*min(v(ptat_g), 0)
 bref_ptat_c ptat_c vss v=max(v(ptat_g) - 0.22, 0)
-cline_ptat_g ptat_g vdd 2p
+cline_ptat_g ptat_g vdd 8p
 
-xref_ctat_mirror ref_ctat_mid ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
+xref_ctat_mirror ref_ctat_mid ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 mult=40
 xref_ctat_cascode ref_ctat_drain ctat_c ref_ctat_mid vdd sky130_fd_pr__pfet_01v8_lvt
 + w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 vref_ctat_emitter ref_ctat_drain vss 0.7
 bref_ctat_loop vss ctat_g i=i(vref_ctat_emitter) - 4.9u*min(time/1u, 1) - 1m*min(v(ctat_g), 0)
 bref_ctat_c ctat_c vss v=max(v(ctat_g) - 0.22, 0)
-cline_ctat_g ctat_g vdd 2p
+cline_ctat_g ctat_g vdd 5p
 
 * Device under test
 xmux ptat_g ptat_c ctat_g ctat_c sel_ptat sel_ctat itest vdd vss test_mux

@@ -66,7 +66,8 @@ got the same review and is the last row.
      - blocks startup_time
      - The start-up ties ctat_g to ptat_g, and the converter uses the core mirror's
        finger, so the two lines differ by about 5 mV
-     - startup; still missed at ss_cold, -40 C (20.8 us), see signoff/pending
+     - startup at every corner and crossing; met since the power-up start-up of row 13
+       (worst t90 15.6 us at ss_cold, -40 C)
    * - 8
      - The NMOS turnaround was not cascoded, and its drain moves 0.36 V across the
        supply range.
@@ -99,7 +100,110 @@ got the same review and is the last row.
        the gate lines or the ota_ctat inputs, and the tie window could sit half on
        at 1.62 V.
      - risks release and line
-     - Both switches are off outside the window, the window runs from 40% to 300% of
-       nominal sense current
-     - release sums the kick, tie and short currents at -40 and 125 C (worst
-       0.13 nA); line at every corner
+     - Both switches are off outside the hold. The window was replaced by the hold of
+       row 14, which only a dead core sets
+     - release sums every start-up path into the loops at -40 and 125 C (worst
+       0.44 nA at ff_hot); line at every corner
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by reading its netlists and by runs at corners that CI did
+not run, 20 mismatch seeds of the function, box and each OTA, and the crossings. The
+figures in the last column come from ``signoff sim`` of the bench named, at the
+corners of signoff/matte_bias.toml and at the crossings of design/crossings.toml
+(doc/crossings.md), on the tree of this change with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The kick overdrives the core. At ss_cold, -40 C it fires at VDD 1.1 to 1.3 V,
+       holds ptat_g near 0.4 V while VDD climbs, the outputs run at 4.6 times nominal
+       with eb and rc at 1.5 V, then ota_ctat undershoots; t90 20.8 us.
+     - misses startup_time
+     - The kick is gone. While held, ptat_g sits on a replica diode near the nominal
+       current, both OTAs have their first stage held at its balance point, and 2 uA
+       into ibias brings vbn up while the core is dead
+     - startup at five corners and eleven crossings, worst t90 15.6 us; the new
+       reported row startup_peak
+   * - 14
+     - The tie latches on at ss, 125 C, 1.62 V with resistors low, because the
+       window's upper threshold against lvt pull-ups trips at 1.4 to 2.2 times
+       nominal at 1.62 V.
+     - breaks line, release and box there
+     - No upper threshold. A hold that only a dead core (under about 15% of nominal)
+       sets, ended by a 1 to 3 us delay and a Schmitt trigger
+     - the project corner ss_hot_low in every row (release 0.008 nA, line 0.13%,
+       box 1.10%); release over 20 seeds there, 0.0096 nA; release and line at 100
+       and 125 C at ss with resistors low and nominal
+   * - 15
+     - The spread before trim is not centred in the trim range, and a fixed 20%
+       liveness band calls a live part at 12.1 uA dead.
+     - breaks iout_27c and box there
+     - R1 and R2 stripes scaled together to 21.5 um. The liveness band at code c is
+       10 uA (32 + c)/47.5 to 10 uA (32 + c)/31.5, the outputs the trim can still
+       bring to 10 uA
+     - function at five corners: -11.4% to +19.9% before trim, 9.89 to 10.04 uA
+       after; tests/test_measure.py for the band
+   * - 16
+     - The loop benches analyse a failed operating point at ff, 1.98 V with resistors
+       low at -40 C and high at 125 C, and print -180 degrees.
+     - false figures
+     - The operating point is a transient op after a supply ramp, taken twice 50 us
+       apart, which must agree; the log says so, and a failure prints -180 with a
+       reason
+     - loop_ptat and loop_ctat at five corners and eleven crossings, worst 54.8 and
+       59.8 degrees
+   * - 17
+     - trim_steps reads code 0 inside the CTAT settling at ff_hot_high, 11.4%.
+     - false figure
+     - Each code is held 6 us and read in two halves of 0.75 us, which must agree
+       within 0.02%, or the figure fails
+     - trim at five corners and eleven crossings, worst 0.043%
+   * - 18
+     - The loop amplifiers show 1.55 and 1.65 mV offset sigma against 1 mV, with the
+       pfet_01v8 load mirrors dominant.
+     - misses offset rows
+     - Degenerated load mirror at a quarter of the second stage's density, larger
+       input pairs
+     - offset_ptat_ota and offset_ctat_ota, 20 seeds: 0.48 and 0.80 mV at tt, at most
+       0.52 and 0.88 mV at the crossings
+   * - 19
+     - The tester's 40-finger copies in weak inversion differ from the sum copies by
+       2 to 3%, and one trimmed output lands at 9.525 uA.
+     - trims parts wrong
+     - The gate-line finger is w=0.5 l=16 in strong inversion, the bank devices 40/7
+     - project rows trimmed_mean_mismatch (9.834 to 10.143 uA) and
+       box_trimmed_mismatch (at most 1.28%), 20 seeds at tt
+   * - 20
+     - match.spread_pct, the sample deviation of eight outputs, reads 3.5% below sigma.
+     - optimistic figure
+     - Divided by c4(8) = 0.965
+     - output_matching, 0.25% mean of 20 seeds
+   * - 21
+     - The fitter takes a sweep with one point three times too high, or with
+       temperatures out of order, and returns a wrong TC1.
+     - wrong weighting from bad data
+     - Residual checked against 10 ppm of the fit, temperatures must rise
+     - tests/test_fitter.py, with the kit's own sweep fitting within 0.002 ppm
+   * - 22
+     - The design decks name the kit by an absolute path.
+     - breaks on another machine
+     - The kit path comes from PDK_ROOT
+     - tests/test_weighting.py
+   * - 23
+     - From a checkout whose path has capitals, d_cosim loads nothing and the tester
+       reports a dead part; with a space, ngspice stops.
+     - wrong code, false dead part
+     - The compiled logic is copied into the run folder under a lowercase name, the
+       co-simulator's warning is fatal, and copy readings that no live part gives are
+       rejected
+     - tests/test_tester.py, including a run from a copy under a path with capitals
+       and a space

@@ -1,0 +1,48 @@
+# Crossings
+
+The specification's corners put slow transistors with high resistors and capacitors at the cold end, and fast ones with low passives at the hot end. The crossings below mix them the other way, as the ranges allow: slow and cold at nominal passives, fast and hot at low supply, slow transistors with low resistors and capacitors, and fast ones with high, each of the last two at both temperature ends and both supply ends. Two of them, ss_hot_low and ff_hot_high, are corners of signoff/matte_bias.toml and run in CI. The other nine are in design/crossings.toml, which includes the project's configuration, and run by hand.
+
+| Crossing | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_res_nom | ss | 1.62 | -40 | nominal |
+| ff_hot_low_vdd | ff | 1.62 | 125 | nominal |
+| ss_low_cold_low_vdd | ss | 1.62 | -40 | low |
+| ss_low_cold_high_vdd | ss | 1.98 | -40 | low |
+| ss_hot_low | ss | 1.62 | 125 | low |
+| ss_low_hot_high_vdd | ss | 1.98 | 125 | low |
+| ff_high_cold_low_vdd | ff | 1.62 | -40 | high |
+| ff_high_cold_high_vdd | ff | 1.98 | -40 | high |
+| ff_high_hot_low_vdd | ff | 1.62 | 125 | high |
+| ff_hot_high | ff | 1.98 | 125 | high |
+| ff_low_cold_high_vdd | ff | 1.98 | -40 | low |
+
+## Results
+
+Each figure is the worst that one run printed, from `signoff sim design/crossings.toml BENCH --corner NAME -j 1` on the tree of this change, with bjt_core from its extraction. The benches function and box fix their own temperatures (27 C for the trim, -40 to 125 C for the box), startup runs at -40, 27 and 125 C and release at -40 and 125 C, so crossings that differ only in temperature give the same figure there. ota_offset runs its 20 fixed seeds, and its columns are sigmas. test_frames and bank_trim are the block benches of the test path and the bank, with ideal sources for the rest of the chip. The peak output during start-up is reported and has no limit.
+
+| Crossing | iout_27c (uA) | box_trimmed (%) | trim_steps (%) | line_regulation (%) | load_regulation (%) | startup_time (us) | startup_peak (%) | startup_release (nA) | supply_current (uA) | pm_ptat_loop (deg) | pm_ctat_loop (deg) | offset_ptat_ota (mV) | offset_ctat_ota (mV) | test_frames wrong states | bank_trim worst step (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_res_nom | 9.975 | 1.07 | 0.03354 | 0.1897 | 0.1038 | 14.84 | 135 | 0.008169 | 48.6 | 56.74 | 64.64 | 0.4954 | 0.84 | 0 | 0.0274 |
+| ff_hot_low_vdd | 10.06 | 1.051 | 0.01325 | 0.1199 | 0.1302 | 10.97 | 286.4 | 0.439 | 56.84 | 61.55 | 80.39 | 0.4724 | 0.7821 | 0 | 0.017 |
+| ss_low_cold_low_vdd | 9.897 | 1.098 | 0.04272 | 0.2879 | 0.09738 | 14.12 | 122.6 | 0.008166 | 57.28 | 54.76 | 59.83 | 0.5204 | 0.8737 | 0 | 0.0274 |
+| ss_low_cold_high_vdd | 9.91 | 1.066 | 0.01453 | 0.2879 | 0.1174 | 11.15 | 132.7 | 0.008306 | 57.27 | 56.31 | 62.42 | 0.5222 | 0.8759 | 0 | 0.0109 |
+| ss_hot_low | 9.897 | 1.098 | 0.02616 | 0.1308 | 0.1528 | 14.12 | 122.6 | 0.008166 | 67.24 | 58.46 | 75.03 | 0.5069 | 0.8284 | 0 | 0.0256 |
+| ss_low_hot_high_vdd | 9.91 | 1.066 | 0.008333 | 0.1308 | 0.1704 | 11.15 | 132.7 | 0.008306 | 67.79 | 58.42 | 75.48 | 0.5072 | 0.8294 | 0 | 0.017 |
+| ff_high_cold_low_vdd | 9.946 | 1.035 | 0.0221 | 0.1781 | 0.09098 | 11.19 | 322.2 | 0.4392 | 41.56 | 60.38 | 71.72 | 0.4663 | 0.7988 | 0 | 0.0204 |
+| ff_high_cold_high_vdd | 9.962 | 1.04 | 0.01029 | 0.1781 | 0.1138 | 9.649 | 346.6 | 0.4427 | 42.97 | 61.59 | 74.3 | 0.4674 | 0.8006 | 0 | 0.0091 |
+| ff_high_hot_low_vdd | 9.946 | 1.035 | 0.01021 | 0.1213 | 0.11 | 11.19 | 322.2 | 0.4392 | 49.87 | 62.99 | 83.4 | 0.4582 | 0.7605 | 0 | 0.017 |
+| ff_hot_high | 9.962 | 1.04 | 0.008244 | 0.1213 | 0.1276 | 9.649 | 346.6 | 0.4427 | 50.35 | 63.18 | 83.83 | 0.4586 | 0.7613 | 0 | 0.0167 |
+
+ff_low_cold_high_vdd, where the first cut's loop benches failed, was run for the loops and the trim steps only: pm_ptat_loop 58.31 deg, pm_ctat_loop 65.09 deg and trim_steps 0.011%, all met.
+
+Every row that has a limit is met at every crossing. The limits are those of signoff/matte_bias.limits.toml and the project's own trim_steps (0.5%). test_frames counts the select states that differ from the protocol, and bank_trim gives the worst step of its sum copies and output against (32 + code)/40.
+
+## What these runs changed
+
+The first cut failed at four of these crossings. Its tie latched on at ss_hot_low, its loop benches analysed a failed operating point at ff_hot_high and with resistors low at -40 C and 1.98 V, its trim steps read an unsettled circuit at ff_hot_high, and the output before trim at ss with resistors low (12.1 uA) was called dead by a fixed 20% liveness band. doc/design_review.rst names the change that covers each.
+
+## Not run at the crossings
+
+- match, with its 20 seeds, which runs at tt only.
+- bank_line, bank_load and bank_match. bank_line and bank_load stop with 'timestep too small' at the end of the supply ramp at tt, ss_cold and ff_hot since the gate-line finger became w=0.5 l=16 in their ideal emulation of the gate lines. No row reads them, and the transistor-level line and load benches cover the bank.
+- The start-up peak is high at the fast crossings (up to 347%), because the CTAT loop overshoots after release. See doc/failures.md.

@@ -1,0 +1,46 @@
+# Changes to the plan after the first cut
+
+The plan of matte-bias is unchanged in its signal flow, its blocks and their roles. The review of the first cut found a start-up that overdrove the core and latched on when slow and hot, gate-line copies too mismatched for the tester, and loop amplifiers over their offset. This page describes what replaced those parts, so that the whole plan can be read as the plan document plus these changes.
+
+## Gate-line finger
+
+Every copy of ptat_g and ctat_g is still a whole number of one finger, but the finger is now pfet_01v8_lvt w=0.5 l=16 in place of w=1 l=2. A 40-finger copy at 5 uA runs at gm/I near 5 /V, so its current mismatch is about 0.3% sigma, against 1.7% for the first cut's finger in weak inversion. The gate load grows to about 9 pF on ptat_g and 6 pF on ctat_g. The VSG of a copy is 1.02 V at ss, -40 C and 0.72 V at ff, 125 C.
+
+The sense copy for the start-up is now cascoded by ptat_c like the core branches. The ibias copy stays uncascoded.
+
+The cascode lines come from lvt diodes of w=1 l=20 (PTAT) and w=0.7 l=20 (CTAT) at 0.5 uA, which leave each mirror finger 0.15 V above its saturation voltage at ss, -40 C and each cascode 0.3 V.
+
+## Output bank
+
+The bank reference and the eight output devices are pfet_01v8 w=40 l=7, the first cut's W/L at twice the area, so the reference's own mismatch, which moves every output at once, is about 0.3% sigma.
+
+## Loop amplifier
+
+Both OTAs keep their topology. The input pair size is a parameter, 20/20 in ota_ptat and 14/14 in ota_ctat. The pfet_01v8 mirror load now has a res_high_po resistor in each source, dropping about 0.08 V, and runs at a quarter of the second stage's finger density, so the second stage stays at its balanced point. The offset sigma over 20 seeds is 0.48 mV (ota_ptat) and 0.6 to 0.8 mV (ota_ctat).
+
+Each OTA has two more ports, hold and hold_n, driven by the start-up. While the start-up holds the loops, a transmission gate shorts the first-stage output x to the load diode's node d. That holds the first stage at its balanced point, with the Miller capacitor charged as in regulation.
+
+## Start-up
+
+The kick and the window are gone. The start-up now has a power-up hold that only a dead core sets.
+
+| Part | Operation |
+|---|---|
+| Dead detector | Four times the cascoded sense copy against a string of lvt pull-ups, about 0.3 uA at 1.8 V. k is high below roughly 15% of nominal |
+| Bias injection | While k is high, an lvt pfet injects about 2 uA into ibias, so vbn and the cascode lines come up in about 1 us |
+| Release delay | Once k is low, a string current charges 1 pF. A Schmitt trigger ends the hold when the cap reaches about VDD/2, 1 to 3 us later. k high discharges the cap at once |
+| Replica pre-bias | While held, ptat_g is switched onto the gate of an lvt diode of six times the core branch's W/L, fed from VDD through a 45 um res_high_po_0p35 resistor. The core runs near its nominal current, within about 40% over the corners |
+| Tie and short | While held, ctat_g is tied to ptat_g and rc is shorted to ec, as in the first cut, with lvt switches |
+| OTA hold | While held, both OTAs have x shorted to d |
+
+The ports are isense, ptat_g, ctat_g, rc, ec, ibias, hold, hold_n, vdd and vss. After release the only paths from the start-up into the loops are the off switches and the off injector, which the release bench sums.
+
+The tie still gives I_C = I_P at release, where the design needs 0.53 (125 C) to 1.42 (-40 C) times I_P, so ota_ctat has to correct ctat_g after release. The start-up bench prints the peak output during start-up as a reported row.
+
+## Resistors
+
+R1 and R2 are unchanged in ratio, with the unit stripe 21.5 um (was 21.3) and the long R2 stripe 28.5 um (was 28.2). That centres the output before trim, 8.9 to 12.0 uA over the corners, in the range that codes 15 to 0 bring to 10 uA.
+
+## Verification
+
+The project's configuration adds two corners, ss at 1.62 V and 125 C with resistors and capacitors low, and ff at 1.98 V and 125 C with them high. The liveness band of every bench at code 8 is now the range the trim can still bring to 10 uA, 8.42 to 12.70 uA. The loop benches take their operating point from a transient after a supply ramp and check that it has settled. Two rows of the project's own hold the mean trimmed output and the box after trim over 20 mismatch seeds at tt.
