@@ -207,3 +207,77 @@ corners of signoff/matte_bias.toml and at the crossings of design/crossings.toml
        rejected
      - tests/test_tester.py, including a run from a copy under a path with capitals
        and a space
+
+Review of the changed plan
+--------------------------
+
+The power-up start-up, the held OTAs and the new gate-line finger change the plan, so a
+reviewer who read only the specification, the plan and doc/plan_changes.md worked cases
+through them. Where a finding rested on a figure that the change document did not give,
+the run in the last column decided it, and the change document now gives that figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 24
+     - Taking the delay's string as two diode-connected lvt pfets, it carries 0.025 uA
+       at ss, -40 C, 1.62 V, the hold lasts 32 us and t90 is 45 us.
+     - blocks startup_time (as read)
+     - None needed. The string has its gates at vss and carries 0.34 uA there; the
+       change document now says so
+     - startup at ss_cold: hold released at 14.8 us, t90 15.6 us at -40 C
+   * - 25
+     - At ss, 1.62 V the OTA input pair keeps 0.01 to 0.08 V at -40 C and the tail
+       0.02 V at 125 C, so the first stage loses its gain.
+     - risks box and the loop rows
+     - None needed. The degenerated load sits higher than the reviewer's figure, the
+       pair keeps 0.19 V at 0.84 V and ss_cold, and the low-frequency loop gain holds
+       at every corner
+     - loop_ptat lf_gain 5015 (ss_cold), 7420 (ss_hot_low), 7732 (tt); box at every
+       corner and crossing, at most 1.1%
+   * - 26
+     - The stability section of the plan is out of date: gm R1 and gm R2 fell, the gate
+       lines carry 9 and 6 pF, and 0.2 to 1 MHz is not reachable with 45 degrees.
+     - risks pm rows and start-up
+     - The loops keep the first cut's compensation and cross at 75 to 175 kHz; the
+       change document now states it
+     - loop_ptat and loop_ctat at every corner and crossing, 54.8 to 84 degrees;
+       startup everywhere
+   * - 27
+     - If the replica's resistor stays on after release, it adds 23 uA and the supply
+       current reaches 86 uA.
+     - risks supply_current (as read)
+     - None needed. The resistor leg has a switch that hold opens; the change document
+       now says so
+     - iq at tt, 53.2 uA
+   * - 28
+     - A turnaround of 280 um2 in weak inversion would add 0.85% sigma after trim.
+     - risks the trimmed mismatch row (as read)
+     - None needed. Each turnaround device is 640 um2; the change document now says so
+     - trimmed_mean_mismatch, 9.834 to 10.143 uA over 20 seeds
+   * - 29
+     - During the hold at -40 C the rc-ec short could pull the node to 0.53 V and stop
+       the ota_ctat tail.
+     - minor
+     - Not seen: the short holds rc at ec
+     - startup probe at ss_cold, -40 C: rc and ec both 0.82 V during the hold
+   * - 30
+     - The off lvt hold switch between x and d could load the first stage at 125 C.
+     - minor
+     - None needed. x and d sit within millivolts of each other in regulation, so the
+       switch carries no current, and the loop gain at 125 C is not lower
+     - loop_ptat lf_gain 8883 at ff_hot against 7732 at tt; release sums the switch
+       currents
+   * - 31
+     - A replica of six times the core's W/L built from the gate-line finger takes
+       1,920 um2.
+     - minor
+     - The replica is twelve w=5 l=8 fingers, 480 um2. Its shorter length tracks the
+       core less closely, which the pre-bias tolerates
+     - startup at every corner and crossing

@@ -12,7 +12,7 @@ The cascode lines come from lvt diodes of w=1 l=20 (PTAT) and w=0.7 l=20 (CTAT) 
 
 ## Output bank
 
-The bank reference and the eight output devices are pfet_01v8 w=40 l=7, the first cut's W/L at twice the area, so the reference's own mismatch, which moves every output at once, is about 0.3% sigma.
+The bank reference and the eight output devices are pfet_01v8 w=40 l=7, the first cut's W/L at twice the area, so the reference's own mismatch, which moves every output at once, is about 0.3% sigma. The NMOS turnaround is unchanged, nfet_01v8 of 640 um2 for each of its two devices, in weak inversion.
 
 ## Loop amplifier
 
@@ -26,16 +26,20 @@ The kick and the window are gone. The start-up now has a power-up hold that only
 
 | Part | Operation |
 |---|---|
-| Dead detector | Four times the cascoded sense copy against a string of lvt pull-ups, about 0.3 uA at 1.8 V. k is high below roughly 15% of nominal |
+| Dead detector | Four times the cascoded sense copy against a string of four lvt pfets w=0.42 l=20 in series with their gates at vss, about 0.3 uA at 1.8 V. k is high below roughly 15% of nominal |
 | Bias injection | While k is high, an lvt pfet injects about 2 uA into ibias, so vbn and the cascode lines come up in about 1 us |
-| Release delay | Once k is low, a string current charges 1 pF. A Schmitt trigger ends the hold when the cap reaches about VDD/2, 1 to 3 us later. k high discharges the cap at once |
-| Replica pre-bias | While held, ptat_g is switched onto the gate of an lvt diode of six times the core branch's W/L, fed from VDD through a 45 um res_high_po_0p35 resistor. The core runs near its nominal current, within about 40% over the corners |
+| Release delay | Once k is low, two lvt pfets w=0.42 l=20 in series with their gates at vss (0.34 uA at ss, -40 C, 1.62 V and 0.55 uA at tt) charge 1 pF. A Schmitt trigger ends the hold when the cap reaches about VDD/2, 1 to 3 us later. k high discharges the cap at once |
+| Replica pre-bias | While held, ptat_g is switched onto the gate of an lvt diode of twelve w=5 l=8 fingers, six times the core branch's W/L, fed from VDD through a 45 um res_high_po_0p35 resistor (about 42 kOhm) and a switch that hold opens. The core runs near its nominal current, within about 40% over the corners, and the replica draws nothing after release |
 | Tie and short | While held, ctat_g is tied to ptat_g and rc is shorted to ec, as in the first cut, with lvt switches |
 | OTA hold | While held, both OTAs have x shorted to d |
 
 The ports are isense, ptat_g, ctat_g, rc, ec, ibias, hold, hold_n, vdd and vss. After release the only paths from the start-up into the loops are the off switches and the off injector, which the release bench sums.
 
 The tie still gives I_C = I_P at release, where the design needs 0.53 (125 C) to 1.42 (-40 C) times I_P, so ota_ctat has to correct ctat_g after release. The start-up bench prints the peak output during start-up as a reported row.
+
+## Loop bandwidths
+
+With the strong-inversion fingers gm R1 falls to 0.2 to 0.4 and gm R2 to about 3 to 4, and the gate lines carry 9 and 6 pF. The Miller capacitors and tails of the first cut are kept, so the PTAT loop crosses at 75 to 110 kHz and the CTAT loop at 100 to 175 kHz, below the plan's 0.2 MHz, with 55 to 84 degrees of margin at every corner and crossing. The start-up does not need more, since it hands both loops over near their final state.
 
 ## Resistors
 
