@@ -115,11 +115,15 @@ def test_command_prints_law(tmp_path, capsys):
     assert float(printed["tc2"]) == pytest.approx(PAPER_TC2, rel=1e-5)
 
 
-def test_command_fails_on_garbled_sweep():
-    result = subprocess.run(
-        [sys.executable, "-m", "tools.fitter", str(CASES / "sweep_text_line.dat"),
+def run_fitter(case):
+    return subprocess.run(
+        [sys.executable, "-m", "tools.fitter", str(CASES / case),
          "--length", "21.3", "--width", "1.41"],
         cwd=ROOT, capture_output=True, text=True)
+
+
+def test_command_fails_on_garbled_sweep():
+    result = run_fitter("sweep_text_line.dat")
     assert result.returncode != 0
     assert "not a line of numbers" in result.stderr
     assert result.stdout == ""
@@ -167,10 +171,7 @@ def test_residual_limit_is_10_ppm(error_ppm, fails):
 
 
 def test_command_fails_on_sweep_off_the_law():
-    result = subprocess.run(
-        [sys.executable, "-m", "tools.fitter", str(CASES / "sweep_one_point_high.dat"),
-         "--length", "21.3", "--width", "1.41"],
-        cwd=ROOT, capture_output=True, text=True)
+    result = run_fitter("sweep_one_point_high.dat")
     assert result.returncode != 0
     assert "does not follow the stripe law" in result.stderr
     assert result.stdout == ""
