@@ -22,7 +22,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # Everything, then the main job: the tester's procedure and the eight outputs at tt
 all: rtl main
 
-main: rtl
+main: rtl layout
 	$(SIGNOFF) sim signoff/matte_bias.toml function --corner tt
 
 test: test-python test-rtl signoff

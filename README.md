@@ -10,7 +10,8 @@ Everything is at transistor level on the kit's devices. The test logic is System
  ota_ptat --ptat_g--> core_mirror --ia,ib--> bjt_core Q1 | Q8+R1  --eb (+), ea (-)--> ota_ptat
     ^                     |  --ic------> bjt_core Q3 --ec--------------> ota_ctat (-)
     | vbn                 |  --ibias---> bias --vbn, ptat_c, ctat_c
-    |                     |  --isense--> startup --kick--> ptat_g, tie ctat_g to ptat_g, short rc to ec
+    |                     |  --isense--> startup --hold--> ptat_g onto a replica, ctat_g tied to ptat_g,
+    |                     |                      rc shorted to ec, both OTAs held, until released
  ota_ctat --ctat_g--> ctat_branch --ir2--> bjt_core R2 --rc-----------> ota_ctat (+)
 
  ptat_g/c, ctat_g/c --> output_bank: sum copies with trim segments, cascoded NMOS turnaround,
@@ -23,12 +24,12 @@ Each block is one hand-written subcircuit in circuits/, and circuits/matte_bias.
 
 | Cell | Contents |
 |---|---|
-| bjt_core | Q1, eight Q8, Q3, R1 (two unit stripes) and R2 (27 stripes) of res_high_po 1.41 um, dummy stripes |
-| core_mirror | Cascoded lvt mirror of the core, with copies for Q3, the bias reference and the start-up sense |
-| ota | Two-stage Miller OTA, nfet_01v8_lvt pair, MIM Miller capacitor with a res_high_po nulling resistor |
+| bjt_core | Q1, eight Q8, Q3, R1 (two unit stripes) and R2 (27 stripes) of res_high_po 1.41 um, dummy stripes. Drawn by layout/bjt_core.py |
+| core_mirror | Cascoded mirror of the core in w=0.5 l=16 lvt fingers, with copies for Q3, the bias reference and the start-up sense |
+| ota | Two-stage Miller OTA, nfet_01v8_lvt pair, degenerated pfet_01v8 load, MIM Miller capacitor with a res_high_po nulling resistor, a start-up hold of its first stage |
 | ctat_branch | Cascoded converter device into R2 |
 | bias | OTA tail reference with a current limit and a filtered vbn, cascode lines |
-| startup | Kick on ptat_g, and a tie of ctat_g to ptat_g with rc shorted to ec, held until the sense current is inside its window |
+| startup | Power-up hold set only by a dead core: replica pre-bias of ptat_g, tie of ctat_g with rc shorted to ec, bias injection, released by a delay and a Schmitt trigger |
 | output_bank | PTAT and CTAT sum copies with steered trim segments, cascoded NMOS turnaround, eight-output cascoded PMOS bank |
 | test_mux | Gated 1:1 PTAT and CTAT copies and transmission gates to ITEST |
 | test_ctrl | rtl/test_ctrl.sv, the serial test code |
@@ -48,29 +49,36 @@ A frame is four bits, MSB first on rising TEST_SCK while TEST_CS_N is low. 1001 
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet) in one run of `signoff run signoff/matte_bias.toml`, from the report table that it leaves in build/signoff/matte_bias/spec/table.md. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 125 C, low). The benches are in benches/ and tools/tester.py.
+Every figure below comes from one run of `signoff run signoff/matte_bias.toml` inside `.ci/run` on a clean clone, from the report table that it leaves in build/signoff/matte_bias/spec/table.md. bjt_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their schematics, with wire estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 125 C, low), and two crossings of our own, ss_hot_low (ss, 1.62 V, 125 C, low) and ff_hot_high (ff, 1.98 V, 125 C, high). The benches are in benches/ and tools/tester.py.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Output after trim at 27 C, tt | 9.7 to 10.3 uA | 9.997 uA | tt |
-| Output after trim at 27 C, every corner | 9.7 to 10.3 uA | 10.139 uA (least 9.984) | ff_hot |
-| Error before trim at 27 C (reported) | none | -9.2 to +19.3% | ss_cold, ff_hot |
-| Box variation after trim, -40 to 125 C | 2.5% (stretch 1.5%) | 1.056% | ff_hot |
-| Line, 1.62 to 1.98 V | 1% | 0.182% | ss_cold |
-| Mismatch sigma between outputs, 20 samples | 1% | 0.519% (mean) | tt |
-| Load, 0.3 V to VDD - 0.5 V | 1% | 0.159% | ff_hot |
-| Start-up, output at 90% after a 10 us ramp | 20 us | 20.8 us, missed | ss_cold, -40 C |
-| Start-up injection after release | 10 nA | 0.13 nA | ff_hot, 125 C |
-| Supply current less the outputs | 80 uA | 54.6 uA | tt |
-| PTAT loop phase margin | 45 deg | 58.9 deg | ss_cold |
-| CTAT loop phase margin | 45 deg | 62.7 deg | ss_cold |
-| Trim step error over 16 codes (own row) | 0.5% | 0.051% | ss_cold |
+| Output after trim at 27 C, tt | 9.7 to 10.3 uA | 9.901 uA | tt |
+| Output after trim at 27 C, every corner | 9.7 to 10.3 uA | 9.888 uA (greatest 10.040) | ss_cold |
+| Error before trim at 27 C (reported) | none | -11.5 to +19.9% | ff_hot_high, ss_hot_low |
+| Box variation after trim, -40 to 125 C | 2.5% (stretch 1.5%) | 1.098% | ss_hot_low |
+| Line, 1.62 to 1.98 V | 1% | 0.194% | ss_cold |
+| Mismatch sigma between outputs, 20 samples | 1% | 0.252% (mean) | tt |
+| Load, 0.3 V to VDD - 0.5 V | 1% | 0.184% | ff_hot |
+| Start-up, output at 90% after a 10 us ramp | 20 us | 15.6 us | ss_cold, -40 C |
+| Start-up injection after release | 10 nA | 0.44 nA | ff_hot_high, 125 C |
+| Supply current less the outputs | 80 uA | 52.8 uA | tt |
+| PTAT loop phase margin | 45 deg | 58.4 deg | ss_cold |
+| CTAT loop phase margin | 45 deg | 68.9 deg | ss_cold |
+| Offset sigma of ota_ptat, 20 samples | 1 mV | 0.477 mV | tt |
+| Offset sigma of ota_ctat, 20 samples | 1 mV | 0.800 mV | tt |
+| Trim step error over 16 codes (own row) | 0.5% | 0.027% | ss_cold |
+| Peak output during start-up (own row, reported) | none | 347% | ff_hot_high, -40 C |
+| Mean output after trim, 20 samples (own row) | 9.7 to 10.3 uA | 9.834 uA (greatest 10.143) | tt |
+| Box after trim, 20 samples (own row) | 2.5% | 1.279% | tt |
 
-The model, the logic bench around it and the test logic's flow are not built yet, and the start-up row is missed. signoff/pending lists each with its reason, so the run ends SIGNOFF OPEN. The design failures met so far are in doc/failures.md, and the review of the plan with the run that covers each finding is in doc/design_review.rst.
+signoff/bjt_core.toml judges the drawn core alone: DRC clean in the kit's KLayout deck and in Magic, LVS matched, and its one row, each output after trim at 27 C with the extracted core, met at tt, ss_cold and ff_hot. The core is 87.1 by 35.6 um (3,101 um2), drawn by `make layout` ([picture](doc/bjt_core_layout.png)), and a planted slip in its layout (a dummy strap moved onto an R2 stripe) is caught by LVS. That run ends SIGNOFF PASS.
+
+The model, the logic bench around it and the test logic's flow are not built yet, and signoff/pending lists each with its reason, so the run of signoff/matte_bias.toml ends SIGNOFF OPEN. The start-up still overshoots at the fast corners, because the CTAT loop has to correct I_C after release, which the peak row reports. The design failures met so far are in doc/failures.md. The review of the plan and of the first cut, with the run that covers each finding, is in doc/design_review.rst, the changes to the plan since the first cut in doc/plan_changes.md, and the runs at the crossings of the specification's ranges in doc/crossings.md.
 
 ## Tools
 
-The project needs the `signoff` command, which judges every configuration in signoff/ against the locked limits of the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with its d_cosim and Icarus shim (ivlng), Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy and pytest, and make.
+The project needs the `signoff` command, which judges every configuration in signoff/ against the locked limits of the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with its d_cosim and Icarus shim (ivlng), Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy and pytest, KLayout's Python module (in `$PYTHON_EXE`) for the core layout, Magic and Netgen, which signoff runs for DRC, LVS and extraction, and make.
 
 ## Set-up
 
@@ -79,4 +87,4 @@ make
 make test
 ```
 
-`make` builds the test logic for d_cosim and runs the main job, the tester's procedure and the eight outputs at tt. `make test` runs the Python tests, test_ctrl's unit bench in Icarus, and `signoff run` on every configuration in signoff/. `python3 -m tools.weighting` reruns the sweeps behind R2/R1.
+`make` builds the test logic for d_cosim, draws the core into build/layout/bjt_core.gds and runs the main job, the tester's procedure and the eight outputs at tt. `make test` runs the Python tests, test_ctrl's unit bench in Icarus, and `signoff run` on every configuration in signoff/. `python3 -m tools.weighting` reruns the sweeps behind R2/R1.

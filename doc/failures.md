@@ -81,3 +81,30 @@ The first cut's kick pulled ptat_g to ground while VDD was still low, and its ti
 | Plus 2 uA into ibias while the core is dead, a cascoded sense copy and a Schmitt trigger on the release | t90 13 to 16 us at ss_cold and 9 to 12 us elsewhere; kept |
 
 The CTAT loop still overshoots after release at fast and hot corners, because the tie gives I_C = I_P while the design needs 0.53 to 1.42 times that, and ota_ctat can't correct a 50% error without slewing.
+
+## Loop benches on an unsettled operating point
+
+The loop decks set their operating point by .nodeset, and at ff, 1.98 V the op fell back to a transient op that stopped before rc had settled on ec, so the AC figures were wrong. Nodesets taken from a settled transient made Newton converge only when all of about 180 nodes were set, and ngspice can't load them from a file during a run. The decks now take a transient op after a 10 us supply ramp, read it at 200 and 250 us, and fail unless the two agree. Trapezoidal integration left the core current 0.9 uA off at ss_cold in that state, so they use gear.
+
+## Offset attempts in the loop amplifier
+
+| Attempt | Result |
+|---|---|
+| Degenerated load and degenerated output device, pfet_01v8 | 0.60 and 0.67 mV, but 0.27 mV of systematic offset, 20 and 10 degrees at tt and a latch at 36 uA at ss_cold |
+| Degenerated lvt load and output device | Both loops oscillated, 0.55 V peak to peak on ptat_g |
+| Degenerated load with the first cut's output device | Stable, but 0.45 to 0.74 mV of systematic offset and 0.11 V left on the pair at ss_cold |
+| 400 um2 pair in ota_ctat | CTAT margin 52 degrees at tt and 44 at ss_cold |
+
+The kept design degenerates the load only, runs it at a quarter of the output device's finger density so the second stage stays balanced, and uses 20/20 and 14/14 pairs.
+
+## Layout against the schematic
+
+LVS refused the schematic of bjt_core while it still had its wire-estimate capacitors, which no layout draws, so they were removed once the core was drawn. The first draw had 172 contact spacing errors from guard-ring contacts at the licon pitch (0.34 um) under mcon, now at 0.36 um, and off-grid points from halving odd coordinates, now snapped to 5 nm.
+
+## Trim steps read on a code edge
+
+The settle check of the trim bench first failed at code 14 at tt, because its reading window ended on the edge to code 15. The windows now end 0.25 us before the next code, and each code is held 6 us, since code 8 at ss_cold still moved by 0.021% in a 4 us hold.
+
+## Bank block benches with the new finger
+
+bank_line and bank_load, which emulate the gate lines with ideal sources, stop with 'timestep too small' at the end of the supply ramp since the emulation uses the w=0.5 l=16 finger. A wider drop in the emulation and gear integration did not help. No row reads them, and the transistor-level line and load benches cover the bank. They stay open.
