@@ -10,8 +10,8 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "circuits" / "bjt_core.sp"
-KIT_GDS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
-KIT_LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+KIT_GDS = Path("sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds")
+KIT_LAYERS = Path("sky130A/libs.tech/klayout/tech/sky130A.lyp")
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 RESISTOR = "sky130_fd_pr__res_high_po_1p41"
 
@@ -292,7 +292,7 @@ def build(lengths):
     top = layout.create_cell("bjt_core")
 
     kit = db.Layout()
-    kit.read(str(KIT_GDS))
+    kit.read(str(kit_path(KIT_GDS)))
     pnp = layout.create_cell(PNP_CELL)
     pnp.copy_tree(kit.cell(PNP_CELL))
     draw = Drawing(layout, top)
@@ -352,10 +352,20 @@ def save_image(gds, image):
 
     view = lay.LayoutView()
     view.load_layout(str(gds))
-    view.load_layer_props(str(KIT_LAYERS))
+    view.load_layer_props(str(kit_path(KIT_LAYERS)))
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(image), 900, 600)
+
+
+def kit_path(relative):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("PDK_ROOT is not set")
+    path = Path(root) / relative
+    if not path.is_file():
+        sys.exit(f"{path}: not found")
+    return path
 
 
 def main():
