@@ -51,7 +51,7 @@ xmh hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=
 * W/L, fed from a resistor, so the core sits near its nominal current with no
 * dead zone for ota_ptat to slew across. VDD less a VSG over a poly resistor
 * follows the core's own current over the corners within about 40%, and the
-* 30 uA diode is stiff enough to override both OTA output stages. The pfet
+* 20 uA diode is stiff enough to override both OTA output stages. The pfet
 * switch is standard VT, because an lvt one leaks 13 nA from the idle replica
 * into ptat_g at 125 C.
 xrep rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12 mult=12
