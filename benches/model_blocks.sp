@@ -1,0 +1,106 @@
+* Block runs for the chip model, wired as in matte_bias with ideal loop amplifiers
+* tools.model puts the corner's header and netlist in front of this body.
+vsupply vdd 0 {vdd}
+
+* core, its mirror, the converter and the bias lines
+xcore ea eb ec rc 0 bjt_core
+xmir ptat_g ptat_c ia ib ec ibias isense vdd core_mirror
+vpa ia ea 0
+vpb ib eb 0
+xctat ctat_g ctat_c ir2 vdd ctat_branch
+vpr ir2 rc 0
+xbias ibias vbn ptat_c ctat_c vdd 0 bias
+vsense isense 0 0.6
+
+* Ideal loop amplifiers
+* They stand in for ota_ptat and ota_ctat only here, so that the figures are
+* the blocks' own, free of the amplifiers' offset. The output swings between
+* the rails like the OTA's. An unbounded source also solves with the gate
+* line at hundreds of volts, and a gain of 1e5 leaves a few uV between the
+* inputs.
+bptat ptat_g 0 v = {vdd/2} * (1 + tanh(1e5 * (v(eb) - v(ea))))
+bctat ctat_g 0 v = {vdd/2} * (1 + tanh(1e5 * (v(rc) - v(ec))))
+
+* bank at code 8 and the test copies
+xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
++ vdd 0 output_bank
+xmux ptat_g ptat_c ctat_g ctat_c sel_ptat sel_ctat itest vdd 0 test_mux
+vsel_ptat sel_ptat 0 {vdd}
+vsel_ctat sel_ctat 0 0
+vitest itest 0 0.6
+
+* Loads
+* Outputs 0 to 6 into the harness's diode-connected nfets, output 7 held by a
+* source for the output-voltage sweep.
+vprobe0 iout0 load0 0
+vprobe1 iout1 load1 0
+vprobe2 iout2 load2 0
+vprobe3 iout3 load3 0
+vprobe4 iout4 load4 0
+vprobe5 iout5 load5 0
+vprobe6 iout6 load6 0
+vprobe7 iout7 force7 0
+xload0 load0 load0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload3 load3 load3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload4 load4 load4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload5 load5 load5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload6 load6 load6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vforce7 force7 0 0.6
+
+* one unit stripe alone, for the fitter
+xstripe stripe 0 0 sky130_fd_pr__res_high_po_1p41 l=21.5
+istripe 0 stripe 1u
+
+.control
+set num_threads=1
+set wr_singlescale
+
+* Operating point at the corner
+op
+let supply = v(vdd)
+set supply = "$&supply"
+let top = supply - 0.5
+set top = "$&top"
+let vload = v(load0)
+echo "load_voltage = $&vload"
+let iptat = i(vpa)
+let itest_ptat = i(vitest)
+echo "ptat_branch = $&iptat"
+echo "ptat_copy = $&itest_ptat"
+
+* Temperature, PTAT copy on ITEST
+* Every point needs gmin stepping, about 2 s at each, so the grid is coarse.
+dc temp -40 125 15
+let dveb = v(ea) - v(xcore.e8)
+let veb = v(ec)
+let iptat = i(vpa)
+let ictat = i(vpr)
+let iout = (i(vprobe0) + i(vprobe1) + i(vprobe2) + i(vprobe3) + i(vprobe4) + i(vprobe5) + i(vprobe6)) / 7
+let stripe = v(stripe) / 1u
+let loop_error = abs(v(eb) - v(ea)) + abs(v(rc) - v(ec))
+wrdata model_temperature.dat dveb veb iptat ictat iout stripe loop_error
+
+* CTAT copy on ITEST at the corner
+alter vsel_ptat dc = 0
+alter vsel_ctat dc = $supply
+op
+let ictat = i(vpr)
+let itest_ctat = i(vitest)
+echo "ctat_branch = $&ictat"
+echo "ctat_copy = $&itest_ctat"
+
+* Supply at the corner's temperature
+alter vsel_ctat dc = 0
+dc vsupply 1.62 1.98 0.09
+let iout = (i(vprobe0) + i(vprobe1) + i(vprobe2) + i(vprobe3) + i(vprobe4) + i(vprobe5) + i(vprobe6)) / 7
+wrdata model_supply.dat iout
+
+* Output voltage of IOUT7 at the corner's supply and temperature
+let step = ($top - 0.3) / 4
+set step = "$&step"
+dc vforce7 0.3 $top $step
+let iout7 = i(vprobe7)
+wrdata model_output.dat iout7
+.endc

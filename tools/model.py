@@ -1,0 +1,330 @@
+"""The chip model's parameters from block runs, and the model against the transistors.
+
+Run from the project root as a signoff command bench: `python3 -m tools.model`.
+"""
+
+import argparse
+import math
+import shutil
+import subprocess
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tools import fitter, measure, tester
+from tools.measure import TARGET_CURRENT, MeasurementError
+from tools.trim import CODE_MAX, trim_code
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "benches" / "model_blocks.sp"
+MODEL_BENCH = ROOT / "benches" / "model_tb.sv"
+MODEL_SOURCES = [ROOT / "rtl" / "test_ctrl.sv", ROOT / "rtl" / "matte_bias_model.sv"]
+
+KELVIN = 273.15
+ROOM = 27.0
+VEB_REFERENCE_KELVIN = 300.15
+UNIT_LENGTH = 21.5
+STRIPE_WIDTH = 1.41
+TEMPERATURES = tester.BOX_TEMPERATURES
+
+# The laws must follow the block runs far closer than the 0.5% agreement
+# asked of the model, so that what the comparison finds is the circuit's.
+# 0.02% of a branch current is a tenth of a millivolt of VEB.
+FIT_LIMIT = 2e-4
+
+# The ideal loop amplifiers leave a few uV between their inputs. 100 uV
+# would already move I_P by 0.2%, so the block run fails there.
+LOOP_ERROR_LIMIT = 1e-4
+
+MODEL_TIMEOUT = 120
+
+
+class ModelError(MeasurementError):
+    """A block run, fit or model run that the bench cannot use."""
+
+
+@dataclass(frozen=True)
+class ModelParameters:
+    STRIPE_SHEET: float
+    STRIPE_TC1: float
+    STRIPE_TC2: float
+    STRIPE_TNOM: float
+    DVEB_SLOPE: float
+    DVEB_CURVATURE: float
+    DVEB_OFFSET: float
+    VEB_GAP: float
+    VEB_SLOPE: float
+    VEB_CURVATURE: float
+    GAIN: float
+    GAIN_TC1: float
+    GAIN_TC2: float
+    TEST_PTAT_GAIN: float
+    TEST_CTAT_GAIN: float
+    SUPPLY_COEFFICIENT: float
+    SUPPLY_REFERENCE: float
+    OUTPUT_COEFFICIENT: float
+    OUTPUT_REFERENCE: float
+
+
+# Fits
+
+def least_squares(design, values, name):
+    """Coefficients of a linear least-squares fit and the worst relative residual."""
+    design = np.asarray(design, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or design.shape[0] != values.size:
+        raise ModelError(f"{name}: columns of unequal length")
+    if values.size < design.shape[1] + 2:
+        raise ModelError(f"{name}: {values.size} points are too few for the fit")
+    if not (np.all(np.isfinite(design)) and np.all(np.isfinite(values))):
+        raise ModelError(f"{name}: a value is not a finite number")
+    if np.any(values == 0):
+        raise ModelError(f"{name}: a value is zero")
+    coefficients, *_ = np.linalg.lstsq(design, values, rcond=None)
+    residual = float(np.max(np.abs(design @ coefficients / values - 1.0)))
+    if residual > FIT_LIMIT:
+        raise ModelError(f"{name}: the law misses a point by {residual * 100:.3g}%, "
+                         f"more than {FIT_LIMIT * 100:g}%")
+    return coefficients
+
+
+def fit_dveb(kelvin, dveb):
+    """DVEB_SLOPE, DVEB_CURVATURE and DVEB_OFFSET of dVEB = T (slope + curvature (T - T0)) + offset.
+
+    The pair's dVEB/T rises by about 0.7% from -40 to 125 C, because I_P
+    rises with it, so a straight PTAT law misses by 0.1%.
+    """
+    kelvin = np.asarray(kelvin, dtype=float)
+    design = np.column_stack([kelvin, kelvin * (kelvin - VEB_REFERENCE_KELVIN),
+                              np.ones_like(kelvin)])
+    slope, curvature, offset = least_squares(design, dveb, "dVEB")
+    return float(slope), float(curvature), float(offset)
+
+
+def fit_veb(kelvin, veb):
+    """VEB_GAP, VEB_SLOPE and VEB_CURVATURE of VEB = gap + slope T + curvature T ln(T/T0)."""
+    kelvin = np.asarray(kelvin, dtype=float)
+    if np.any(kelvin <= 0):
+        raise ModelError("VEB: a temperature is not above absolute zero")
+    design = np.column_stack([np.ones_like(kelvin), kelvin,
+                              kelvin * np.log(kelvin / VEB_REFERENCE_KELVIN)])
+    gap, slope, curvature = least_squares(design, veb, "VEB")
+    return float(gap), float(slope), float(curvature)
+
+
+def fit_gain(celsius, gain):
+    """GAIN, GAIN_TC1 and GAIN_TC2 of G (1 + tc1 dT + tc2 dT^2) about 27 C."""
+    delta = np.asarray(celsius, dtype=float) - ROOM
+    g0, g1, g2 = least_squares(np.column_stack([np.ones_like(delta), delta, delta**2]),
+                               gain, "gain")
+    if g0 <= 0:
+        raise ModelError(f"gain: the fitted gain at 27 C is not positive ({g0:g})")
+    return float(g0), float(g1 / g0), float(g2 / g0)
+
+
+def relative_slope(x, y, at, name):
+    """Slope of a straight-line fit of y against x, over y at x = at."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not x.min() <= at <= x.max():
+        raise ModelError(f"{name}: {at:g} lies outside the sweep, {x.min():g} to {x.max():g}")
+    slope, offset = least_squares(np.column_stack([x, np.ones_like(x)]), y, name)
+    return float(slope / (slope * at + offset))
+
+
+# Block runs
+
+def split_columns(path, names):
+    """Vectors of a wrdata file written with wr_singlescale, by name, and the scale."""
+    columns = measure.read_wrdata(path)
+    if len(columns) != len(names) + 1:
+        raise ModelError(f"{path}: {len(columns)} columns, expected {len(names) + 1}")
+    scale = columns[0]
+    if np.any(np.diff(scale) <= 0):
+        raise ModelError(f"{path}: the sweep is not in rising order")
+    return scale, dict(zip(names, columns[1:]))
+
+
+def block_parameters(directory, vdd):
+    """Model parameters from the files and log of a block run."""
+    directory = Path(directory)
+    log = (directory / "blocks.log").read_text(errors="replace")
+    values = measure.read_log_values(log, ["load_voltage", "ptat_branch", "ptat_copy",
+                                           "ctat_branch", "ctat_copy"])
+    celsius, sweep = split_columns(
+        directory / "model_temperature.dat",
+        ["dveb", "veb", "iptat", "ictat", "iout", "stripe", "loop_error"])
+    worst_loop = float(np.max(sweep["loop_error"]))
+    if worst_loop > LOOP_ERROR_LIMIT:
+        raise ModelError(f"the ideal loops left {worst_loop * 1e6:.3g} uV between their "
+                         f"inputs, more than {LOOP_ERROR_LIMIT * 1e6:g} uV")
+    for name in ("iptat", "ictat", "iout"):
+        if np.any(sweep[name] <= 0):
+            raise ModelError(f"block run: {name} is not positive at every temperature")
+
+    kelvin = celsius + KELVIN
+    law = fitter.fit_stripe(celsius, sweep["stripe"], UNIT_LENGTH, STRIPE_WIDTH)
+    dveb_slope, dveb_curvature, dveb_offset = fit_dveb(kelvin, sweep["dveb"])
+    veb_gap, veb_slope, veb_curvature = fit_veb(kelvin, sweep["veb"])
+    gain, gain_tc1, gain_tc2 = fit_gain(celsius, sweep["iout"] / (sweep["iptat"] + sweep["ictat"]))
+
+    supply, supply_sweep = split_columns(directory / "model_supply.dat", ["iout"])
+    output, output_sweep = split_columns(directory / "model_output.dat", ["iout7"])
+    for name, branch in (("ptat", "ptat_branch"), ("ctat", "ctat_branch")):
+        if values[branch] <= 0:
+            raise ModelError(f"block run: the {name} branch carries {values[branch]:g} A")
+
+    return ModelParameters(
+        STRIPE_SHEET=law.rsh, STRIPE_TC1=law.tc1, STRIPE_TC2=law.tc2, STRIPE_TNOM=law.tnom,
+        DVEB_SLOPE=dveb_slope, DVEB_CURVATURE=dveb_curvature, DVEB_OFFSET=dveb_offset,
+        VEB_GAP=veb_gap, VEB_SLOPE=veb_slope, VEB_CURVATURE=veb_curvature,
+        GAIN=gain, GAIN_TC1=gain_tc1, GAIN_TC2=gain_tc2,
+        TEST_PTAT_GAIN=values["ptat_copy"] / values["ptat_branch"],
+        TEST_CTAT_GAIN=values["ctat_copy"] / values["ctat_branch"],
+        SUPPLY_COEFFICIENT=relative_slope(supply, supply_sweep["iout"], vdd, "supply"),
+        SUPPLY_REFERENCE=vdd,
+        OUTPUT_COEFFICIENT=relative_slope(output, output_sweep["iout7"],
+                                          values["load_voltage"], "output voltage"),
+        OUTPUT_REFERENCE=values["load_voltage"])
+
+
+def run_blocks(context, directory):
+    header, netlist, vdd = context
+    if not BLOCKS.is_file():
+        raise ModelError(f"{BLOCKS}: file not found")
+    text = "\n".join(["Block runs for the chip model", tester.header_at(header, ROOM), netlist,
+                      BLOCKS.read_text(), ".end", ""])
+    tester.run_deck(text, directory, "blocks")
+    return block_parameters(directory, vdd)
+
+
+# Model run
+
+def parameter_lines(parameters):
+    """The model's parameter overrides, one `.NAME(value)` a line."""
+    items = list(asdict(parameters).items())
+    for name, value in items:
+        if not math.isfinite(value):
+            raise ModelError(f"parameter {name} is not a finite number: {value!r}")
+    return ",\n".join(f"        .{name}({value:.9g})" for name, value in items) + "\n"
+
+
+def read_model_log(text):
+    """Tester readings and the output against temperature and code, from the model bench."""
+    readings = measure.read_log_values(text, ["itest_ptat", "itest_ctat", "itest_iddq"])
+    lines = text.splitlines()
+    if "model bench done" not in (line.strip() for line in lines):
+        raise ModelError("the model bench did not finish")
+    curves = {}
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0] != "iout":
+            continue
+        try:
+            if len(fields) != 4:
+                raise ValueError
+            celsius, code, current = float(fields[1]), int(fields[2]), float(fields[3])
+        except ValueError:
+            raise ModelError(f"model bench: not an output line: {line.strip()!r}") from None
+        if not math.isfinite(current):
+            raise ModelError(f"model bench: output is not finite: {line.strip()!r}")
+        curves.setdefault(code, {})
+        if celsius in curves[code]:
+            raise ModelError(f"model bench: {celsius:g} C, code {code} given twice")
+        curves[code][celsius] = current
+    expected = [float(celsius) for celsius in TEMPERATURES]
+    for code in range(CODE_MAX + 1):
+        if sorted(curves.get(code, {})) != expected:
+            raise ModelError(f"model bench: code {code} lacks a temperature")
+    return readings, {code: [curves[code][celsius] for celsius in expected]
+                      for code in range(CODE_MAX + 1)}
+
+
+def run_model(parameters, vdd, directory):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if iverilog is None or vvp is None:
+        raise ModelError("iverilog and vvp must be on the PATH")
+    directory = Path(directory)
+    (directory / "model_parameters.svh").write_text(parameter_lines(parameters))
+    compiled = directory / "model_tb.vvp"
+    sources = [str(path) for path in [*MODEL_SOURCES, MODEL_BENCH]]
+    result = subprocess.run([iverilog, "-g2012", "-I", str(directory), "-s", "model_tb",
+                             "-o", str(compiled), *sources],
+                            capture_output=True, text=True, timeout=MODEL_TIMEOUT)
+    if result.returncode != 0:
+        raise ModelError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    result = subprocess.run([vvp, "-n", str(compiled), f"+vdd={vdd:.6g}",
+                             f"+load={parameters.OUTPUT_REFERENCE:.6g}"],
+                            capture_output=True, text=True, timeout=MODEL_TIMEOUT)
+    log = result.stdout + result.stderr
+    (directory / "model_tb.log").write_text(log)
+    if result.returncode != 0:
+        raise ModelError(f"vvp failed (exit {result.returncode})")
+    return read_model_log(log)
+
+
+# Comparison
+
+def max_error_pct(model, transistors):
+    """Largest difference between two curves, in % of 10 uA."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.shape != transistors.shape or model.size == 0:
+        raise ModelError("the model and transistor curves differ in length")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
+        raise ModelError("a current is not a finite number")
+    return float(np.max(np.abs(model - transistors)) / TARGET_CURRENT * 100.0)
+
+
+def transistor_curve(context, directory, code):
+    """Mean of the eight outputs at each temperature, or None and the reason."""
+    means = []
+    for celsius in TEMPERATURES:
+        outputs, reason = tester.trimmed_outputs(context, directory, code, celsius,
+                                                 f"transistors_{celsius:+d}")
+        if outputs is None:
+            return None, reason
+        means.append(sum(outputs) / len(outputs))
+    return means, ""
+
+
+def model_bench():
+    context, directory = tester.signoff_context()
+    vdd = context[2]
+    parameters = run_blocks(context, directory / "blocks")
+    readings, curves = run_model(parameters, vdd, directory)
+
+    # Tester's code from the model's own ITEST readings
+    code = trim_code(readings["itest_ptat"], readings["itest_ctat"]).code
+    model = curves[code]
+    room = TEMPERATURES.index(int(ROOM))
+    print(f"code = {code}")
+    print(f"model_iout_ua = {model[room] * 1e6:.5f}")
+    print(f"model_box_pct = {measure.box_variation_pct(list(TEMPERATURES), model):.4f}")
+
+    transistors, reason = transistor_curve(context, directory, code)
+    if transistors is None:
+        print(reason)
+        print("max_err_pct = 100")
+        return
+    for celsius, model_current, transistor_current in zip(TEMPERATURES, model, transistors):
+        print(f"at {celsius:+d} C the model gives {model_current * 1e6:.4f} uA "
+              f"and the transistors {transistor_current * 1e6:.4f} uA")
+    print(f"max_err_pct = {max_error_pct(model, transistors):.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tools.model")
+    parser.parse_args(argv)
+    try:
+        model_bench()
+    except (tester.TesterError, MeasurementError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
