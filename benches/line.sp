@@ -16,6 +16,7 @@ vitest itest 0 0.6
 
 .control
 tran 0.2u 160u
+wrdata line_supply.dat v(vdd) i(vprobe0)
 meas tran low_out0 find i(vprobe0) at=49u
 meas tran low_out1 find i(vprobe1) at=49u
 meas tran low_out2 find i(vprobe2) at=49u

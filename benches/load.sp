@@ -15,9 +15,11 @@ vhold hold 0 pwl(0 0.3 50u 0.3 130u {vdd-0.5} 160u {vdd-0.5})
 .include benches/harness.inc
 .include benches/hold.inc
 .save v(vdd) v(temperature) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7) i(vdd) i(vitest) v(xdut.rc) v(xdut.ec) v(xdut.hold) @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
+.save v(iout0)
 
 .control
 tran 0.2u 160u
+wrdata load_output.dat v(iout0) i(vprobe0)
 meas tran low_out0 find i(vprobe0) at=49u
 meas tran low_out1 find i(vprobe1) at=49u
 meas tran low_out2 find i(vprobe2) at=49u

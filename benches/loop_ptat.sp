@@ -113,6 +113,7 @@ if $valid = 1
   let loop = -1/(1-1/(2*(i1*v2-v1*i2)+v1+i2))
   let mag = abs(loop)
   let phase = cph(loop)*180/pi
+  wrdata loop_ptat.dat db(loop) phase
   meas ac ugf_hz when mag=1 fall=1
   meas ac phase_ugf find phase at=ugf_hz
   let lf_gain = real(loop[0])

@@ -17,6 +17,7 @@ vitest itest 0 0.6
 
 .control
 tran 0.05u 80u
+wrdata startup_wave.dat v(vdd) i(vprobe0)
 meas tran end_out0 find i(vprobe0) at=79u
 meas tran end_out1 find i(vprobe1) at=79u
 meas tran end_out2 find i(vprobe2) at=79u
