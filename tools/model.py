@@ -128,6 +128,8 @@ def relative_slope(x, y, at, name):
     """Slope of a straight-line fit of y against x, over y at x = at."""
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
+    if x.size == 0 or x.shape != y.shape:
+        raise ModelError(f"{name}: columns empty or of unequal length")
     if not x.min() <= at <= x.max():
         raise ModelError(f"{name}: {at:g} lies outside the sweep, {x.min():g} to {x.max():g}")
     slope, offset = least_squares(np.column_stack([x, np.ones_like(x)]), y, name)
@@ -150,9 +152,9 @@ def split_columns(path, names):
 def block_parameters(directory, vdd):
     """Model parameters from the files and log of a block run."""
     directory = Path(directory)
-    log = (directory / "blocks.log").read_text(errors="replace")
-    values = measure.read_log_values(log, ["load_voltage", "ptat_branch", "ptat_copy",
-                                           "ctat_branch", "ctat_copy"])
+    values = measure.read_log_file(directory / "blocks.log",
+                                   ["load_voltage", "ptat_branch", "ptat_copy",
+                                    "ctat_branch", "ctat_copy"])
     celsius, sweep = split_columns(
         directory / "model_temperature.dat",
         ["dveb", "veb", "iptat", "ictat", "iout", "stripe", "loop_error"])
@@ -172,9 +174,9 @@ def block_parameters(directory, vdd):
 
     supply, supply_sweep = split_columns(directory / "model_supply.dat", ["iout"])
     output, output_sweep = split_columns(directory / "model_output.dat", ["iout7"])
-    for name, branch in (("ptat", "ptat_branch"), ("ctat", "ctat_branch")):
-        if values[branch] <= 0:
-            raise ModelError(f"block run: the {name} branch carries {values[branch]:g} A")
+    for name in ("ptat_branch", "ptat_copy", "ctat_branch", "ctat_copy"):
+        if values[name] <= 0:
+            raise ModelError(f"block run: {name} carries {values[name]:g} A")
 
     return ModelParameters(
         STRIPE_SHEET=law.rsh, STRIPE_TC1=law.tc1, STRIPE_TC2=law.tc2, STRIPE_TNOM=law.tnom,
@@ -230,6 +232,8 @@ def read_model_log(text):
             raise ModelError(f"model bench: not an output line: {line.strip()!r}") from None
         if not math.isfinite(current):
             raise ModelError(f"model bench: output is not finite: {line.strip()!r}")
+        if not 0 <= code <= CODE_MAX:
+            raise ModelError(f"model bench: no such code: {line.strip()!r}")
         curves.setdefault(code, {})
         if celsius in curves[code]:
             raise ModelError(f"model bench: {celsius:g} C, code {code} given twice")
