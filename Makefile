@@ -12,7 +12,7 @@ RTL_TOP := test_ctrl
 RTL_BENCH := tests/rtl/test_ctrl_tb.sv
 RTL_BENCH_TOP := test_ctrl_tb
 
-.PHONY: all rtl main test test-python test-rtl signoff clean
+.PHONY: all rtl main test test-python test-rtl signoff flow datasheet clean
 
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -65,6 +65,20 @@ PYTHON_EXE ?= python3
 .PHONY: layout
 layout:
 	$(PYTHON_EXE) layout/bjt_core.py --out $(BUILD)/layout/bjt_core.gds
+
+# test_ctrl through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) -m tools.flow
+
+# Datasheet plots in doc/ and their figures in build/datasheet/figures.md, from
+# the box at every corner and the curve benches at tt. --samples 0 leaves out
+# the mismatch samples that the box's own rows would add.
+DATASHEET := $(BUILD)/datasheet
+DATASHEET_CORNERS := tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high
+datasheet: rtl layout
+	$(SIGNOFF) sim signoff/matte_bias.toml box --corner $(DATASHEET_CORNERS) --samples 0 -j $$(nproc) --out $(DATASHEET)/box
+	$(SIGNOFF) sim signoff/matte_bias.toml line load startup loop_ptat loop_ctat noise --corner tt --samples 0 -j $$(nproc) --out $(DATASHEET)/tt
+	$(PYTHON) -m tools.datasheet --runs $(DATASHEET) --doc doc
 
 clean:
 	rm -rf $(BUILD)

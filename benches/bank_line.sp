@@ -1,8 +1,10 @@
 output bank, supply from 1.62 to 1.98 V
 
 * Supply
-* It ramps to the corner's supply, settles, drops to 1.62 V and climbs to 1.98 V in 100 us.
-vdd vdd 0 pwl(0 0 10u {vdd} 30u {vdd} 40u 1.62 140u 1.98)
+* Swept in DC from 1.62 to 1.98 V. The ideal gate-line emulation has no dead
+* state, and its transient stopped on 'timestep too small' at the end of a
+* supply ramp once the finger became w=0.5 l=16.
+vdd vdd 0 {vdd}
 vbank vdd vdd_bank 0
 
 * PTAT and CTAT gate lines, tracking the supply
@@ -37,18 +39,18 @@ xload7 load7 load7 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 p
 
 .control
 set num_threads=1
-tran 0.2u 140u
+dc vdd 1.62 1.98 0.02
 let iout = (i(vsense0) + i(vsense1) + i(vsense2) + i(vsense3) + i(vsense4) + i(vsense5) + i(vsense6) + i(vsense7))/8
 let vds = v(xdut.turnaround_out_drain)
 let vds_cascode = v(xdut.bank_g) - v(xdut.turnaround_out_drain)
 let idd = i(vbank) - 8*iout
-meas tran iout_max max iout from=40u to=140u
-meas tran iout_min min iout from=40u to=140u
-meas tran iout_average avg iout from=40u to=140u
-meas tran vds_min min vds from=40u to=140u
-meas tran vds_max max vds from=40u to=140u
-meas tran vds_cascode_min min vds_cascode from=40u to=140u
-meas tran idd_max max idd from=40u to=140u
+meas dc iout_max max iout
+meas dc iout_min min iout
+meas dc iout_average avg iout
+meas dc vds_min min vds
+meas dc vds_max max vds
+meas dc vds_cascode_min min vds_cascode
+meas dc idd_max max idd
 let change = 100*(iout_max - iout_min)/iout_average
 let iout_ua = 1e6*iout_average
 let idd_ua = 1e6*idd_max

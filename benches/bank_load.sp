@@ -1,7 +1,7 @@
 output bank, one output from 0.3 V to VDD - 0.5 V
 
 * Supply
-vdd vdd 0 pwl(0 0 10u {vdd})
+vdd vdd 0 {vdd}
 vbank vdd vdd_bank 0
 
 * PTAT and CTAT gate lines
@@ -17,8 +17,10 @@ xdut ptat_g ptat_c ctat_g ctat_c trim0 trim1 trim2 trim3
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd_bank 0 output_bank
 
 * Output 0 held by the sweep source
-* It rests at 0.3 V while the supply ramps and settles, then climbs to VDD - 0.5 V in 100 us.
-vhold iout0 0 pwl(0 0 10u 0.3 40u 0.3 140u {vdd-0.5})
+* Swept in DC from 0.3 V to VDD - 0.5 V. The ideal gate-line emulation has no
+* dead state, and its transient stopped on 'timestep too small' at the end of
+* the supply ramp once the finger became w=0.5 l=16.
+vhold iout0 0 0.3
 
 * Other outputs into their next stages, diode-connected nfets
 vsense1 iout1 load1 0
@@ -38,12 +40,15 @@ xload7 load7 load7 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 p
 
 .control
 set num_threads=1
-tran 0.2u 140u
-meas tran iout_max max i(vhold) from=40u to=140u
-meas tran iout_min min i(vhold) from=40u to=140u
-meas tran iout_average avg i(vhold) from=40u to=140u
-meas tran iout_bottom find i(vhold) at=40u
-meas tran iout_top find i(vhold) at=140u
+op
+let top = v(vdd) - 0.5
+set top = "$&top"
+dc vhold 0.3 $top 0.02
+meas dc iout_max max i(vhold)
+meas dc iout_min min i(vhold)
+meas dc iout_average avg i(vhold)
+let iout_bottom = i(vhold)[0]
+let iout_top = i(vhold)[length(i(vhold)) - 1]
 let change = 100*(iout_max - iout_min)/iout_average
 let iout_ua = 1e6*iout_average
 let iout_bottom_ua = 1e6*iout_bottom

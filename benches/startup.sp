@@ -45,10 +45,13 @@ let end_share = 0.486 - 1.466e-3*(end_temp - 27) + 3.9e-7*(end_temp - 27)^2
 let end_icnom = end_share*mean(end_outs)
 let end_alive = end_alive and (end_ictat gt 0.8*end_icnom) and (end_ictat lt 1.2*end_icnom)
 let end_alive = end_alive and (abs(end_rc - end_ec) lt 0.02) and (end_kick lt end_vdd/2)
+* A crossing that is not found leaves the value set before it: 1 s for the
+* rise, which fails the row, and none for an overshoot that never happened.
 let t90 = 0
 let k = 0
 while k lt 8
   let target = 0.9*end_outs[k]
+  let t_cross = 1
   meas tran t_cross when i(vprobe$&k)=$&target rise=last
   if t_cross gt t90
     let t90 = t_cross
@@ -61,6 +64,7 @@ let settle = 0
 let k = 0
 while k lt 8
   let upper = 1.1*end_outs[k]
+  let t_fall = 0
   meas tran t_fall when i(vprobe$&k)=$&upper fall=last
   if t_fall gt settle
     let settle = t_fall

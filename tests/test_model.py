@@ -145,6 +145,16 @@ def test_relative_slope_bad_input_fails():
         relative_slope(SUPPLY, current, 1.8, "supply")
 
 
+def test_relative_slope_takes_a_small_bend():
+    # A line may miss by 0.1%, where the laws of the core must hold 0.02%
+    current = 10e-6 * (1 + 4e-3 * (SUPPLY - 1.8))
+    current[-1] *= 1.0005
+    assert relative_slope(SUPPLY, current, 1.8, "supply") > 0
+    current[-1] *= 1.002
+    with pytest.raises(ModelError, match="more than 0.1%"):
+        relative_slope(SUPPLY, current, 1.8, "supply")
+
+
 # Model against transistors
 
 @pytest.mark.parametrize("model", [

@@ -67,6 +67,12 @@ Every figure below comes from one run of `signoff run signoff/matte_bias.toml` i
 | CTAT loop phase margin | 45 deg | 68.9 deg | ss_cold |
 | Offset sigma of ota_ptat, 20 samples | 1 mV | 0.477 mV | tt |
 | Offset sigma of ota_ctat, 20 samples | 1 mV | 0.800 mV | tt |
+| Chip model against transistors, -40 to 125 C | 0.5% of 10 uA | 0.149% | ss_hot_low |
+| Logic bench failures (model and test_ctrl in Icarus) | 0 | 0 | no corner |
+| Unknown outputs after reset (Icarus) | 0 | 0 | no corner |
+| Route violations of test_ctrl (OpenROAD) | 0 | 0 | once |
+| Setup slack of test_ctrl, slow and fast, 5% derate | 0 ns | 44.61 ns | slow |
+| Hold slack of test_ctrl, slow and fast, 5% derate | 0 ns | 0.105 ns | fast |
 | Trim step error over 16 codes (own row) | 0.5% | 0.027% | ss_cold |
 | Peak output during start-up (own row, reported) | none | 347% | ff_hot_high, -40 C |
 | Mean output after trim, 20 samples (own row) | 9.7 to 10.3 uA | 9.834 uA (greatest 10.143) | tt |
@@ -74,11 +80,11 @@ Every figure below comes from one run of `signoff run signoff/matte_bias.toml` i
 
 signoff/bjt_core.toml judges the drawn core alone: DRC clean in the kit's KLayout deck and in Magic, LVS matched, and its one row, each output after trim at 27 C with the extracted core, met at tt, ss_cold and ff_hot. The core is 87.1 by 35.6 um (3,101 um2), drawn by `make layout` ([picture](doc/bjt_core_layout.png)), and a planted slip in its layout (a dummy strap moved onto an R2 stripe) is caught by LVS. That run ends SIGNOFF PASS.
 
-The model, the logic bench around it and the test logic's flow are not built yet, and signoff/pending lists each with its reason, so the run of signoff/matte_bias.toml ends SIGNOFF OPEN. The start-up still overshoots at the fast corners, because the CTAT loop has to correct I_C after release, which the peak row reports. The design failures met so far are in doc/failures.md. The review of the plan and of the first cut, with the run that covers each finding, is in doc/design_review.rst, the changes to the plan since the first cut in doc/plan_changes.md, and the runs at the crossings of the specification's ranges in doc/crossings.md.
+The datasheet for an SoC integrator, with the ports, pin timing, test protocol, trim procedure, noise, main curves and integration notes, is [doc/datasheet.md](doc/datasheet.md). signoff/matte_bias.toml also plants three faults: R2's long stripe entered as 8.5 um, which only the chip model sees, the start-up's replica and injection left out, which leaves the core dead, and the key compared one bit late in test_ctrl. The run ends SIGNOFF OPEN, because signoff/pending still lists the bank's own block benches, which stop in their ideal gate-line emulation and which no row reads. The start-up still overshoots at the fast corners, because the CTAT loop has to correct I_C after release, which the peak row reports. The design failures met so far are in doc/failures.md. The review of the plan and of the first cut, with the run that covers each finding, is in doc/design_review.rst, the changes to the plan since the first cut in doc/plan_changes.md, and the runs at the crossings of the specification's ranges in doc/crossings.md.
 
 ## Tools
 
-The project needs the `signoff` command, which judges every configuration in signoff/ against the locked limits of the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with its d_cosim and Icarus shim (ivlng), Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy and pytest, KLayout's Python module (in `$PYTHON_EXE`) for the core layout, Magic and Netgen, which signoff runs for DRC, LVS and extraction, and make.
+The project needs the `signoff` command, which judges every configuration in signoff/ against the locked limits of the specification. Only a run whose last line is SIGNOFF PASS is signed off. It also needs ngspice 45 with its d_cosim and Icarus shim (ivlng), Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with numpy and pytest, KLayout's Python module (in `$PYTHON_EXE`) for the core layout, Magic and Netgen, which signoff runs for DRC, LVS and extraction, OpenROAD and Yosys (with read_slang) with the OpenROAD flow scripts under `$FLOW_HOME` for the test logic's flow, matplotlib for the datasheet plots, and make.
 
 ## Set-up
 
@@ -87,4 +93,4 @@ make
 make test
 ```
 
-`make` builds the test logic for d_cosim, draws the core into build/layout/bjt_core.gds and runs the main job, the tester's procedure and the eight outputs at tt. `make test` runs the Python tests, test_ctrl's unit bench in Icarus, and `signoff run` on every configuration in signoff/. `python3 -m tools.weighting` reruns the sweeps behind R2/R1.
+`make` builds the test logic for d_cosim, draws the core into build/layout/bjt_core.gds and runs the main job, the tester's procedure and the eight outputs at tt. `make test` runs the Python tests, test_ctrl's unit bench in Icarus, and `signoff run` on every configuration in signoff/. `make flow` runs test_ctrl through the OpenROAD flow alone, into build/flow, and `make datasheet` remakes the datasheet's plots. `python3 -m tools.weighting` reruns the sweeps behind R2/R1.

@@ -107,4 +107,32 @@ The settle check of the trim bench first failed at code 14 at tt, because its re
 
 ## Bank block benches with the new finger
 
-bank_line and bank_load, which emulate the gate lines with ideal sources, stop with 'timestep too small' at the end of the supply ramp since the emulation uses the w=0.5 l=16 finger. A wider drop in the emulation and gear integration did not help. No row reads them, and the transistor-level line and load benches cover the bank. They stay open.
+bank_line and bank_load, which emulate the gate lines with ideal sources, stop with 'timestep too small' at the end of the supply ramp since the emulation uses the w=0.5 l=16 finger. A wider drop in the emulation and gear integration did not help. The emulation has no dead state, so both benches now sweep in DC, the supply from 1.62 to 1.98 V and the output from 0.3 V to VDD - 0.5 V, and give 0.14 to 0.17% (line) and 0.10 to 0.15% (load) at tt, ss_cold and ff_hot.
+
+## Ideal loops in the model's block runs
+
+The model's block deck first closed both loops with plain controlled sources of gain 1e5. ngspice solved some temperatures with the gate line at hundreds of volts and a core current of half its value. A tanh output bounded by the rails, as the OTA's, removed those solutions. Every point of the temperature sweep still needs true gmin stepping, about 2 s a point, whatever the gain (1e5, 1e4 and 2e3 were tried), while the core alone with fixed sources solves in milliseconds. The sweep runs in 15 C steps to keep the deck near 25 s.
+
+## Laws of the chip model
+
+dVEB over T missed a straight PTAT law by 0.11%, because I_P rises with temperature and dVEB/T with it. dVEB is now T (slope + curvature (T - T0)) + offset, which fits within 0.002%. VEB(Q3) fits gap + slope T + curvature T ln(T/T0) within 0.005%.
+
+## Icarus and the model
+
+Icarus runs no `always @*` block at time zero, so the model's first outputs read zero until an input moved, and it takes no unpacked array parameter. The model is written in continuous assignments, and the model bench keeps its temperatures in a variable.
+
+## Logic bench
+
+The first compile stopped on `inside`, a SystemVerilog keyword, and on task arguments named `before` and `after`. A string array initialised inside an initial block needed an explicit lifetime, so the list of bad frames moved to module scope.
+
+## Flow of test_ctrl
+
+The platform's adder map turned the bit counter's increment into half adders, one with an unused sum output whose net has no wire, which OpenSTA reported as an unannotated driver. `ADDER_MAP_FILE` is left empty. A copy of the project under a path with a space stopped make, because the flow passes paths unquoted, so the flow bench refuses such a path with a failing figure.
+
+## Noise bench
+
+Through benches/harness.inc the second analysis of a run logged that the Icarus design had already run and could not be reused, which left test_ctrl dead and the selects at mid-supply. The noise deck wires the blocks itself with both selects tied low, as in mission mode. Its liveness check first used the 27 C share of I_C and called a live part dead at 125 C. It now uses the share at the run's temperature, as the other decks do.
+
+## Start-up fault that did not stick
+
+A planted fault that turned off the dead detector's pull-up string, and one that left the replica's foot switch open, both still started the core, through the power-up hold and the bias injection, in 11 to 16 us at tt. The start-up is redundant in that way, so the planted fault removes the replica and the injection together. With it the core stays dead, and the startup bench then lost its crossing measures, which voided the run instead of failing the row. The crossing measures now start from a failing value and are listed as may_fail.
