@@ -43,8 +43,9 @@ got the same review and is the last row.
        of 10 uA, I_C within 20% of the design's share, rc on ec, kick gate low).
        Line and load run as transients after the ramp, the loop decks use
        .nodeset and print the core current
-     - every bench; the planted fault that removes the kick is not built yet and
-       stands in signoff/pending
+     - every bench; the planted fault startup_kick_tied_off, which leaves the
+       core dead, fails startup_time, line_regulation, load_regulation,
+       supply_current and startup_release
    * - 5
      - The test-code rules let a wrong key, a short frame or a long frame after a
        valid one leave the PTAT copy on ITEST.

@@ -80,7 +80,7 @@ Every figure below comes from one run of `signoff run signoff/matte_bias.toml` i
 
 signoff/bjt_core.toml judges the drawn core alone: DRC clean in the kit's KLayout deck and in Magic, LVS matched, and its one row, each output after trim at 27 C with the extracted core, met at tt, ss_cold and ff_hot. The core is 87.1 by 35.6 um (3,101 um2), drawn by `make layout` ([picture](doc/bjt_core_layout.png)), and a planted slip in its layout (a dummy strap moved onto an R2 stripe) is caught by LVS. That run ends SIGNOFF PASS.
 
-The datasheet for an SoC integrator, with the ports, pin timing, test protocol, trim procedure, noise, main curves and integration notes, is [doc/datasheet.md](doc/datasheet.md). signoff/matte_bias.toml also plants three faults: R2's long stripe entered as 8.5 um, which only the chip model sees, the start-up's replica and injection left out, which leaves the core dead, and the key compared one bit late in test_ctrl. The run ends SIGNOFF OPEN, because signoff/pending still lists the bank's own block benches, which stop in their ideal gate-line emulation and which no row reads. The start-up still overshoots at the fast corners, because the CTAT loop has to correct I_C after release, which the peak row reports. The design failures met so far are in doc/failures.md. The review of the plan and of the first cut, with the run that covers each finding, is in doc/design_review.rst, the changes to the plan since the first cut in doc/plan_changes.md, and the runs at the crossings of the specification's ranges in doc/crossings.md.
+The datasheet for an SoC integrator, with the ports, pin timing, test protocol, trim procedure, noise, main curves and integration notes, is [doc/datasheet.md](doc/datasheet.md). signoff/matte_bias.toml also plants three faults: R2's long stripe entered as 8.5 um, which only the chip model sees, the start-up's replica and injection tied off, which leaves the core dead and must fail every row gated on liveness, and the key compared one bit late in test_ctrl. signoff catches each of them, and the run ends SIGNOFF PASS with signoff/pending empty. The start-up still overshoots at the fast corners, because the CTAT loop has to correct I_C after release, which the peak row reports. The design failures met so far are in doc/failures.md. The review of the plan and of the first cut, with the run that covers each finding, is in doc/design_review.rst, the changes to the plan since the first cut in doc/plan_changes.md, and the runs at the crossings of the specification's ranges in doc/crossings.md.
 
 ## Tools
 

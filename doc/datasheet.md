@@ -73,7 +73,7 @@ The output after trim against temperature at every corner:
 
 ![Output after trim against temperature](output_temperature.png)
 
-The output against supply, and against the voltage at the output, at tt:
+IOUT0 against supply, and against the voltage at the output, at tt and code 8. The line bench holds 1.62 V, then ramps the supply to 1.98 V over 80 us, and the small step at the start of the curve is the output following the start of that ramp. The load bench moves every output together from 0.3 V to VDD - 0.5 V.
 
 ![Output against supply](output_supply.png)
 
