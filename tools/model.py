@@ -289,18 +289,6 @@ def max_error_pct(model, transistors):
     return float(np.max(np.abs(model - transistors)) / TARGET_CURRENT * 100.0)
 
 
-def transistor_curve(context, directory, code):
-    """Mean of the eight outputs at each temperature, or None and the reason."""
-    means = []
-    for celsius in TEMPERATURES:
-        outputs, reason = tester.trimmed_outputs(context, directory, code, celsius,
-                                                 f"transistors_{celsius:+d}")
-        if outputs is None:
-            return None, reason
-        means.append(sum(outputs) / len(outputs))
-    return means, ""
-
-
 def model_bench():
     context, directory = tester.signoff_context()
     vdd = context[2]
@@ -315,8 +303,8 @@ def model_bench():
     print(f"model_iout_ua = {model[room] * 1e6:.5f}")
     print(f"model_box_pct = {measure.box_variation_pct(list(TEMPERATURES), model):.4f}")
 
-    transistors, reason = transistor_curve(context, directory, code)
-    if transistors is None:
+    transistors, reason = tester.box_means(context, directory, code, "transistors")
+    if reason:
         print(reason)
         print("max_err_pct = 100")
         return

@@ -439,6 +439,22 @@ def trimmed_outputs(context, directory, code, celsius, name):
     return outputs, ""
 
 
+def box_means(context, directory, code, prefix):
+    """Mean of the eight outputs at each box temperature at one code.
+
+    Returns the means read before the first temperature that fails, and the
+    reason for that failure, or '' when every temperature was read.
+    """
+    means = []
+    for celsius in BOX_TEMPERATURES:
+        outputs, reason = trimmed_outputs(context, directory, code, celsius,
+                                          f"{prefix}_{celsius:+d}")
+        if outputs is None:
+            return means, reason
+        means.append(sum(outputs) / len(outputs))
+    return means, ""
+
+
 def print_failed_outputs(reason):
     print(reason)
     for _ in range(8):
@@ -479,17 +495,14 @@ def box_bench(rest=False):
         print("variation_pct = 100")
         return
     print(f"code = {room.result.code}")
-    means = []
-    for celsius in BOX_TEMPERATURES:
-        outputs, reason = trimmed_outputs(context, directory, room.result.code, celsius,
-                                          f"box_{celsius:+d}")
-        if outputs is None:
-            print(reason)
-            print("variation_pct = 100")
-            return
-        means.append(sum(outputs) / len(outputs))
+    means, reason = box_means(context, directory, room.result.code, "box")
+    for celsius, mean in zip(BOX_TEMPERATURES, means):
         label = f"m{-celsius}" if celsius < 0 else f"{celsius}"
-        print(f"iout_{label}c_ua = {means[-1] * 1e6:.5f}")
+        print(f"iout_{label}c_ua = {mean * 1e6:.5f}")
+    if reason:
+        print(reason)
+        print("variation_pct = 100")
+        return
     variation = measure.box_variation_pct(list(BOX_TEMPERATURES), means)
     print(f"variation_pct = {variation:.4f}")
 
