@@ -37,7 +37,7 @@ The PTAT loop forces ea = eb, so the core carries I_P = dVEB/R1. The CTAT loop f
 
 ## Performance
 
-Every figure below comes from one run of `signoff run signoff/matte_bias.toml` inside `.ci/run` on a clean clone of main at d92b3ee, from the table that it leaves in build/signoff/matte_bias/spec/table.md and the benches' logs beside it. Later commits changed only documents. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 125 C, low), and two crossings of the ranges, ss_hot_low (ss, 1.62 V, 125 C, low) and ff_hot_high (ff, 1.98 V, 125 C, high). In the column "From", "extracted core" means that bjt_core was simulated from its drawn layout (Magic extraction, capacitance only) with every other block as its schematic with junction areas and wire estimates. "Model" is rtl/matte_bias_model.sv in Icarus, "RTL" is test_ctrl in Icarus, and "routed" is the output of the OpenROAD flow. The bench is named as signoff names it.
+Every figure below comes from one run of `signoff run signoff/matte_bias.toml` inside `.ci/run` on a clean clone of main at c852d4e, from the table that it leaves in build/signoff/matte_bias/spec/table.md and the benches' logs beside it. Later commits changed only documents. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 125 C, low), and two crossings of the ranges, ss_hot_low (ss, 1.62 V, 125 C, low) and ff_hot_high (ff, 1.98 V, 125 C, high). In the column "From", "extracted core" means that bjt_core was simulated from its drawn layout (Magic extraction, capacitance only) with every other block as its schematic with junction areas and wire estimates. "Model" is rtl/matte_bias_model.sv in Icarus, "RTL" is test_ctrl in Icarus, and "routed" is the output of the OpenROAD flow. The bench is named as signoff names it.
 
 | Row | Limit | Worst | Where | From | Bench |
 |---|---|---|---|---|---|
