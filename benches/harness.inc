@@ -5,6 +5,7 @@
 xdut vdd 0 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + trim0 trim1 trim2 trim3 test_rst_n test_sck test_sdi test_cs_n itest matte_bias
 .include circuits/matte_bias.sp
+.include benches/leaves.inc
 
 * pins through a pad and wire resistance
 rtrim0 drive_trim0 trim0 1k

@@ -1,4 +1,5 @@
 PTAT loop gain at the ota_ptat output
+.include benches/leaves.inc
 vdd vdd 0 {vdd}
 
 * core and loops, wired as in matte_bias
@@ -8,7 +9,7 @@ vpa iap ea 0
 vpb ibp eb 0
 xctat ctat_g ctat_c rc vdd ctat_branch
 xbias ibias vbn ptat_c ctat_c vdd 0 bias
-xoc rc ec ctat_g vbn hold hold_n vdd 0 ota tail=2 sink=16 load=8 cs=28 ccw=70 ccl=70 rzl=60 rdl=627 pw=14 pl=14
+xoc rc ec ctat_g vbn hold hold_n vdd 0 ota_ctat
 xst isense ptat_g ctat_g rc ec ibias hold hold_n vdd 0 startup
 
 * the gate lines' real load: bank at code 8, test copies off, wires
@@ -29,7 +30,7 @@ vo7 o7 0 0.6
 * Tian probe between the OTA output and the gate line
 * A break at the OTA input would miss the second loop through ibias and the
 * OTA bias, which also closes at the output.
-xop eb ea drive vbn hold hold_n vdd 0 ota tail=8 sink=32 load=16 cs=32 ccw=45 ccl=45 rzl=18 rdl=157 pw=20 pl=20
+xop eb ea drive vbn hold hold_n vdd 0 ota_ptat
 vprobe drive ptat_g dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
 

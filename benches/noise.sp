@@ -1,4 +1,5 @@
 Output noise current of IOUT0 into its next stage
+.include benches/leaves.inc
 * The blocks are wired here as in matte_bias, without test_ctrl. Its Icarus
 * design runs once in an ngspice process and is dead for every analysis after
 * the first, and this deck needs three. In mission mode test_ctrl holds both
@@ -9,9 +10,9 @@ vdd vdd 0 {vdd} ac 1
 * core and loops
 xcore ea eb ec rc 0 bjt_core
 xmirror ptat_g ptat_c ea eb ec ibias isense vdd core_mirror
-xota_ptat eb ea ptat_g vbn hold hold_n vdd 0 ota tail=8 sink=32 load=16 cs=32 ccw=45 ccl=45 rzl=18 rdl=157 pw=20 pl=20
+xota_ptat eb ea ptat_g vbn hold hold_n vdd 0 ota_ptat
 xctat ctat_g ctat_c rc vdd ctat_branch
-xota_ctat rc ec ctat_g vbn hold hold_n vdd 0 ota tail=2 sink=16 load=8 cs=28 ccw=70 ccl=70 rzl=60 rdl=627 pw=14 pl=14
+xota_ctat rc ec ctat_g vbn hold hold_n vdd 0 ota_ctat
 xbias ibias vbn ptat_c ctat_c vdd 0 bias
 xstartup isense ptat_g ctat_g rc ec ibias hold hold_n vdd 0 startup
 

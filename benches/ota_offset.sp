@@ -1,4 +1,5 @@
 Input offset of both loop amplifiers, each in a unity-gain follower
+.include benches/leaves.inc
 vdd vdd 0 {vdd}
 
 * common mode, VEB of a kit pnp at each input's branch current
@@ -14,8 +15,8 @@ bibias vdd ibias i = 1.02u*(temper + 273.15)/300.15
 xbias ibias vbn ptat_c ctat_c vdd 0 bias
 
 * followers, as in matte_bias
-xota_ptat cm_ptat out_ptat out_ptat vbn 0 vdd vdd 0 ota tail=8 sink=32 load=16 cs=32 ccw=45 ccl=45 rzl=18 rdl=157 pw=20 pl=20
-xota_ctat cm_ctat out_ctat out_ctat vbn 0 vdd vdd 0 ota tail=2 sink=16 load=8 cs=28 ccw=70 ccl=70 rzl=60 rdl=627 pw=14 pl=14
+xota_ptat cm_ptat out_ptat out_ptat vbn 0 vdd vdd 0 ota_ptat
+xota_ctat cm_ctat out_ctat out_ctat vbn 0 vdd vdd 0 ota_ctat
 
 * gate-line loads
 * 207 units of 46 fF and 0.24 pF of wire on ptat_g, 127 units and 0.22 pF

@@ -218,8 +218,8 @@ def test_missing_window_fails():
 
 # Netlist of the drawn core
 
-BLOCKS = ["bjt_core", "core_mirror", "ota", "ctat_branch", "bias", "startup", "output_bank",
-          "test_mux"]
+BLOCKS = ["bjt_core", "core_mirror", "ota_ptat", "ctat_branch", "ota_ctat", "bias", "startup",
+          "output_bank", "test_mux"]
 
 
 def test_top_level_blocks():
@@ -235,7 +235,7 @@ def test_rest_includes_the_missing_schematics():
 
 def test_missing_blocks_fail_without_rest():
     core = (tester.ROOT / "circuits" / "bjt_core.sp").read_text()
-    with pytest.raises(tester.TesterError, match="defines no core_mirror, ota, .*--rest"):
+    with pytest.raises(tester.TesterError, match="defines no core_mirror, ota_ptat, .*--rest"):
         tester.complete_netlist(core, rest=False)
 
 

@@ -1,0 +1,44 @@
+* CTAT loop amplifier: two-stage Miller OTA driving ctat_g
+* Fingers are nfet_01v8 w=1 l=4 at about 0.128 uA off vbn (tail, sink) and
+* pfet_01v8 w=1 l=4 (load, second stage).
+.subckt ota_ctat inp inn out vbn hold hold_n vdd vss
+
+* input pair
+* 14/14 lvt, 196 um2 each. Its gates load rc against R2, and a 400 um2 pair
+* cost the CTAT loop 11 degrees, so the pair stops here.
+xm1 x inp tl vss sky130_fd_pr__nfet_01v8_lvt w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xm2 d inn tl vss sky130_fd_pr__nfet_01v8_lvt w=14 l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* mirror load with source degeneration
+* 8 fingers a side at a quarter of the tail of ota_ptat. The 627 um stripes drop
+* the same 0.08 V at 27 C at this current.
+xm3 d d sd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xm4 x d sx vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xr3 vdd sd vss sky130_fd_pr__res_high_po_0p35 l=627
+xr4 vdd sx vss sky130_fd_pr__res_high_po_0p35 l=627
+
+* tail, 2 fingers, about 0.25 uA
+* A quarter of ota_ptat's tail, because gm R2 is 3 to 4 against gm R1 of 0.2 to
+* 0.4, so the CTAT loop needs the lower bandwidth.
+xm5 tl vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+
+* second stage
+* 28 fingers against 16 sink fingers rather than the balanced 32, which centres
+* the offset in the loop, where this output sits higher than ota_ptat's
+xm6 out x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28
+xm7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+
+* start-up hold
+xhn x hold d vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhp x hold_n d vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Miller capacitor with nulling resistor
+* 70 x 70 um MIM (about 10 pF), 2.4 times ota_ptat's, for about a tenth of its
+* bandwidth. The 60 um stripe cancels the right-half-plane zero.
+xrz x z vss sky130_fd_pr__res_high_po_0p35 l=60
+xcc z out sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* wire estimates
+cwx x vss 10f
+cwo out vss 20f
+.ends ota_ctat
