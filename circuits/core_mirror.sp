@@ -20,7 +20,7 @@ xmcc ic ptat_c sc vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.5
 
 * bias reference, 8 U, about 1 uA
 * Left without a cascode because bias builds ptat_c from this current, so the
-* kick on ptat_g alone must be able to start it.
+* start-up's pre-bias of ptat_g alone must be able to start it.
 xmd ibias ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8
 
 * start-up sense, 4 U, about 0.5 uA

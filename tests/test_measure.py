@@ -5,7 +5,7 @@ import pytest
 
 from tools.measure import (MeasurementError, box_variation_pct, c4, drift, liveness,
                            read_log_file, read_log_values, read_wrdata, spread_pct, trim_band,
-                           worst_of)
+                           worst_box_pct, worst_of)
 
 CASES = Path(__file__).parent / "cases"
 TEMPERATURES = [-40.0, 27.0, 125.0]
@@ -40,6 +40,39 @@ def test_box_uses_the_27c_point():
 def test_box_bad_input_fails(temperatures, currents, message):
     with pytest.raises(MeasurementError, match=message):
         box_variation_pct(temperatures, currents)
+
+
+# Box of each output
+
+def test_worst_box_by_hand():
+    # Output 1 moves 4%, output 0 2%
+    outputs = [[9.9e-6, 9.8e-6], [10e-6, 10e-6], [10.1e-6, 10.2e-6]]
+    assert worst_box_pct(TEMPERATURES, outputs) == (pytest.approx(4.0), 1)
+
+
+def test_worst_box_in_both_orders():
+    outputs = [[9.8e-6, 9.9e-6], [10e-6, 10e-6], [10.2e-6, 10.1e-6]]
+    assert worst_box_pct(TEMPERATURES, outputs) == (pytest.approx(4.0), 0)
+    outputs = [[9.9e-6, 9.8e-6], [10e-6, 10e-6], [10.1e-6, 10.2e-6]]
+    assert worst_box_pct(TEMPERATURES, outputs) == (pytest.approx(4.0), 1)
+
+
+def test_worst_box_not_the_mean():
+    # Opposite drifts cancel in the mean of the two outputs
+    outputs = [[9.9e-6, 10.1e-6], [10e-6, 10e-6], [10.1e-6, 9.9e-6]]
+    assert worst_box_pct(TEMPERATURES, outputs)[0] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("outputs, message", [
+    (None, "outputs is missing"),
+    ([], "outputs is empty"),
+    ([[1e-5, 1e-5], [1e-5], [1e-5, 1e-5]], "different or no output counts"),
+    ([[1e-5], [float("nan")], [1e-5]], "not a finite number"),
+    ([[1e-5], [1e-5]], "3 temperatures against 2 currents"),
+])
+def test_worst_box_bad_input_fails(outputs, message):
+    with pytest.raises(MeasurementError, match=message):
+        worst_box_pct(TEMPERATURES, outputs)
 
 
 # Worst output

@@ -161,8 +161,8 @@ def test_copies_outside_the_trim_range_are_rejected(total, accepted):
         assert "no code from 0 to 15" in reason
 
 
-@pytest.mark.parametrize("scale, accepted", [(1.09, True), (0.91, True), (1.11, False),
-                                             (0.89, False)])
+@pytest.mark.parametrize("scale, accepted", [(1.024, True), (0.976, True), (1.026, False),
+                                             (0.974, False), (2.0, False), (0.5, False)])
 def test_copies_must_agree_with_the_outputs(scale, accepted):
     reason = tester.copy_reason(copies(5.27e-6 * scale, 4.98e-6 * scale), LIVE_BEFORE)
     assert (reason == "") is accepted, reason

@@ -71,6 +71,26 @@ def box_variation_pct(temperatures, currents):
     return float((currents.max() - currents.min()) / reference * 100.0)
 
 
+def worst_box_pct(temperatures, outputs):
+    """The largest box variation of any one output, in percent, and its index.
+
+    outputs holds one list of output currents for each temperature, in the
+    order of temperatures, with the same number of outputs in each.
+    """
+    if outputs is None:
+        raise MeasurementError("outputs is missing")
+    rows = [_finite_array(row, f"outputs at point {k}") for k, row in enumerate(outputs)]
+    if not rows:
+        raise MeasurementError("outputs is empty")
+    counts = {row.size for row in rows}
+    if len(counts) != 1 or 0 in counts:
+        raise MeasurementError(f"the points hold different or no output counts: {sorted(counts)}")
+    columns = np.array(rows).T
+    variations = [box_variation_pct(temperatures, column) for column in columns]
+    index = int(np.argmax(variations))
+    return variations[index], index
+
+
 def worst_of(values, target):
     """The value furthest from target, with its sign, and its index."""
     values = _finite_array(values, "values")

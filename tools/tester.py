@@ -44,10 +44,11 @@ SETTLE_FLOOR = 1e-6
 KICK_FLOOR = measure.KICK_RELEASE
 IDDQ_FLOOR = 0.01 * measure.TARGET_CURRENT
 
-# A live part's copies sum to its code-8 output within the copies' own
-# mismatch (2 to 3% sigma each), and ITEST with nothing selected carries only
-# the open gates' leakage.
-COPY_AGREEMENT = 0.1
+# A live part's copies sum to its code-8 output within 0.15% at the five
+# corners, and their mismatch against the sum copies and the bank is about 0.5%
+# sigma together, so 2.5% (one trim step) rejects copies that don't stand for
+# the outputs. ITEST with nothing selected carries only the open gates' leakage.
+COPY_AGREEMENT = 0.025
 IDDQ_SHARE = 0.01
 
 COSIM_WARNING = "co-simulator"
@@ -439,20 +440,26 @@ def trimmed_outputs(context, directory, code, celsius, name):
     return outputs, ""
 
 
-def box_means(context, directory, code, prefix):
-    """Mean of the eight outputs at each box temperature at one code.
+def box_outputs(context, directory, code, prefix):
+    """The eight outputs at each box temperature at one code.
 
-    Returns the means read before the first temperature that fails, and the
+    Returns the outputs read before the first temperature that fails, and the
     reason for that failure, or '' when every temperature was read.
     """
-    means = []
+    points = []
     for celsius in BOX_TEMPERATURES:
         outputs, reason = trimmed_outputs(context, directory, code, celsius,
                                           f"{prefix}_{celsius:+d}")
         if outputs is None:
-            return means, reason
-        means.append(sum(outputs) / len(outputs))
-    return means, ""
+            return points, reason
+        points.append(outputs)
+    return points, ""
+
+
+def box_means(context, directory, code, prefix):
+    """Mean of the eight outputs at each box temperature, as box_outputs."""
+    points, reason = box_outputs(context, directory, code, prefix)
+    return [sum(outputs) / len(outputs) for outputs in points], reason
 
 
 def print_failed_outputs(reason):
@@ -495,16 +502,21 @@ def box_bench(rest=False):
         print("variation_pct = 100")
         return
     print(f"code = {room.result.code}")
-    means, reason = box_means(context, directory, room.result.code, "box")
-    for celsius, mean in zip(BOX_TEMPERATURES, means):
+    points, reason = box_outputs(context, directory, room.result.code, "box")
+    for celsius, outputs in zip(BOX_TEMPERATURES, points):
         label = f"m{-celsius}" if celsius < 0 else f"{celsius}"
-        print(f"iout_{label}c_ua = {mean * 1e6:.5f}")
+        print(f"iout_{label}c_ua = {sum(outputs) / len(outputs) * 1e6:.5f}")
     if reason:
         print(reason)
         print("variation_pct = 100")
         return
-    variation = measure.box_variation_pct(list(BOX_TEMPERATURES), means)
-    print(f"variation_pct = {variation:.4f}")
+
+    # each output on its own, since one output can drift where the mean does not
+    worst, index = measure.worst_box_pct(list(BOX_TEMPERATURES), points)
+    means = [sum(outputs) / len(outputs) for outputs in points]
+    print(f"mean_variation_pct = {measure.box_variation_pct(list(BOX_TEMPERATURES), means):.4f}")
+    print(f"worst_output = {index}")
+    print(f"variation_pct = {worst:.4f}")
 
 
 def main(argv=None):
