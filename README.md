@@ -26,7 +26,8 @@ Each block is one hand-written subcircuit in circuits/, and circuits/matte_bias.
 |---|---|
 | bjt_core | Q1, eight Q8, Q3, R1 (two unit stripes) and R2 (27 stripes) of res_high_po 1.41 um, dummy stripes. Drawn by layout/bjt_core.py |
 | core_mirror | Cascoded mirror of the core in w=0.5 l=16 lvt fingers, with copies for Q3, the bias reference and the start-up sense |
-| ota | Two-stage Miller OTA, nfet_01v8_lvt pair, degenerated pfet_01v8 load, MIM Miller capacitor with a res_high_po nulling resistor, a start-up hold of its first stage |
+| ota_ptat | PTAT loop amplifier: two-stage Miller OTA, 20/20 nfet_01v8_lvt pair, degenerated pfet_01v8 load, MIM Miller capacitor with a res_high_po nulling resistor, a start-up hold of its first stage |
+| ota_ctat | CTAT loop amplifier: the same topology at a quarter of the tail and 2.4 times the Miller capacitor, 14/14 pair |
 | ctat_branch | Cascoded converter device into R2 |
 | bias | OTA tail reference with a current limit and a filtered vbn, cascode lines |
 | startup | Power-up hold set only by a dead core: replica pre-bias of ptat_g, tie of ctat_g with rc shorted to ec, bias injection, released by a delay and a Schmitt trigger |
