@@ -1,61 +1,34 @@
-test_frames: serial test frames through test_ctrl and test_mux onto ITEST
+test_frames: serial test frames through test_ctrl onto ITEST, and the outputs meanwhile
 
 * Frame starts
-* Each state is measured from 2 us to 2.5 us after its frame starts.
-.param f1=2u f2=5u f3=8u f4=11u f5=14u
+* The whole reference runs at code 8 and has settled by 40 us. Each state is
+* read from 8 to 11 us after its frame starts, as the tester reads it, and the
+* outputs are watched from the first frame to the end.
+.param f1=40u f2=52u f3=64u f4=76u f5=88u
 
-.include circuits/test_ctrl_cosim.inc
-
-* Supply ramp
-vvss vss 0 0
-vvdd vdd vss pwl(0 0 1u {vdd})
-
-* Gate lines
-* Each line is set as the core sets it: a cascoded 40 U branch into a stand-in
-* for the pnp emitter, with an ideal integrator in place of the OTA that
-* forces the branch current. The cascode lines sit 0.22 V below the gate
-* lines, and 8 pF stands for the other copies on each gate line. The
-* integrator is held at 0 V while the supply is too low for the branch to
-* conduct, so it has no windup to recover from.
-xref_ptat_mirror ref_ptat_mid ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 mult=40
-xref_ptat_cascode ref_ptat_drain ptat_c ref_ptat_mid vdd sky130_fd_pr__pfet_01v8_lvt
-+ w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
-vref_ptat_emitter ref_ptat_drain vss 0.7
-bref_ptat_loop vss ptat_g i=i(vref_ptat_emitter) - 5.1u*min(time/1u, 1) - 1m*min(v(ptat_g), 0)
-bref_ptat_c ptat_c vss v=max(v(ptat_g) - 0.22, 0)
-cline_ptat_g ptat_g vdd 8p
-
-xref_ctat_mirror ref_ctat_mid ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 mult=40
-xref_ctat_cascode ref_ctat_drain ctat_c ref_ctat_mid vdd sky130_fd_pr__pfet_01v8_lvt
-+ w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
-vref_ctat_emitter ref_ctat_drain vss 0.7
-bref_ctat_loop vss ctat_g i=i(vref_ctat_emitter) - 4.9u*min(time/1u, 1) - 1m*min(v(ctat_g), 0)
-bref_ctat_c ctat_c vss v=max(v(ctat_g) - 0.22, 0)
-cline_ctat_g ctat_g vdd 5p
-
-* Device under test
-xmux ptat_g ptat_c ctat_g ctat_c sel_ptat sel_ctat itest vdd vss test_mux
-
-* Tester on ITEST
-vitest itest vss 0.6
+vdd vdd 0 pwl(0 0 10u {vdd})
+vtrim3 drive_trim3 0 pwl(0 0 10u {vdd})
+vtrim2 drive_trim2 0 0
+vtrim1 drive_trim1 0 0
+vtrim0 drive_trim0 0 0
+vitest itest 0 0.6
+.include benches/harness.inc
 
 * Tester drivers
 * The clock runs at 10 MHz with 3 ns edges, rising at 50 ns into each 100 ns
 * slot. It is gated into frames while it is low, so every burst has whole
-* pulses. test_sdi changes 5 ns after each falling edge.
-vclock clock vss pulse(0 1 48.5n 3n 3n 47n 100n)
-vclock_enable clock_enable vss pwl(0 0
+* pulses. The data changes 5 ns after each falling edge.
+vclock clock 0 pulse(0 1 48.5n 3n 3n 47n 100n)
+vclock_enable clock_enable 0 pwl(0 0
 + {f1+20n} 0 {f1+21n} 1 {f1+420n} 1 {f1+421n} 0
 + {f2+20n} 0 {f2+21n} 1 {f2+420n} 1 {f2+421n} 0
 + {f3+20n} 0 {f3+21n} 1 {f3+420n} 1 {f3+421n} 0
 + {f4+20n} 0 {f4+21n} 1 {f4+420n} 1 {f4+421n} 0
 + {f5+20n} 0 {f5+21n} 1 {f5+520n} 1 {f5+521n} 0)
-bsck_source sck_source vss v={vdd}*v(clock)*v(clock_enable)
+bsck drive_sck 0 v={vdd}*v(clock)*v(clock_enable)
 
 * Frames 1001, 1010, 1000, 1001, then 10010
-vsdi_source sdi_source vss pwl(0 0
+vsdi drive_sdi 0 pwl(0 0
 + {f1+10n} 0 {f1+13n} {vdd} {f1+105n} {vdd} {f1+108n} 0
 + {f1+305n} 0 {f1+308n} {vdd} {f1+430n} {vdd} {f1+433n} 0
 + {f2+10n} 0 {f2+13n} {vdd} {f2+105n} {vdd} {f2+108n} 0
@@ -66,70 +39,117 @@ vsdi_source sdi_source vss pwl(0 0
 + {f5+10n} 0 {f5+13n} {vdd} {f5+105n} {vdd} {f5+108n} 0
 + {f5+305n} 0 {f5+308n} {vdd} {f5+405n} {vdd} {f5+408n} 0)
 
-vcs_n_source cs_n_source vss pwl(0 0 1u {vdd}
+vcs drive_cs 0 pwl(0 0 10u {vdd}
 + {f1+10n} {vdd} {f1+13n} 0 {f1+430n} 0 {f1+433n} {vdd}
 + {f2+10n} {vdd} {f2+13n} 0 {f2+430n} 0 {f2+433n} {vdd}
 + {f3+10n} {vdd} {f3+13n} 0 {f3+430n} 0 {f3+433n} {vdd}
 + {f4+10n} {vdd} {f4+13n} 0 {f4+430n} 0 {f4+433n} {vdd}
 + {f5+10n} {vdd} {f5+13n} 0 {f5+530n} 0 {f5+533n} {vdd})
 
-vrst_n_source rst_n_source vss pwl(0 0 1.5u 0 1.503u {vdd})
+vrst drive_rst 0 pwl(0 0 12u 0 12.003u {vdd})
 
-* Source resistance, and pad with ESD, estimate
-rsck sck_source test_sck 1k
-rsdi sdi_source test_sdi 1k
-rcs_n cs_n_source test_cs_n 1k
-rrst_n rst_n_source test_rst_n 1k
-cpad_sck test_sck vss 1p
-cpad_sdi test_sdi vss 1p
-cpad_cs_n test_cs_n vss 1p
-cpad_rst_n test_rst_n vss 1p
+.save v(vdd) v(temperature) i(vitest) v(xdut.sel_ptat) v(xdut.sel_ctat)
++ i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7)
++ v(xdut.ptat_g) v(xdut.ctat_g) v(xdut.rc) v(xdut.ec) v(xdut.hold)
++ @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
-save i(vitest) v(sel_ptat) v(sel_ctat) v(ptat_g) v(ctat_g) v(vdd)
-tran 1n 16.5u
+tran 0.1u 100u
 
 * ITEST in each state
-meas tran i_ptat avg i(vitest) from=4u to=4.5u
-meas tran i_ctat avg i(vitest) from=7u to=7.5u
-meas tran i_iddq avg i(vitest) from=10u to=10.5u
-meas tran i_ptat_again avg i(vitest) from=13u to=13.5u
-meas tran i_long avg i(vitest) from=16u to=16.5u
+meas tran i_ptat avg i(vitest) from=48u to=51u
+meas tran i_ctat avg i(vitest) from=60u to=63u
+meas tran i_iddq avg i(vitest) from=72u to=75u
+meas tran i_ptat_again avg i(vitest) from=84u to=87u
+meas tran i_long avg i(vitest) from=96u to=99u
 
 * Selects in each state
-meas tran p1 avg v(sel_ptat) from=4u to=4.5u
-meas tran c1 avg v(sel_ctat) from=4u to=4.5u
-meas tran p2 avg v(sel_ptat) from=7u to=7.5u
-meas tran c2 avg v(sel_ctat) from=7u to=7.5u
-meas tran p3 avg v(sel_ptat) from=10u to=10.5u
-meas tran c3 avg v(sel_ctat) from=10u to=10.5u
-meas tran p4 avg v(sel_ptat) from=13u to=13.5u
-meas tran c4 avg v(sel_ctat) from=13u to=13.5u
-meas tran p5 avg v(sel_ptat) from=16u to=16.5u
-meas tran c5 avg v(sel_ctat) from=16u to=16.5u
+meas tran p1 avg v(xdut.sel_ptat) from=48u to=51u
+meas tran c1 avg v(xdut.sel_ctat) from=48u to=51u
+meas tran p2 avg v(xdut.sel_ptat) from=60u to=63u
+meas tran c2 avg v(xdut.sel_ctat) from=60u to=63u
+meas tran p3 avg v(xdut.sel_ptat) from=72u to=75u
+meas tran c3 avg v(xdut.sel_ctat) from=72u to=75u
+meas tran p4 avg v(xdut.sel_ptat) from=84u to=87u
+meas tran c4 avg v(xdut.sel_ctat) from=84u to=87u
+meas tran p5 avg v(xdut.sel_ptat) from=96u to=99u
+meas tran c5 avg v(xdut.sel_ctat) from=96u to=99u
 
-* Gate line drops, to show the emulated core is where it should be
-meas tran vdd_end find v(vdd) at=4u
-meas tran ptat_g_at find v(ptat_g) at=4u
-meas tran ctat_g_at find v(ctat_g) at=7u
+* Settled state before the first frame
+meas tran vdd_end find v(vdd) at=39u
+meas tran base_temp find v(temperature) at=39u
+meas tran base_ictat avg @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id] from=36u to=40u
+meas tran base_rc avg v(xdut.rc) from=36u to=40u
+meas tran base_ec avg v(xdut.ec) from=36u to=40u
+meas tran base_hold avg v(xdut.hold) from=36u to=40u
+meas tran base_ptat_g avg v(xdut.ptat_g) from=36u to=40u
+meas tran base_ctat_g avg v(xdut.ctat_g) from=36u to=40u
+meas tran base0 avg i(vprobe0) from=36u to=40u
+meas tran base1 avg i(vprobe1) from=36u to=40u
+meas tran base2 avg i(vprobe2) from=36u to=40u
+meas tran base3 avg i(vprobe3) from=36u to=40u
+meas tran base4 avg i(vprobe4) from=36u to=40u
+meas tran base5 avg i(vprobe5) from=36u to=40u
+meas tran base6 avg i(vprobe6) from=36u to=40u
+meas tran base7 avg i(vprobe7) from=36u to=40u
+
+* Worst output step while in test mode
+* Each output against its own settled value, from the first frame to the end
+let step0 = abs(i(vprobe0)/base0 - 1)
+let step1 = abs(i(vprobe1)/base1 - 1)
+let step2 = abs(i(vprobe2)/base2 - 1)
+let step3 = abs(i(vprobe3)/base3 - 1)
+let step4 = abs(i(vprobe4)/base4 - 1)
+let step5 = abs(i(vprobe5)/base5 - 1)
+let step6 = abs(i(vprobe6)/base6 - 1)
+let step7 = abs(i(vprobe7)/base7 - 1)
+let ptat_g_move = abs(v(xdut.ptat_g) - base_ptat_g)
+let ctat_g_move = abs(v(xdut.ctat_g) - base_ctat_g)
+meas tran worst0 max step0 from=40u to=100u
+meas tran worst1 max step1 from=40u to=100u
+meas tran worst2 max step2 from=40u to=100u
+meas tran worst3 max step3 from=40u to=100u
+meas tran worst4 max step4 from=40u to=100u
+meas tran worst5 max step5 from=40u to=100u
+meas tran worst6 max step6 from=40u to=100u
+meas tran worst7 max step7 from=40u to=100u
+meas tran ptat_g_worst max ptat_g_move from=40u to=100u
+meas tran ctat_g_worst max ctat_g_move from=40u to=100u
+
+* Liveness before the frames
+let bases = vector(8)
+let k = 0
+foreach name base0 base1 base2 base3 base4 base5 base6 base7
+  let bases[k] = $name
+  let k = k + 1
+end
+* outputs the trim can still bring to 10 uA, at code 8
+let alive = (vecmin(bases) gt 8.42e-6) and (vecmax(bases) lt 12.7e-6)
+* I_C share of the code-8 output from the weighting, -40 to 125 C
+let share = 0.486 - 1.466e-3*(base_temp - 27) + 3.9e-7*(base_temp - 27)^2
+let icnom = share*mean(bases)
+let alive = alive and (base_ictat gt 0.8*icnom) and (base_ictat lt 1.2*icnom)
+let alive = alive and (abs(base_rc - base_ec) lt 0.02) and (base_hold lt vdd_end/2)
 
 * Wrong states
 * A select counts as high above 90% and low below 10% of VDD, so a select
 * left at mid-supply by an unknown is wrong either way. A copy counts as on
-* within 20% of its current and off under 10 nA.
+* within 20% of its share of the settled output and off under 10 nA.
+let ictat_ideal = icnom
+let iptat_ideal = mean(bases) - icnom
 let high = 0.9 * vdd_end
 let low = 0.1 * vdd_end
 let wrong = 0
-if (p1 < high) or (c1 > low) or (abs(i_ptat - 5.1e-6) > 1.02e-6)
+if (p1 < high) or (c1 > low) or (abs(i_ptat/iptat_ideal - 1) > 0.2)
   let wrong = wrong + 1
 end
-if (p2 > low) or (c2 < high) or (abs(i_ctat - 4.9e-6) > 0.98e-6)
+if (p2 > low) or (c2 < high) or (abs(i_ctat/ictat_ideal - 1) > 0.2)
   let wrong = wrong + 1
 end
 if (p3 > low) or (c3 > low) or (abs(i_iddq) > 10e-9)
   let wrong = wrong + 1
 end
-if (p4 < high) or (c4 > low) or (abs(i_ptat_again - 5.1e-6) > 1.02e-6)
+if (p4 < high) or (c4 > low) or (abs(i_ptat_again/iptat_ideal - 1) > 0.2)
   let wrong = wrong + 1
 end
 if (p5 > low) or (c5 > low) or (abs(i_long) > 10e-9)
@@ -137,20 +157,39 @@ if (p5 > low) or (c5 > low) or (abs(i_long) > 10e-9)
 end
 
 * Both selects high at any time
-let both = v(sel_ptat) gt 0.5 * vdd_end and v(sel_ctat) gt 0.5 * vdd_end
+let both = v(xdut.sel_ptat) gt 0.5 * vdd_end and v(xdut.sel_ctat) gt 0.5 * vdd_end
 if vecmax(both) > 0
   let wrong = wrong + 1
 end
 
+let worsts = vector(8)
+let k = 0
+foreach name worst0 worst1 worst2 worst3 worst4 worst5 worst6 worst7
+  let worsts[k] = $name
+  let k = k + 1
+end
+let output_step_pct = 100 * vecmax(worsts)
+let ptat_g_step_mv = 1000 * ptat_g_worst
+let ctat_g_step_mv = 1000 * ctat_g_worst
 let itest_ptat_ua = i_ptat * 1e6
 let itest_ctat_ua = i_ctat * 1e6
 let itest_iddq_na = abs(i_iddq) * 1e9
 let itest_ptat_again_ua = i_ptat_again * 1e6
 let itest_after_long_frame_na = abs(i_long) * 1e9
-let ptat_copy_error_pct = (i_ptat / 5.1e-6 - 1) * 100
-let ctat_copy_error_pct = (i_ctat / 4.9e-6 - 1) * 100
-let ptat_g_drop_v = vdd_end - ptat_g_at
-let ctat_g_drop_v = vdd_end - ctat_g_at
+let ptat_copy_error_pct = (i_ptat / iptat_ideal - 1) * 100
+let ctat_copy_error_pct = (i_ctat / ictat_ideal - 1) * 100
+if alive eq 0
+  echo "the reference is dead or held before the first frame"
+  let output_step_pct = 100
+  let ptat_g_step_mv = 1000
+  let ctat_g_step_mv = 1000
+  let ptat_copy_error_pct = 100
+  let ctat_copy_error_pct = 100
+  let wrong = wrong + 1
+end
+echo "output_step_pct = $&output_step_pct"
+echo "ptat_g_step_mv = $&ptat_g_step_mv"
+echo "ctat_g_step_mv = $&ctat_g_step_mv"
 echo "itest_ptat_ua = $&itest_ptat_ua"
 echo "itest_ctat_ua = $&itest_ctat_ua"
 echo "itest_iddq_na = $&itest_iddq_na"
@@ -158,8 +197,6 @@ echo "itest_ptat_again_ua = $&itest_ptat_again_ua"
 echo "itest_after_long_frame_na = $&itest_after_long_frame_na"
 echo "ptat_copy_error_pct = $&ptat_copy_error_pct"
 echo "ctat_copy_error_pct = $&ctat_copy_error_pct"
-echo "ptat_g_drop_v = $&ptat_g_drop_v"
-echo "ctat_g_drop_v = $&ctat_g_drop_v"
 echo "wrong_states = $&wrong"
 .endc
 
