@@ -19,10 +19,12 @@ xstartup isense ptat_g ctat_g rc ec ibias hold hold_n vdd vss startup
 
 * output bank
 xbank ptat_g ptat_c ctat_g ctat_c trim0 trim1 trim2 trim3
-+ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd vss output_bank
++ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd vss
++ ptat_test ctat_test
++ output_bank
 
 * test path
-xmux ptat_g ptat_c ctat_g ctat_c sel_ptat sel_ctat itest vdd vss test_mux
+xmux ptat_test ctat_test sel_ptat sel_ctat itest vdd vss test_mux
 .include circuits/test_ctrl_cosim.inc
 
 * gate-line wire estimates across the floorplan

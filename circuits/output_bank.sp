@@ -1,6 +1,7 @@
 * matte-bias output bank
 .subckt output_bank ptat_g ptat_c ctat_g ctat_c trim0 trim1 trim2 trim3
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd vss
++ ptat_test ctat_test
 
 * Trim drivers
 * 0.42/0.84 by 0.5: they only switch gates, and the longer channel cuts leakage at 125 C
@@ -123,6 +124,17 @@ xctat_dump_pass8_n ctat_c_dump8 trim3_low ctat_c vss sky130_fd_pr__nfet_01v8 w=0
 xctat_dump_pass8_p ctat_c_dump8 trim3_high ctat_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xctat_dump_off8 ctat_c_dump8 trim3_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Test copies for the tester
+* 40 fingers on each line, the core branch's own device and count, so each copy reads its branch
+* 1:1. They sit in the sum copies' array because the tester trims by them.
+* Each copy conducts at every select, into test_mux, which passes it to ITEST or dumps it to vss.
+* Switched at its cascode gate instead, a copy's 40 fingers leave triode when selected and put
+* about 0.27 pC on ptat_g, which moved every output by 2.6 to 3.1%.
+xptat_test ptat_test_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 mult=40
+xptat_test_cascode ptat_test ptat_c ptat_test_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
+xctat_test ctat_test_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 mult=40
+xctat_test_cascode ctat_test ctat_c ctat_test_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
+
 * Turnaround
 * 160/4: W/L of 40 keeps it in weak inversion at 10 uA, and 640 um2 holds its mismatch near 0.3%
 * 80/2 lvt cascodes: the same density as the line's diode, with length against DIBL
@@ -181,6 +193,11 @@ cwire_ctat_g ctat_g vss 60f
 cwire_ctat_c ctat_c vss 60f
 cwire_sum sum vss 50f
 cwire_turnaround_c turnaround_c vss 30f
+* Gate and cascode lines along the test copies
+cwire_ptat_g_test ptat_g vss 20f
+cwire_ptat_c_test ptat_c vss 20f
+cwire_ctat_g_test ctat_g vss 20f
+cwire_ctat_c_test ctat_c vss 20f
 * Bank lines along the eight outputs
 cwire_bank_g bank_g vss 100f
 cwire_bank_c bank_c vss 100f
