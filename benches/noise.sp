@@ -183,11 +183,11 @@ if $valid = 1
   * from rc down. A redrawn core, or a run on its schematic, renames them and
   * stops the deck with "no such vector" until these lists follow.
   let r1_sq = 0
-  foreach stripe x17 x1
+  foreach stripe x7 x40
     let r1_sq = r1_sq + onoise_r.xcore.{$stripe}.x0.rbody[40]^2 + onoise_r.xcore.{$stripe}.x0.rhead[40]^2
   end
   let r2_sq = 0
-  foreach stripe x25 x36 x8 x16 x39 x3 x19 x28 x42 x27 x30 x2 x18 x21 x34 x41 x29 x0 x7 x22 x6 x20 x33 x32 x13 x37 x38
+  foreach stripe x11 x36 x16 x29 x30 x19 x21 x8 x1 x26 x43 x31 x20 x2 x27 x24 x44 x25 x18 x3 x17 x10 x35 x23 x4 x32 x38
     let r2_sq = r2_sq + onoise_r.xcore.{$stripe}.x0.rbody[40]^2 + onoise_r.xcore.{$stripe}.x0.rhead[40]^2
   end
   let other_sq = 0

@@ -58,4 +58,8 @@ xr2s27 r2n26 vss vss sky130_fd_pr__res_high_po_1p41 l=28.5
 * dummy stripes at both ends of the resistor array
 xrd1 vss vss vss sky130_fd_pr__res_high_po_1p41 l=21.5
 xrd2 vss vss vss sky130_fd_pr__res_high_po_1p41 l=21.5
+
+* dummy stripes of the long stripe's length on both sides of it
+xrd3 vss vss vss sky130_fd_pr__res_high_po_1p41 l=28.5
+xrd4 vss vss vss sky130_fd_pr__res_high_po_1p41 l=28.5
 .ends bjt_core

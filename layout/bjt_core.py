@@ -47,11 +47,31 @@ EMITTER = (1825, 4875)
 BASE_RING = (945, 1305)
 COLLECTOR_RING = (130, 625)
 
-# Stripes from left to right. R1 sits in the middle, the right R2 group starts
-# at rc and the left group ends in the long stripe into vss.
-RIGHT_GROUP = [f"xr2s{k}" for k in range(1, 14)]
-LEFT_GROUP = [f"xr2s{k}" for k in range(14, 28)]
-STRIPES = ["xrd1"] + LEFT_GROUP[::-1] + ["xr1a", "xr1b"] + RIGHT_GROUP[::-1] + ["xrd2"]
+# Stripes from left to right
+# R2's long stripe sits in the middle between two dummies of its own length,
+# and R1's two stripes sit nine pitches either side of it, so that R1 and R2
+# share their centroid and nearly their second moment along the row. The long
+# stripes are centred on the unit stripes' middle, which keeps the centroids
+# together across the row too. R2 runs in from rc at the left end, hops over
+# the middle at the bottom, runs out to the right end and comes back above the
+# heads to the long stripe, which ends in the vss bus.
+LEFT_GROUP = [f"xr2s{k}" for k in range(1, 14)]
+RIGHT_GROUP = [f"xr2s{k}" for k in range(14, 27)]
+LONG = "xr2s27"
+R1_OFFSET = 7
+STRIPES = (["xrd1"] + LEFT_GROUP[:R1_OFFSET - 1] + ["xr1a"] + LEFT_GROUP[R1_OFFSET - 1:]
+           + ["xrd3", LONG, "xrd4"]
+           + RIGHT_GROUP[:R1_OFFSET] + ["xr1b"] + RIGHT_GROUP[R1_OFFSET:] + ["xrd2"])
+DUMMIES = ["xrd1", "xrd3", "xrd4", "xrd2"]
+R1 = ["xr1a", "xr1b"]
+R2 = LEFT_GROUP + RIGHT_GROUP + [LONG]
+CHAIN = LEFT_GROUP + RIGHT_GROUP + [LONG]
+
+# Lanes on a head, as depths from the body's end. Links that pass over a
+# stripe use met2 at the near depth, and the hop, the return and the e8 via
+# use the far one.
+NEAR = (150, 850)
+FAR = (1250, 1950)
 
 
 def stripe_lengths(path):
@@ -146,49 +166,69 @@ def draw_resistors(draw, lengths):
     """The stripes, their links, the guard ring and the vss bus.
 
     Returns the heads that carry ports, the vss bus and the ring's outline."""
-    top = 0
+    middle = -lengths["xr1a"] // 2
     centres = {name: index * STRIPE_PITCH for index, name in enumerate(STRIPES)}
+    tops = {name: grid(middle + lengths[name] / 2) for name in STRIPES}
     for name in STRIPES:
-        draw_stripe(draw, centres[name], top, lengths[name])
+        draw_stripe(draw, centres[name], tops[name], lengths[name])
 
     half = STRIPE_WIDTH // 2
     poly_left = -half
     poly_right = centres[STRIPES[-1]] + half
-    poly_top = top + HEAD
-    poly_bottom = top - max(lengths[name] for name in STRIPES) - HEAD
+    poly_top = max(tops[name] for name in STRIPES) + HEAD
+    poly_bottom = min(tops[name] - lengths[name] for name in STRIPES) - HEAD
 
     def head(name, side):
         if side == "top":
-            return head_box(centres[name], top, 1)
-        return head_box(centres[name], top - lengths[name], -1)
+            return head_box(centres[name], tops[name], 1)
+        return head_box(centres[name], tops[name] - lengths[name], -1)
+
+    def lane(name, side, depths):
+        """The part of a head between two depths from the body's end."""
+        x1, _, x2, _ = head(name, side)
+        if side == "top":
+            edge = tops[name]
+            return x1, edge + depths[0], x2, edge + depths[1]
+        edge = tops[name] - lengths[name]
+        return x1, edge - depths[1], x2, edge - depths[0]
+
+    def bridge(first, second, side, depths):
+        """A met2 link between two heads at the same depth."""
+        a, b = lane(first, side, depths), lane(second, side, depths)
+        draw.via1(*a)
+        draw.via1(*b)
+        draw.box(MET2, min(a[0], b[0]), a[1], max(a[2], b[2]), a[3])
 
     # Serpentine links
-    # R2 starts at rc on the right, runs in towards R1, crosses past it at the
-    # bottom and runs out to the long stripe on the left.
-    chain = RIGHT_GROUP + LEFT_GROUP
+    # Neighbours join on met1. The links over R1a and R1b fall on the top,
+    # where their heads carry only eb and the e8 via, and cross on met2.
     side = "top"
-    crossing = None
-    for first, second in zip(chain, chain[1:]):
+    hops = []
+    for first, second in zip(CHAIN, CHAIN[1:]):
         side = "bottom" if side == "top" else "top"
-        a, b = head(first, side), head(second, side)
         if abs(centres[first] - centres[second]) == STRIPE_PITCH:
+            a, b = head(first, side), head(second, side)
             draw.box(MET1, min(a[0], b[0]), max(a[1], b[1]), max(a[2], b[2]), min(a[3], b[3]))
-        else:
-            crossing = (a, b)
+        elif first != RIGHT_GROUP[-1]:
+            hops.append((first, second, side))
     exit_side = "bottom" if side == "top" else "top"
-    if crossing is None or exit_side != "bottom":
-        sys.exit("bjt_core.py: the R2 stripes do not end at the bottom with one crossing")
+    if exit_side != "bottom" or [hop[2] for hop in hops] != ["top", "bottom", "top"]:
+        sys.exit("bjt_core.py: the R2 links do not fall on the sides that the lanes expect")
+    for first, second, side in hops:
+        depths = FAR if (first, second) == (LEFT_GROUP[-1], RIGHT_GROUP[0]) else NEAR
+        bridge(first, second, side, depths)
 
-    # R2 crossing on met2, over the r1m link
-    a, b = crossing
+    # Return from the right end to the long stripe
+    # It runs on met2 at the far depth of the long stripe's top head, above the
+    # unit stripes' heads, with a stub from the last unit stripe.
+    a, b = lane(RIGHT_GROUP[-1], "top", FAR), lane(LONG, "top", FAR)
     draw.via1(*a)
     draw.via1(*b)
-    lane = grid((a[1] + a[3]) / 2)
-    draw.box(MET2, min(a[0], b[0]), lane - 400, max(a[2], b[2]), lane + 400)
+    draw.box(MET2, a[0], min(a[1], b[1]), a[2], max(a[3], b[3]))
+    draw.box(MET2, b[0], b[1], a[2], b[3])
 
-    # r1m link
-    a, b = head("xr1a", "bottom"), head("xr1b", "bottom")
-    draw.box(MET1, a[0], max(a[1], b[1]), b[2], min(a[3], b[3]))
+    # r1m link on met2 at the near depth of R1's bottom heads
+    bridge("xr1a", "xr1b", "bottom", NEAR)
 
     # Guard ring
     inner = (poly_left - GUARD_GAP, poly_bottom - GUARD_GAP, poly_right + GUARD_GAP, poly_top + GUARD_GAP)
@@ -215,20 +255,37 @@ def draw_resistors(draw, lengths):
         draw.box(MCON, x - 85, outer[1], x + 85, inner[1])
 
     # Long stripe into the bus
-    a = head(chain[-1], "bottom")
+    a = head(LONG, "bottom")
     draw.box(MET1, a[0], bus[1], a[2], a[3])
 
-    # Dummies at both ends, strapped head to head and into the bus
-    for name in (STRIPES[0], STRIPES[-1]):
+    # Dummies strapped head to head and into the bus
+    for name in DUMMIES:
         upper = head(name, "top")
         draw.box(MET1, upper[0], bus[1], upper[2], upper[3])
 
+    print_centroids(centres, tops, lengths)
     ports = {
-        "rc": head(chain[0], "top"),
+        "rc": head(CHAIN[0], "top"),
         "eb": head("xr1a", "top"),
-        "e8": head("xr1b", "top"),
+        "e8": lane("xr1b", "top", FAR),
     }
     return ports, bus, outer
+
+
+def centroid(names, centres, tops, lengths):
+    """Centre of a group of stripe bodies, each weighted by its length, in nm."""
+    total = sum(lengths[name] for name in names)
+    x = sum(centres[name] * lengths[name] for name in names) / total
+    y = sum((tops[name] - lengths[name] / 2) * lengths[name] for name in names) / total
+    return x, y
+
+
+def print_centroids(centres, tops, lengths):
+    r1 = centroid(R1, centres, tops, lengths)
+    r2 = centroid(R2, centres, tops, lengths)
+    distance = ((r1[0] - r2[0]) ** 2 + (r1[1] - r2[1]) ** 2) ** 0.5
+    print(f"bjt_core.r1_r2_centroid_um = {distance / 1000:.3f}")
+    print(f"bjt_core.dummy_stripes = {len(DUMMIES)}")
 
 
 # PNP block
@@ -316,13 +373,15 @@ def build(lengths):
     for x in (xs[0], xs[-1]):
         draw.box(MET2, x - strap, ys[0] - strap, x + strap, ys[-1] + strap)
 
-    # e8 from R1 to the top row of the array
+    # e8 from R1 to the top-left pad on met3
+    # R1b's head has met2 links passing over it, so e8 climbs to met3 there.
     head = ports["e8"]
     draw.via1(*head)
-    lane = ys[-1]
-    x_head = grid((head[0] + head[2]) / 2)
-    draw.box(MET2, x_head - strap, min(head[1], lane - strap), x_head + strap, max(head[3], lane + strap))
-    draw.box(MET2, x_head - strap, lane - strap, xs[0], lane + strap)
+    draw.via2(*head)
+    corner = next(pad for pad in q8 if (pad[0] + pad[2]) // 2 == xs[0] and (pad[1] + pad[3]) // 2 == ys[-1])
+    draw.via2(*corner)
+    draw.box(MET3, head[0], head[1], xs[0] + strap, head[3])
+    draw.box(MET3, xs[0] - strap, head[1], xs[0] + strap, ys[-1])
 
     # ea on met3 from the centre pad up to the top
     q1 = pads["q1"][0]
