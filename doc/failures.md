@@ -136,3 +136,11 @@ Through benches/harness.inc the second analysis of a run logged that the Icarus 
 ## Start-up fault that did not stick
 
 A planted fault that turned off the dead detector's pull-up string, and one that left the replica's foot switch open, both still started the core, through the power-up hold and the bias injection, in 11 to 16 us at tt. The start-up is redundant in that way, so the planted fault ties off the replica's switches and the injection together. With it the core stays dead, and the startup bench then lost its crossing measures, which voided the run instead of failing the row. The crossing measures now start from a failing value and are listed as may_fail.
+
+## Selecting a test copy stepped every output
+
+With test_frames rebuilt around the whole reference, every output stepped by 2.63% at tt, 3.09% at ss_cold and 2.59% at ff_hot_high when a test copy was selected or released, and the gate lines moved by 9 to 27 mV (`signoff sim signoff/matte_bias.toml test_frames --corner tt`, then `--corner ss_cold,ff_hot_high`). The copies were switched at their cascode gates, so their 40 fingers went between triode and saturation and moved their channel charge onto ptat_g and ctat_g, while test_mux's comment said that they did not glitch. The copies now sit in output_bank and conduct at every select, and test_mux steers each at its cascode's drain, to ITEST or into vss. The same runs now give 0.003 to 0.006%, with the gate lines still within 13 uV, for 10.4 uA more supply current.
+
+## R1 and R2 centroids apart in the core
+
+R1 was two adjacent stripes at the middle of the row and R2's long stripe sat at one end, so the length-weighted centroids were 1.3 um apart and the long stripe ran 7 um past its 21.5 um dummy. With the long stripe kept at the end beside a dummy of its own length, no placement of R1's two stripes came closer than 0.31 um, because R2's extra length pulls its centroid off any stripe position. The long stripe now sits in the middle between two 28.5 um dummies, centred on the unit stripes' middle, with R1 nine pitches either side (0.000 um printed by the layout script, DRC clean and LVS matched in `signoff run signoff/bjt_core.toml --only drc,lvs`).

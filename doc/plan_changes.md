@@ -48,3 +48,28 @@ R1 and R2 are unchanged in ratio, with the unit stripe 21.5 um (was 21.3) and th
 ## Verification
 
 The project's configuration adds two corners, ss at 1.62 V and 125 C with resistors and capacitors low, and ff at 1.98 V and 125 C with them high. The liveness band of every bench at code 8 is now the range the trim can still bring to 10 uA, 8.42 to 12.70 uA. The loop benches take their operating point from a transient after a supply ramp and check that it has settled. Two rows of the project's own hold the mean trimmed output and the box after trim over 20 mismatch seeds at tt.
+
+## Test copies
+
+The tester's 1:1 copies, 40 gate-line fingers with their cascodes on ptat_g and on ctat_g, moved from test_mux into output_bank, so that they can be drawn in one interdigitated array with the sum copies that they stand for. They now conduct at every select and are steered at their cascodes' drains. test_mux passes the selected copy to ITEST through its transmission gate and dumps the other into vss through an nfet that its first inverter drives.
+
+| Cell | Ports |
+|---|---|
+| output_bank | ptat_g ptat_c ctat_g ctat_c trim0..3 iout0..7 vdd vss ptat_test ctat_test |
+| test_mux | ptat_test ctat_test sel_ptat sel_ctat itest vdd vss |
+
+Before, a copy was switched at its cascode gate, so its 40 fingers went between triode and saturation at each select and moved their channel charge onto the gate line. test_frames now runs the whole reference and measures the worst output step while in test mode.
+
+| Corner | Output step before | After | Gate lines moved before | After |
+|---|---|---|---|---|
+| tt | 2.63% | 0.0034% | 16 and 25 mV | 7 and 6 uV |
+| ss_cold | 3.09% | 0.0061% | 9 and 18 mV | 9 and 12 uV |
+| ff_hot_high | 2.59% | 0.0033% | 22 and 27 mV | 7 and 4 uV |
+
+Steering at the cascode gates, as the trim segments do, would swing 40 um2 of gate between ptat_c and VDD at each select, about 0.3 pC onto ptat_c by hand, so we steer at the drain, where the cascode's gate stays on its line. The copies cost 10.4 uA of supply current, 63.2 uA at tt where it was 52.8 uA (iq bench).
+
+## Core resistor stripes
+
+R1's two stripes now sit nine pitches either side of the middle of the row, among R2's, and R2's long stripe sits in the middle between two dummies of its own 28.5 um. From the left the row is a dummy, six R2 stripes, R1a, seven R2 stripes, a long dummy, the long R2 stripe, a long dummy, seven R2 stripes, R1b, six R2 stripes and a dummy. The long stripes are centred on the unit stripes' middle, so the two resistors share their centroid along the row and across it, and at nine pitches R1 also matches R2's second moment along the row. layout/bjt_core.py prints the distance between the length-weighted centroids (0.000 um, was 1.3 um) and the dummy count (4, was 2).
+
+With the long stripe at one end next to its dummy, no placement of R1 brings the centroids closer than 0.31 um, which is why the long stripe moved to the middle. R2 now runs from rc at the left end to the middle, hops to the right half on met2 at the bottom, runs out to the right end and returns on met2 above the heads to the long stripe, which ends in the vss bus. The links over R1's heads cross on met2, and e8 leaves R1b on met3. The core is 90.92 by 35.59 um (3,235 um2), where it was 87.14 by 35.59 um (3,101 um2).
