@@ -13,9 +13,9 @@ xptat_tg_p ptat_test ptat_en_n itest vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 * PTAT dump switch
 * The copy in output_bank conducts at every select, and this switch takes its
 * current to vss while it is not selected. Its gate is the first inverter's
-* output, so it opens one gate delay before the transmission gate closes.
-* The copy's drain then floats for under a nanosecond and its cascode does
-* not leave saturation.
+* output, so on a select it opens one gate delay before the transmission
+* gate closes, and the copy's drain floats only for that delay. On a release
+* both conduct for a moment, which draws a little current from the ITEST pad.
 xptat_dump ptat_test ptat_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -68,6 +68,8 @@ Before, a copy was switched at its cascode gate, so its 40 fingers went between 
 
 Steering at the cascode gates, as the trim segments do, would swing 40 um2 of gate between ptat_c and VDD at each select, about 0.3 pC onto ptat_c by hand, so we steer at the drain, where the cascode's gate stays on its line. The copies cost 10.4 uA of supply current, 63.2 uA at tt where it was 52.8 uA (iq bench).
 
+The copies now have other instance names, so each fixed mismatch seed draws other values for them. The 20-seed row on the mean trimmed output reads 9.767 to 10.202 uA at tt (`signoff sim signoff/matte_bias.toml function --corner tt`), where the release read 9.834 to 10.143 uA. The devices and their sigma are unchanged.
+
 ## Core resistor stripes
 
 R1's two stripes now sit nine pitches either side of the middle of the row, among R2's, and R2's long stripe sits in the middle between two dummies of its own 28.5 um. From the left the row is a dummy, six R2 stripes, R1a, seven R2 stripes, a long dummy, the long R2 stripe, a long dummy, seven R2 stripes, R1b, six R2 stripes and a dummy. The long stripes are centred on the unit stripes' middle, so the two resistors share their centroid along the row and across it, and at nine pitches R1 also matches R2's second moment along the row. layout/bjt_core.py prints the distance between the length-weighted centroids (0.000 um, was 1.3 um) and the dummy count (4, was 2).
