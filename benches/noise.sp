@@ -18,8 +18,10 @@ xstartup isense ptat_g ctat_g rc ec ibias hold hold_n vdd 0 startup
 
 * output bank at code 8, test path idle
 xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd
-+ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd 0 output_bank
-xmux ptat_g ptat_c ctat_g ctat_c 0 0 itest vdd 0 test_mux
++ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd 0
++ ptat_test ctat_test
++ output_bank
+xmux ptat_test ctat_test 0 0 itest vdd 0 test_mux
 vitest itest 0 0.6
 cwire_ptat_g ptat_g vdd 100f
 cwire_ctat_g ctat_g vdd 100f
@@ -181,11 +183,11 @@ if $valid = 1
   * from rc down. A redrawn core, or a run on its schematic, renames them and
   * stops the deck with "no such vector" until these lists follow.
   let r1_sq = 0
-  foreach stripe x17 x1
+  foreach stripe x7 x40
     let r1_sq = r1_sq + onoise_r.xcore.{$stripe}.x0.rbody[40]^2 + onoise_r.xcore.{$stripe}.x0.rhead[40]^2
   end
   let r2_sq = 0
-  foreach stripe x25 x36 x8 x16 x39 x3 x19 x28 x42 x27 x30 x2 x18 x21 x34 x41 x29 x0 x7 x22 x6 x20 x33 x32 x13 x37 x38
+  foreach stripe x11 x36 x16 x29 x30 x19 x21 x8 x1 x26 x43 x31 x20 x2 x27 x24 x44 x25 x18 x3 x17 x10 x35 x23 x4 x32 x38
     let r2_sq = r2_sq + onoise_r.xcore.{$stripe}.x0.rbody[40]^2 + onoise_r.xcore.{$stripe}.x0.rhead[40]^2
   end
   let other_sq = 0
