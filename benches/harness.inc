@@ -3,7 +3,8 @@
 * next stage, a diode-connected nfet_01v8, through a 0 V probe.
 
 xdut vdd 0 iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
-+ trim0 trim1 trim2 trim3 test_rst_n test_sck test_sdi test_cs_n itest matte_bias
++ trim0 trim1 trim2 trim3 test_rst_n test_sck test_sdi test_cs_n itest
++ range matte_bias
 .include circuits/matte_bias.sp
 .include benches/leaves.inc
 
@@ -16,6 +17,7 @@ rrst drive_rst test_rst_n 1k
 rsck drive_sck test_sck 1k
 rsdi drive_sdi test_sdi 1k
 rcs drive_cs test_cs_n 1k
+rrange drive_range range 1k
 
 * output probes and loads
 vprobe0 iout0 load0 0

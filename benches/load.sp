@@ -10,6 +10,7 @@ vrst drive_rst 0 0
 vsck drive_sck 0 0
 vsdi drive_sdi 0 0
 vcs drive_cs 0 pwl(0 0 10u {vdd})
+vrange drive_range 0 0
 vitest itest 0 0.6
 vhold hold 0 pwl(0 0.3 50u 0.3 130u {vdd-0.5} 160u {vdd-0.5})
 .include benches/harness.inc

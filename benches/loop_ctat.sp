@@ -13,7 +13,8 @@ xop eb ea ptat_g vbn hold hold_n vdd 0 ota_ptat
 xst isense ptat_g ctat_g rc ec ibias hold hold_n vdd 0 startup
 
 * the gate lines' real load: bank at code 8, test copies off, wires
-xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd o0 o1 o2 o3 o4 o5 o6 o7 vdd 0 output_bank
+xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd o0 o1 o2 o3 o4 o5 o6 o7 vdd 0
++ 0 output_bank
 xmux ptat_g ptat_c ctat_g ctat_c 0 0 itest vdd 0 test_mux
 vitest itest 0 0.6
 cwire_ptat_g ptat_g vdd 100f

@@ -18,7 +18,8 @@ xstartup isense ptat_g ctat_g rc ec ibias hold hold_n vdd 0 startup
 
 * output bank at code 8, test path idle
 xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd
-+ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd 0 output_bank
++ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd 0
++ 0 output_bank
 xmux ptat_g ptat_c ctat_g ctat_c 0 0 itest vdd 0 test_mux
 vitest itest 0 0.6
 cwire_ptat_g ptat_g vdd 100f

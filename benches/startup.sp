@@ -11,6 +11,7 @@ vrst drive_rst 0 0
 vsck drive_sck 0 0
 vsdi drive_sdi 0 0
 vcs drive_cs 0 pwl(0 0 10u {vdd})
+vrange drive_range 0 0
 vitest itest 0 0.6
 .include benches/harness.inc
 .save v(vdd) v(temperature) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7) i(vdd) i(vitest) v(xdut.rc) v(xdut.ec) v(xdut.hold) @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]

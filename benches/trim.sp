@@ -11,6 +11,7 @@ vrst drive_rst 0 0
 vsck drive_sck 0 0
 vsdi drive_sdi 0 0
 vcs drive_cs 0 pwl(0 0 10u {vdd})
+vrange drive_range 0 0
 vitest itest 0 0.6
 .include benches/harness.inc
 .save v(vdd) i(vprobe0) @m.xdut.xbank.xptat_fixed_cascode.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbank.xptat_segment1_cascode.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbank.xptat_segment2_cascode.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbank.xptat_segment4_cascode.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbank.xptat_segment8_cascode.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbank.xctat_fixed_cascode.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbank.xctat_segment1_cascode.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbank.xctat_segment2_cascode.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbank.xctat_segment4_cascode.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbank.xctat_segment8_cascode.msky130_fd_pr__pfet_01v8_lvt[id]

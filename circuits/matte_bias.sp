@@ -1,6 +1,7 @@
 * matte-bias top level
 .subckt matte_bias vdd vss iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + trim0 trim1 trim2 trim3 test_rst_n test_sck test_sdi test_cs_n itest
++ range
 
 * PTAT core and its loop
 xcore ea eb ec rc vss bjt_core
@@ -19,7 +20,8 @@ xstartup isense ptat_g ctat_g rc ec ibias hold hold_n vdd vss startup
 
 * output bank
 xbank ptat_g ptat_c ctat_g ctat_c trim0 trim1 trim2 trim3
-+ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd vss output_bank
++ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd vss
++ range output_bank
 
 * test path
 xmux ptat_g ptat_c ctat_g ctat_c sel_ptat sel_ctat itest vdd vss test_mux

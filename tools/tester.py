@@ -1,7 +1,7 @@
 """The production tester's procedure in ngspice, and the box sweep after it.
 
 Run from the project root as a signoff command bench:
-`python3 -m tools.tester function|box [--rest]`.
+`python3 -m tools.tester function|box [--rest] [--range low|high]`.
 """
 
 import argparse
@@ -30,6 +30,9 @@ IDDQ_FRAME = "1000"
 CODE_BEFORE_TRIM = 8
 BOX_TEMPERATURES = (-40, -20, 0, 27, 50, 75, 100, 125)
 ROOM = 27.0
+
+# RANGE high divides every output by the count of bank reference units
+RANGE_RATIO = 10
 
 # Share of I_C in the code-8 output, from the weighting, for the liveness check
 SHARE_CTAT = (0.486, -1.466e-3, 3.9e-7)
@@ -148,11 +151,12 @@ def header_at(header, celsius):
     return text
 
 
-def pins_deck(vdd, code, frames, reset_release):
+def pins_deck(vdd, code, frames, reset_release, small_range=False):
     ramp = 10e-6
     lines = [f"vdd vdd 0 pwl(0 0 {ramp:g} {vdd:g})"]
     for bit, level in enumerate(code_bits(code)):
         lines.append(f"vtrim{bit} drive_trim{bit} 0 pwl(0 0 {ramp:g} {level * vdd:g})")
+    lines.append(f"vrange drive_range 0 pwl(0 0 {ramp:g} {vdd if small_range else 0:g})")
     sck, sdi, cs = merge_frames(frames, vdd, ramp)
     lines += [f"vsck drive_sck 0 {pwl(sck)}",
               f"vsdi drive_sdi 0 {pwl(sdi)}",
@@ -286,12 +290,16 @@ def ctat_share(celsius):
     return a + b * offset + c * offset * offset
 
 
-def check_live(readings, tag, code, celsius):
+def check_live(readings, tag, code, celsius, ratio=1):
+    """Outputs and liveness, with outputs of the 1 uA range (ratio 10) judged at ten times."""
     outputs = [readings[f"{tag}_out{k}"] for k in range(8)]
+    scaled = [current * ratio for current in outputs]
     gain = (CODE_OFFSET + code) / STEPS_PER_TARGET
-    nominal = ctat_share(celsius) * (sum(outputs) / len(outputs)) / gain
-    alive, reason = measure.liveness(outputs, readings[f"{tag}_ictat"], nominal,
+    nominal = ctat_share(celsius) * (sum(scaled) / len(scaled)) / gain
+    alive, reason = measure.liveness(scaled, readings[f"{tag}_ictat"], nominal,
                                      readings[f"{tag}_kick"], code)
+    if ratio != 1 and reason:
+        reason += f" (outputs scaled by {ratio:g})"
     return outputs, alive, reason
 
 
@@ -333,11 +341,11 @@ def tester_run(context, directory):
     return measure.read_log_values(log, window_names(TESTER_NAMES))
 
 
-def trimmed_run(context, directory, code, celsius, name):
+def trimmed_run(context, directory, code, celsius, name, small_range=False):
     header, netlist, vdd = context
     text = write_deck(f"Trimmed outputs at {celsius:g} C", header_at(header, celsius), netlist,
-                      pins_deck(vdd, code, [], 12e-6), state_measures("after", 56e-6, 60e-6),
-                      60e-6)
+                      pins_deck(vdd, code, [], 12e-6, small_range),
+                      state_measures("after", 56e-6, 60e-6), 60e-6)
     log = run_deck(text, directory, name)
     return measure.read_log_values(log, window_names(state_names("after")))
 
@@ -427,32 +435,54 @@ def trim_at_room(context, directory):
     return RoomTrim(readings, before, result, "")
 
 
-def trimmed_outputs(context, directory, code, celsius, name):
+def trimmed_outputs(context, directory, code, celsius, name, small_range=False):
     """Settled, live outputs at a code and temperature, or None and the reason."""
-    windows = trimmed_run(context, directory, code, celsius, name)
+    windows = trimmed_run(context, directory, code, celsius, name, small_range)
     readings, reason = settled_readings(windows, state_names("after"))
     if reason:
         return None, f"not settled at {celsius:g} C: {reason}"
-    outputs, alive, reason = check_live(readings, "after", code, celsius)
+    outputs, alive, reason = check_live(readings, "after", code, celsius,
+                                        RANGE_RATIO if small_range else 1)
     if not alive:
         return None, f"dead at {celsius:g} C: {reason}"
     return outputs, ""
 
 
-def box_means(context, directory, code, prefix):
-    """Mean of the eight outputs at each box temperature at one code.
+def box_outputs(context, directory, code, prefix, small_range=False):
+    """The eight outputs at each box temperature at one code.
 
-    Returns the means read before the first temperature that fails, and the
+    Returns the outputs read before the first temperature that fails, and the
     reason for that failure, or '' when every temperature was read.
     """
-    means = []
+    readings = []
     for celsius in BOX_TEMPERATURES:
         outputs, reason = trimmed_outputs(context, directory, code, celsius,
-                                          f"{prefix}_{celsius:+d}")
+                                          f"{prefix}_{celsius:+d}", small_range)
         if outputs is None:
-            return means, reason
-        means.append(sum(outputs) / len(outputs))
-    return means, ""
+            return readings, reason
+        readings.append(outputs)
+    return readings, ""
+
+
+def box_means(context, directory, code, prefix, small_range=False):
+    """Mean of the eight outputs at each box temperature at one code, and the reason as above."""
+    readings, reason = box_outputs(context, directory, code, prefix, small_range)
+    return [sum(outputs) / len(outputs) for outputs in readings], reason
+
+
+def worst_output_box_pct(readings):
+    """Box variation of each output over the temperatures, the worst of them.
+
+    readings holds one list of outputs at each of BOX_TEMPERATURES.
+    """
+    if len(readings) != len(BOX_TEMPERATURES):
+        raise measure.MeasurementError(
+            f"{len(readings)} temperatures read, expected {len(BOX_TEMPERATURES)}")
+    counts = {len(outputs) for outputs in readings}
+    if len(counts) != 1 or 0 in counts:
+        raise measure.MeasurementError("the temperatures hold unequal or empty sets of outputs")
+    return max(measure.box_variation_pct(list(BOX_TEMPERATURES), list(column))
+               for column in zip(*readings))
 
 
 def print_failed_outputs(reason):
@@ -462,7 +492,7 @@ def print_failed_outputs(reason):
     print("iout_mean_ua = 0")
 
 
-def function_bench(rest=False):
+def function_bench(rest=False, small_range=False):
     context, directory = signoff_context(rest)
     room = trim_at_room(context, directory)
     if room.before is not None:
@@ -478,7 +508,9 @@ def function_bench(rest=False):
     print(f"ratio = {room.result.ratio:.5f}")
     print(f"code = {room.result.code}")
 
-    outputs, reason = trimmed_outputs(context, directory, room.result.code, ROOM, "trimmed")
+    # The code found in the 10 uA range serves both ranges
+    outputs, reason = trimmed_outputs(context, directory, room.result.code, ROOM, "trimmed",
+                                      small_range)
     if outputs is None:
         print_failed_outputs(reason)
         return
@@ -487,7 +519,7 @@ def function_bench(rest=False):
     print(f"iout_mean_ua = {sum(outputs) / len(outputs) * 1e6:.5f}")
 
 
-def box_bench(rest=False):
+def box_bench(rest=False, small_range=False):
     context, directory = signoff_context(rest)
     room = trim_at_room(context, directory)
     if room.result is None:
@@ -495,15 +527,20 @@ def box_bench(rest=False):
         print("variation_pct = 100")
         return
     print(f"code = {room.result.code}")
-    means, reason = box_means(context, directory, room.result.code, "box")
-    for celsius, mean in zip(BOX_TEMPERATURES, means):
+    readings, reason = box_outputs(context, directory, room.result.code, "box", small_range)
+    for celsius, outputs in zip(BOX_TEMPERATURES, readings):
         label = f"m{-celsius}" if celsius < 0 else f"{celsius}"
-        print(f"iout_{label}c_ua = {mean * 1e6:.5f}")
+        print(f"iout_{label}c_ua = {sum(outputs) / len(outputs) * 1e6:.5f}")
     if reason:
         print(reason)
         print("variation_pct = 100")
         return
-    variation = measure.box_variation_pct(list(BOX_TEMPERATURES), means)
+    # The 1 uA range takes the box on each output, the worst of eight
+    if small_range:
+        variation = worst_output_box_pct(readings)
+    else:
+        means = [sum(outputs) / len(outputs) for outputs in readings]
+        variation = measure.box_variation_pct(list(BOX_TEMPERATURES), means)
     print(f"variation_pct = {variation:.4f}")
 
 
@@ -512,10 +549,12 @@ def main(argv=None):
     parser.add_argument("bench", choices=["function", "box"])
     parser.add_argument("--rest", action="store_true",
                         help="include the schematics of the blocks that the netlist leaves out")
+    parser.add_argument("--range", choices=["low", "high"], default="low",
+                        help="RANGE pin after trim: low for 10 uA, high for 1 uA")
     arguments = parser.parse_args(argv)
     benches = {"function": function_bench, "box": box_bench}
     try:
-        benches[arguments.bench](arguments.rest)
+        benches[arguments.bench](arguments.rest, arguments.range == "high")
     except (TesterError, measure.MeasurementError, ValueError) as error:
         print(f"tester: {error}", file=sys.stderr)
         return 1
