@@ -21,6 +21,7 @@ module logic_reset_tb;
     logic       test_sck;
     logic       test_sdi;
     logic       test_cs_n;
+    logic       range;
     real        iout [8];
     real        itest;
 
@@ -36,6 +37,7 @@ module logic_reset_tb;
         .test_sck   (test_sck),
         .test_sdi   (test_sdi),
         .test_cs_n  (test_cs_n),
+        .range      (range),
         .iout       (iout),
         .itest      (itest)
     );
@@ -79,6 +81,7 @@ module logic_reset_tb;
         test_sck   = 1'bx;
         test_sdi   = 1'bx;
         test_cs_n  = 1'bx;
+        range      = 1'bx;
         #(STEP);
 
         // Reset, then defined levels while it is held
@@ -92,6 +95,7 @@ module logic_reset_tb;
         test_sck  = 1'b0;
         test_sdi  = 1'b0;
         test_cs_n = 1'b1;
+        range     = 1'b0;
         #(STEP);
 
         test_rst_n = 1'b1;
@@ -101,7 +105,12 @@ module logic_reset_tb;
         count_logic("sel_ctat", dut.sel_ctat);
         count_current("ITEST", itest);
         for (int k = 0; k < 8; k++)
-            count_current($sformatf("IOUT%0d", k), iout[k]);
+            count_current($sformatf("IOUT%0d in the 10 uA range", k), iout[k]);
+
+        range = 1'b1;
+        #(STEP);
+        for (int k = 0; k < 8; k++)
+            count_current($sformatf("IOUT%0d in the 1 uA range", k), iout[k]);
 
         $display("logic reset: %0d outputs, %0d unknown", outputs, unknown);
         $finish;

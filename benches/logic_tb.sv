@@ -20,6 +20,10 @@ module logic_tb;
     localparam real OUTPUT_HIGH = 20e-6;
     localparam real TRIM_TOLERANCE = 1e-9;
 
+    // RANGE high divides by the model's ratio, which block runs put near ten
+    localparam real RANGE_LOW = 9.0;
+    localparam real RANGE_HIGH = 11.0;
+
     typedef enum {NONE, PTAT, CTAT} route_t;
 
     real        vdd;
@@ -30,16 +34,19 @@ module logic_tb;
     logic       test_sck;
     logic       test_sdi;
     logic       test_cs_n;
+    logic       range;
     real        iout [8];
     real        itest;
 
     real iout_nominal [8];
+    string range_name;
     int  checks;
     int  failures;
 
     // Monitor counts
     bit armed;
     bit trim_moving;
+    bit range_moving;
     int both_selected;
     int sum_on_pad;
     int unknown_on_pad;
@@ -61,6 +68,7 @@ module logic_tb;
         .test_sck   (test_sck),
         .test_sdi   (test_sdi),
         .test_cs_n  (test_cs_n),
+        .range      (range),
         .iout       (iout),
         .itest      (itest)
     );
@@ -95,18 +103,19 @@ module logic_tb;
     end
 
     always @(iout[0] or iout[1] or iout[2] or iout[3] or iout[4] or iout[5] or iout[6] or iout[7])
-        if (armed && !trim_moving) begin
+        if (armed && !trim_moving && !range_moving) begin
             outputs_moved++;
             $display("FAIL  outputs moved with the trim steady at %0t", $realtime);
         end
 
+    // Every check names the range it ran in
     task automatic tally(input string name, input bit passed, input string detail);
         checks++;
         if (passed) begin
-            $display("pass  %s", name);
+            $display("pass  %s, %s range", name, range_name);
         end else begin
             failures++;
-            $display("FAIL  %s: %s", name, detail);
+            $display("FAIL  %s, %s range: %s", name, range_name, detail);
         end
     endtask
 
@@ -222,6 +231,74 @@ module logic_tb;
         check_route("IDDQ frame after the trim sweep", NONE);
     endtask
 
+    // RANGE high at code 8 divides every output by the same ratio and leaves
+    // ITEST alone. The frames and the trim sweep then run in the 1 uA range,
+    // and RANGE low brings back the very same outputs.
+    task automatic check_range();
+        real iout_large [8];
+        real itest_before;
+        real ratio;
+        bit  passed;
+
+        send_frame("1010");
+        check_route("CTAT frame before RANGE high", CTAT);
+        itest_before = itest;
+        for (int k = 0; k < 8; k++)
+            iout_large[k] = iout[k];
+
+        range_moving = 1'b1;
+        range = 1'b1;
+        range_name = "1 uA";
+        #(SETTLE);
+        range_moving = 1'b0;
+        ratio = iout_large[0] / iout[0];
+        passed = in_range(ratio, RANGE_LOW, RANGE_HIGH) && itest == itest_before;
+        for (int k = 0; k < 8; k++)
+            passed &= close(iout_large[k] / iout[k], ratio, TRIM_TOLERANCE)
+                      && in_range(iout[k], OUTPUT_LOW / RANGE_HIGH, OUTPUT_HIGH / RANGE_LOW);
+        tally("RANGE high divides every output by one ratio near ten", passed,
+              $sformatf("IOUT0 %g A against %g A, ratio %.6f, ITEST %g A against %g A",
+                        iout[0], iout_large[0], ratio, itest, itest_before));
+        passed = close(ratio, dut.RANGE_RATIO, TRIM_TOLERANCE);
+        tally("the ratio at 27 C is the model's RANGE_RATIO", passed,
+              $sformatf("ratio %.9f against %.9f", ratio, dut.RANGE_RATIO));
+
+        for (int k = 0; k < 8; k++)
+            iout_nominal[k] = iout[k];
+        check_route("CTAT holds through RANGE high", CTAT);
+        send_frame("1001");
+        check_route("PTAT frame 1001", PTAT);
+        send_frame("1101");
+        check_route("frame 1101 after PTAT", NONE);
+        send_frame("1010");
+        check_route("CTAT frame 1010", CTAT);
+        send_frame("1000");
+        check_route("IDDQ frame 1000 after CTAT", NONE);
+        check_trim();
+
+        range_moving = 1'b1;
+        range = 1'b0;
+        range_name = "10 uA";
+        #(SETTLE);
+        range_moving = 1'b0;
+        for (int k = 0; k < 8; k++)
+            iout_nominal[k] = iout_large[k];
+        check_route("RANGE low brings back the 10 uA outputs", NONE);
+
+        // An unknown RANGE gives unknown outputs, never a current in either range
+        range_moving = 1'b1;
+        range = 1'bx;
+        #(SETTLE);
+        passed = 1'b1;
+        for (int k = 0; k < 8; k++)
+            passed &= iout[k] != iout[k];
+        tally("an unknown RANGE gives unknown outputs", passed, $sformatf("IOUT0 %g A", iout[0]));
+        range = 1'b0;
+        #(SETTLE);
+        range_moving = 1'b0;
+        check_route("RANGE low again after unknown", NONE);
+    endtask
+
     initial begin
         bit passed;
 
@@ -229,6 +306,8 @@ module logic_tb;
         failures       = 0;
         armed          = 1'b0;
         trim_moving    = 1'b0;
+        range_moving   = 1'b0;
+        range_name     = "10 uA";
         both_selected  = 0;
         sum_on_pad     = 0;
         unknown_on_pad = 0;
@@ -240,6 +319,7 @@ module logic_tb;
         for (int k = 0; k < 8; k++)
             vout[k] = PAD;
         trim       = NOMINAL_CODE;
+        range      = 1'b0;
         test_rst_n = 1'b0;
         test_sck   = 1'b0;
         test_sdi   = 1'b0;
@@ -329,6 +409,7 @@ module logic_tb;
         check_route("CTAT frame after reset released", CTAT);
 
         check_trim();
+        check_range();
 
         armed = 1'b0;
         check_monitor("never both selects high", both_selected);

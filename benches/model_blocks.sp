@@ -25,6 +25,11 @@ bctat ctat_g 0 v = {vdd/2} * (1 + tanh(1e5 * (v(rc) - v(ec))))
 xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + vdd 0
 + 0 output_bank
+* A second bank in the 1 uA range on the same lines. The ideal loops hold the
+* gate lines whatever the banks draw, so neither bank moves the other.
+xbank_1ua ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd small0 small1 small2 small3 small4 small5
++ small6 small7 vdd 0
++ vdd output_bank
 xmux ptat_g ptat_c ctat_g ctat_c sel_ptat sel_ctat itest vdd 0 test_mux
 vsel_ptat sel_ptat 0 {vdd}
 vsel_ctat sel_ctat 0 0
@@ -32,7 +37,8 @@ vitest itest 0 0.6
 
 * Loads
 * Outputs 0 to 6 into the harness's diode-connected nfets, output 7 held by a
-* source for the output-voltage sweep.
+* source for the output-voltage sweep. The 1 uA bank's outputs all go into
+* diodes, as in the harness.
 vprobe0 iout0 load0 0
 vprobe1 iout1 load1 0
 vprobe2 iout2 load2 0
@@ -49,6 +55,22 @@ xload4 load4 load4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 xload5 load5 load5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload6 load6 load6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vforce7 force7 0 0.6
+vsmall_probe0 small0 small_load0 0
+vsmall_probe1 small1 small_load1 0
+vsmall_probe2 small2 small_load2 0
+vsmall_probe3 small3 small_load3 0
+vsmall_probe4 small4 small_load4 0
+vsmall_probe5 small5 small_load5 0
+vsmall_probe6 small6 small_load6 0
+vsmall_probe7 small7 small_load7 0
+xsmall_load0 small_load0 small_load0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmall_load1 small_load1 small_load1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmall_load2 small_load2 small_load2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmall_load3 small_load3 small_load3 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmall_load4 small_load4 small_load4 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmall_load5 small_load5 small_load5 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmall_load6 small_load6 small_load6 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsmall_load7 small_load7 small_load7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * one unit stripe alone, for the fitter
 xstripe stripe 0 0 sky130_fd_pr__res_high_po_1p41 l=21.5
@@ -81,7 +103,8 @@ let ictat = i(vpr)
 let iout = (i(vprobe0) + i(vprobe1) + i(vprobe2) + i(vprobe3) + i(vprobe4) + i(vprobe5) + i(vprobe6)) / 7
 let stripe = v(stripe) / 1u
 let loop_error = abs(v(eb) - v(ea)) + abs(v(rc) - v(ec))
-wrdata model_temperature.dat dveb veb iptat ictat iout stripe loop_error
+let iout_1ua = (i(vsmall_probe0) + i(vsmall_probe1) + i(vsmall_probe2) + i(vsmall_probe3) + i(vsmall_probe4) + i(vsmall_probe5) + i(vsmall_probe6) + i(vsmall_probe7)) / 8
+wrdata model_temperature.dat dveb veb iptat ictat iout stripe loop_error iout_1ua
 
 * CTAT copy on ITEST at the corner
 alter vsel_ptat dc = 0

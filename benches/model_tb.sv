@@ -21,6 +21,7 @@ module model_tb;
     logic       test_sck;
     logic       test_sdi;
     logic       test_cs_n;
+    logic       range;
 
     matte_bias_model #(
 `include "model_parameters.svh"
@@ -33,6 +34,7 @@ module model_tb;
         .test_sck   (test_sck),
         .test_sdi   (test_sdi),
         .test_cs_n  (test_cs_n),
+        .range      (range),
         .iout       (iout),
         .itest      (itest)
     );
@@ -63,6 +65,7 @@ module model_tb;
         // Tester's readings at 27 C, code 8
         temperature = 27.0;
         trim = 4'd8;
+        range = 1'b0;
         test_sck = 1'b0;
         test_sdi = 1'b0;
         test_cs_n = 1'b1;
@@ -77,13 +80,17 @@ module model_tb;
         send_frame(4'b1000);
         $display("itest_iddq = %.9e", itest);
 
-        // Output over temperature at every code
+        // Output over temperature at every code, in each range
         for (int t = 0; t < TEMPERATURE_COUNT; t++) begin
             temperature = temperatures[t];
             for (int code = 0; code < 16; code++) begin
                 trim = code[3:0];
+                range = 1'b0;
                 #1;
                 $display("iout %.1f %0d %.9e", temperature, code, iout[0]);
+                range = 1'b1;
+                #1;
+                $display("iout_1ua %.1f %0d %.9e", temperature, code, iout[0]);
             end
         end
         $display("model bench done");

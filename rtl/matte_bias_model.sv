@@ -3,6 +3,7 @@
 // Real-number model of matte-bias at its pins. Each output is the trimmed sum
 // of the PTAT current dVEB/R1 and the CTAT current VEB/R2, scaled by the gain
 // of the sum copies and bank, with small supply and output-voltage terms.
+// RANGE high divides every output by the bank reference's ratio, about ten.
 // test_ctrl is the real test logic, and its select routes a copy of either
 // branch to ITEST. Parameters come from block runs at one corner (the model
 // bench writes them). The defaults are that bench's parameters at tt.
@@ -36,7 +37,12 @@ module matte_bias_model #(
     parameter real SUPPLY_COEFFICIENT = 0.00399993,
     parameter real SUPPLY_REFERENCE = 1.8,
     parameter real OUTPUT_COEFFICIENT = -0.000927911,
-    parameter real OUTPUT_REFERENCE = 0.854294
+    parameter real OUTPUT_REFERENCE = 0.854294,
+
+    // 10 uA output over 1 uA output, RANGE_RATIO (1 + RANGE_TC1 dT + RANGE_TC2 dT^2) about 27 C
+    parameter real RANGE_RATIO = 10.0,
+    parameter real RANGE_TC1 = 0.0,
+    parameter real RANGE_TC2 = 0.0
 ) (
     input  real        vdd,
     input  real        temperature,
@@ -46,6 +52,7 @@ module matte_bias_model #(
     input  logic       test_sck,
     input  logic       test_sdi,
     input  logic       test_cs_n,
+    input  logic       range,
     output real        iout [8],
     output real        itest
 );
@@ -81,6 +88,7 @@ module matte_bias_model #(
     real  gain;
     real  trim_gain;
     real  supply;
+    real  range_gain;
     real  i_ptat_copy;
     real  i_ctat_copy;
 
@@ -127,10 +135,13 @@ module matte_bias_model #(
     assign trim_gain = $isunknown(trim) ? NOT_A_NUMBER
                                         : (CODE_OFFSET + trim) / STEPS_PER_TARGET;
     assign supply = 1.0 + SUPPLY_COEFFICIENT * (vdd - SUPPLY_REFERENCE);
+    assign range_gain = $isunknown(range) ? NOT_A_NUMBER
+                        : range ? 1.0 / (RANGE_RATIO * relative(temperature, RANGE_TC1, RANGE_TC2))
+                                : 1.0;
 
     // Outputs
     for (genvar k = 0; k < 8; k++) begin : outputs
-        assign iout[k] = trim_gain * gain * (i_ptat + i_ctat) * supply
+        assign iout[k] = trim_gain * range_gain * gain * (i_ptat + i_ctat) * supply
                          * (1.0 + OUTPUT_COEFFICIENT * (vout[k] - OUTPUT_REFERENCE));
     end
 

@@ -33,7 +33,7 @@ def test_clean_bench_log_has_no_failures():
 
 
 def test_planted_key_fault_log_counts_its_failures():
-    assert logic.parse_bench_log(case("logic_bench_key_wrong_bits.log")) == 46
+    assert logic.parse_bench_log(case("logic_bench_key_wrong_bits.log")) == 52
 
 
 def test_clean_reset_log_has_no_unknown_output():
@@ -66,15 +66,37 @@ def test_bad_reset_log_fails(name):
 
 
 def test_second_closing_line_fails():
-    text = case("logic_bench_clean.log") + "logic bench: 194 checks, 0 failures\n"
+    text = case("logic_bench_clean.log") + "logic bench: 234 checks, 0 failures\n"
     with pytest.raises(logic.LogicError):
         logic.parse_bench_log(text)
 
 
 def test_reset_log_must_check_every_output():
-    text = case("logic_reset_clean.log").replace("11 outputs", "10 outputs")
+    text = case("logic_reset_clean.log").replace("19 outputs", "11 outputs")
     with pytest.raises(logic.LogicError):
         logic.parse_reset_log(text)
+
+
+@pytest.mark.parametrize("name", ["10 uA range", "1 uA range"])
+def test_bench_log_without_a_range_fails(name):
+    # Every check of that range dropped, the count kept in step
+    lines = case("logic_bench_clean.log").splitlines()
+    kept = [line for line in lines if not line.endswith(f", {name}")]
+    dropped = len(lines) - len(kept)
+    assert dropped > 10
+    text = "\n".join(kept).replace("234 checks", f"{234 - dropped} checks") + "\n"
+    with pytest.raises(logic.LogicError, match=f"no check in the {name}"):
+        logic.parse_bench_log(text)
+
+
+def test_failing_check_in_the_1_ua_range_counts():
+    text = case("logic_bench_clean.log")
+    old = "pass  code 3 scales every output by (32 + code)/40, 1 uA range"
+    assert old in text
+    text = text.replace(old, "FAIL  code 3 scales every output by (32 + code)/40, 1 uA range: "
+                             "IOUT0 ratio 0.5")
+    text = text.replace("234 checks, 0 failures", "234 checks, 1 failures")
+    assert logic.parse_bench_log(text) == 1
 
 
 # Benches that cannot run

@@ -9,7 +9,7 @@ import pytest
 from tools.fitter import StripeLaw
 from tools.measure import MeasurementError
 from tools.model import (ModelError, ModelParameters, block_parameters, fit_dveb, fit_gain,
-                         fit_veb, max_error_pct, parameter_lines, read_model_log,
+                         fit_range, fit_veb, max_error_pct, parameter_lines, read_model_log,
                          relative_slope)
 from tools.tester import BOX_TEMPERATURES
 
@@ -25,6 +25,7 @@ TEMPERATURE_KELVIN = CELSIUS + KELVIN
 DVEB = (1.8e-4, 1.2e-8, 3.0e-4)
 VEB = (1.1, -1.3e-3, -4.2e-4)
 GAIN = (0.9993, 7.5e-6, -6.0e-9)
+RANGE = (9.991, -4.0e-6, 3.0e-8)
 STRIPE = StripeLaw(343.5, 4.92e-4, 1.17e-6)
 
 
@@ -47,8 +48,9 @@ FITS = [
     (fit_dveb, TEMPERATURE_KELVIN, dveb_law, DVEB),
     (fit_veb, TEMPERATURE_KELVIN, veb_law, VEB),
     (fit_gain, CELSIUS, gain_law, GAIN),
+    (fit_range, CELSIUS, gain_law, RANGE),
 ]
-FIT_NAMES = ["dveb", "veb", "gain"]
+FIT_NAMES = ["dveb", "veb", "gain", "range"]
 
 
 def negated(coefficients):
@@ -173,6 +175,18 @@ def test_max_error_is_of_10_ua():
     assert max_error_pct([5.1e-6, 5.0e-6], [5.0e-6, 5.0e-6]) == pytest.approx(1.0)
 
 
+def test_max_error_of_the_1_ua_range():
+    # 10 nA off in the 1 uA range is 1% of its nominal, not 0.1%
+    assert max_error_pct([1.01e-6, 1.0e-6], [1.0e-6, 1.0e-6], 1e-6) == pytest.approx(1.0)
+    assert max_error_pct([1.0e-6, 0.99e-6], [1.0e-6, 1.0e-6], 1e-6) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("nominal", [0.0, -1e-6, math.nan])
+def test_max_error_bad_nominal_fails(nominal):
+    with pytest.raises(ModelError, match="nominal output is not positive"):
+        max_error_pct([1e-6], [1e-6], nominal)
+
+
 @pytest.mark.parametrize("model, transistors, message", [
     ([10e-6, 10e-6], [10e-6] * 3, "differ in length"),
     ([10e-6] * 3, [10e-6, 10e-6], "differ in length"),
@@ -192,13 +206,19 @@ def test_max_error_bad_input_fails(model, transistors, message):
 READINGS = {"itest_ptat": 5.123456789e-06, "itest_ctat": 4.987654321e-06, "itest_iddq": 0.0}
 
 
-def model_current(celsius, code):
-    return 10e-6 * (32 + code) / 40 * (1 + 2e-5 * (celsius - 27.0))
+def model_current(celsius, code, ratio=1.0):
+    return 10e-6 * (32 + code) / 40 * (1 + 2e-5 * (celsius - 27.0)) / ratio
+
+
+# The 1 uA lines at a ratio that is not ten, so a reader that divides by ten shows
+SMALL_RATIO = 9.9
 
 
 def output_lines():
-    return [f"iout {celsius:.1f} {code} {model_current(celsius, code):.9e}"
-            for celsius in BOX_TEMPERATURES for code in range(16)]
+    return ([f"iout {celsius:.1f} {code} {model_current(celsius, code):.9e}"
+             for celsius in BOX_TEMPERATURES for code in range(16)]
+            + [f"iout_1ua {celsius:.1f} {code} {model_current(celsius, code, SMALL_RATIO):.9e}"
+               for celsius in BOX_TEMPERATURES for code in range(16)])
 
 
 def model_log(lines=None):
@@ -210,21 +230,26 @@ def model_log(lines=None):
 def test_model_log_readings_and_curves():
     readings, curves = read_model_log(model_log())
     assert readings == pytest.approx(READINGS, rel=1e-9)
-    assert sorted(curves) == list(range(16))
-    for code in (0, 8, 15):
-        known = [model_current(celsius, code) for celsius in BOX_TEMPERATURES]
-        assert curves[code] == pytest.approx(known, rel=1e-9)
+    assert sorted(curves) == ["10ua", "1ua"]
+    for name, ratio in (("10ua", 1.0), ("1ua", SMALL_RATIO)):
+        assert sorted(curves[name]) == list(range(16))
+        for code in (0, 8, 15):
+            known = [model_current(celsius, code, ratio) for celsius in BOX_TEMPERATURES]
+            assert curves[name][code] == pytest.approx(known, rel=1e-9)
 
 
 def test_model_log_in_any_line_order():
     _, curves = read_model_log(model_log(output_lines()[::-1]))
-    assert curves[3] == pytest.approx([model_current(celsius, 3) for celsius in BOX_TEMPERATURES],
-                                      rel=1e-9)
+    assert curves["10ua"][3] == pytest.approx(
+        [model_current(celsius, 3) for celsius in BOX_TEMPERATURES], rel=1e-9)
+    assert curves["1ua"][3] == pytest.approx(
+        [model_current(celsius, 3, SMALL_RATIO) for celsius in BOX_TEMPERATURES], rel=1e-9)
 
 
 def test_model_log_keeps_the_sign():
     _, curves = read_model_log(replaced("iout 27.0 8 1.", "iout 27.0 8 -1."))
-    assert curves[8][3] == pytest.approx(-model_current(27.0, 8), rel=1e-9)
+    assert curves["10ua"][8][3] == pytest.approx(-model_current(27.0, 8), rel=1e-9)
+    assert curves["1ua"][8][3] == pytest.approx(model_current(27.0, 8, SMALL_RATIO), rel=1e-9)
 
 
 def without(predicate):
@@ -239,10 +264,17 @@ def replaced(old, new):
 
 @pytest.mark.parametrize("text, message", [
     (model_log().replace("model bench done\n", ""), "did not finish"),
-    (without(lambda fields: fields[2] == "15"), "code 15 lacks"),
-    (without(lambda fields: fields[1:3] == ["50.0", "3"]), "code 3 lacks"),
-    (without(lambda fields: fields[1] == "100.0"), "code 0 lacks"),
-    (model_log(output_lines() + ["iout 27.0 8 1.000000000e-05"]), "27 C, code 8 given twice"),
+    (without(lambda fields: fields[2] == "15"), "iout at code 15 lacks"),
+    (without(lambda fields: fields[0] == "iout" and fields[1:3] == ["50.0", "3"]),
+     "iout at code 3 lacks"),
+    (without(lambda fields: fields[1] == "100.0"), "iout at code 0 lacks"),
+    (without(lambda fields: fields[0] == "iout_1ua"), "iout_1ua at code 0 lacks"),
+    (without(lambda fields: fields[0] == "iout_1ua" and fields[1:3] == ["-40.0", "15"]),
+     "iout_1ua at code 15 lacks"),
+    (model_log(output_lines() + ["iout 27.0 8 1.000000000e-05"]),
+     "iout at 27 C, code 8 given twice"),
+    (model_log(output_lines() + ["iout_1ua 27.0 8 1.000000000e-06"]),
+     "iout_1ua at 27 C, code 8 given twice"),
     (model_log(output_lines() + ["iout 30.0 8 1.000000000e-05"]), "code 8 lacks"),
     (replaced("iout 27.0 8 1.", "iout 27.0 8 x1."), "not an output line"),
     (replaced("iout 27.0 8 ", "iout 27.0 eight "), "not an output line"),
@@ -293,7 +325,8 @@ def temperature_vectors(loop_error=None, iptat_factor=1.0):
     iout = gain_law(CELSIUS, *GAIN) * (iptat + ictat)
     if loop_error is None:
         loop_error = np.full(CELSIUS.size, 4e-6)
-    return [dveb, veb, iptat, ictat, iout, stripe, loop_error]
+    iout_1ua = iout / gain_law(CELSIUS, *RANGE)
+    return [dveb, veb, iptat, ictat, iout, stripe, loop_error, iout_1ua]
 
 
 def write_block_run(directory):
@@ -330,6 +363,25 @@ def test_block_parameters_by_hand(block_run):
     assert veb == pytest.approx(VEB, rel=close)
     gain = (parameters.GAIN, parameters.GAIN_TC1, parameters.GAIN_TC2)
     assert gain == pytest.approx(GAIN, rel=close)
+    ratio = (parameters.RANGE_RATIO, parameters.RANGE_TC1, parameters.RANGE_TC2)
+    assert ratio == pytest.approx(RANGE, rel=close)
+
+
+def test_dead_1ua_bank_fails(block_run):
+    vectors = temperature_vectors()
+    vectors[-1] = np.zeros(CELSIUS.size)
+    write_columns(block_run / "model_temperature.dat", CELSIUS, *vectors)
+    with pytest.raises(ModelError, match="iout_1ua is not positive"):
+        block_parameters(block_run, VDD)
+
+
+def test_1ua_bank_off_its_law_fails(block_run):
+    # One temperature 0.1% off the ratio's quadratic, as a leak at 125 C would be
+    vectors = temperature_vectors()
+    vectors[-1][-1] *= 1.001
+    write_columns(block_run / "model_temperature.dat", CELSIUS, *vectors)
+    with pytest.raises(ModelError, match="range ratio: the law misses a point"):
+        block_parameters(block_run, VDD)
 
 
 @pytest.mark.parametrize("index", [0, -1])
@@ -386,13 +438,13 @@ def test_garbled_log_fails(block_run):
 def test_wrong_column_count_fails(block_run):
     vectors = temperature_vectors()
     write_columns(block_run / "model_temperature.dat", CELSIUS, *vectors[:-1])
-    with pytest.raises(ModelError, match="7 columns, expected 8"):
+    with pytest.raises(ModelError, match="8 columns, expected 9"):
         block_parameters(block_run, VDD)
 
     # Without wr_singlescale, wrdata repeats the scale before every vector
     repeated = [column for vector in vectors for column in (CELSIUS, vector)][1:]
     write_columns(block_run / "model_temperature.dat", CELSIUS, *repeated)
-    with pytest.raises(ModelError, match="14 columns, expected 8"):
+    with pytest.raises(ModelError, match="16 columns, expected 9"):
         block_parameters(block_run, VDD)
 
     write_block_run(block_run)
@@ -419,7 +471,7 @@ def test_load_voltage_outside_the_output_sweep_fails(block_run):
 DEFAULTS = ModelParameters(
     343.461, 4.92309e-4, 1.16852e-6, 30.0, 1.80755e-4, 1.15752e-8, 3.51594e-4,
     1.10147, -1.32177e-3, -4.36088e-4, 0.999793, 7.19156e-6, -6.3674e-9,
-    1.00006, 1.00002, 3.99993e-3, 1.8, -9.27911e-4, 0.854294)
+    1.00006, 1.00002, 3.99993e-3, 1.8, -9.27911e-4, 0.854294, 10.0, 0.0, 0.0)
 
 
 def test_parameter_lines():

@@ -175,6 +175,87 @@ def test_iddq_reading_must_be_near_zero(iddq, accepted):
     assert (reason == "") is accepted, reason
 
 
+# The 1 uA range
+
+def pin_sources(text):
+    return {line.split()[0]: line for line in text.splitlines()}
+
+
+@pytest.mark.parametrize("small_range, level", [(False, "0"), (True, "1.8")])
+def test_range_pin_follows_the_ramp(small_range, level):
+    sources = pin_sources(tester.pins_deck(1.8, 8, [], 12e-6, small_range))
+    assert sources["vrange"] == f"vrange drive_range 0 pwl(0 0 1e-05 {level})"
+    assert sources["vtrim3"] == "vtrim3 drive_trim3 0 pwl(0 0 1e-05 1.8)"
+
+
+def state(outputs, ictat=4.94e-6, kick=1e-10):
+    readings = {f"after_out{k}": current for k, current in enumerate(outputs)}
+    readings.update(after_ictat=ictat, after_kick=kick)
+    return readings
+
+
+def test_1_ua_outputs_are_live_at_a_tenth():
+    outputs, alive, reason = tester.check_live(state([1.0e-6] * 8), "after", 8, 27.0, 10)
+    assert alive, reason
+    assert outputs == [1.0e-6] * 8
+
+
+@pytest.mark.parametrize("outputs, ratio", [
+    ([10.0e-6] * 8, 10),   # 10 uA outputs read as the 1 uA range
+    ([1.0e-6] * 8, 1),     # 1 uA outputs read as the 10 uA range
+    ([1.0e-6] * 7 + [0.8e-6], 10),
+])
+def test_outputs_in_the_wrong_range_are_dead(outputs, ratio):
+    _, alive, reason = tester.check_live(state(outputs), "after", 8, 27.0, ratio)
+    assert not alive
+    assert "output" in reason
+
+
+def test_1_ua_liveness_still_checks_i_c():
+    _, alive, reason = tester.check_live(state([1.0e-6] * 8, ictat=0.494e-6), "after", 8, 27.0, 10)
+    assert not alive
+    assert "I_C" in reason
+
+
+def box_grid(columns):
+    """One list of outputs at each box temperature, from one curve an output."""
+    return [list(values) for values in zip(*columns)]
+
+
+def test_worst_output_box_by_hand():
+    flat = [1.0e-6] * 8
+    # Output 5 spans 0.98 to 1.01 uA over the box, 3% of its 1.0 uA at 27 C
+    bent = [1.0e-6, 0.99e-6, 1.0e-6, 1.0e-6, 1.01e-6, 1.0e-6, 0.98e-6, 1.0e-6]
+    columns = [flat] * 5 + [bent] + [flat] * 2
+    assert tester.worst_output_box_pct(box_grid(columns)) == pytest.approx(3.0)
+    # The worst of unequal outputs, in either order
+    half = [1.0e-6] * 7 + [1.015e-6]
+    assert tester.worst_output_box_pct(box_grid([half, bent])) == pytest.approx(3.0)
+    assert tester.worst_output_box_pct(box_grid([bent, half])) == pytest.approx(3.0)
+
+
+def test_worst_output_box_is_not_the_mean():
+    # Two outputs that drift in opposite ways cancel in the mean
+    up = [1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6, 1.02e-6]
+    down = [1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6, 0.98e-6]
+    assert tester.worst_output_box_pct(box_grid([up, down])) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("readings", [
+    [[1e-6] * 8] * 7,
+    [[1e-6] * 8] * 7 + [[1e-6] * 7],
+    [[]] * 8,
+])
+def test_worst_output_box_of_garbled_readings_fails(readings):
+    with pytest.raises(tester.measure.MeasurementError):
+        tester.worst_output_box_pct(readings)
+
+
+def test_range_option():
+    with pytest.raises(SystemExit):
+        tester.main(["function", "--range", "middle"])
+
+
 # Settled readings
 
 def windows(pairs):

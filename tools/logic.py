@@ -23,8 +23,11 @@ TIMEOUT = 120
 # Figure printed when a bench could not run or its log could not be read
 FAILED = 1000
 
-# Two selects, ITEST and eight outputs
-RESET_OUTPUTS = 11
+# Two selects, ITEST and eight outputs in each range
+RESET_OUTPUTS = 19
+
+# Each check names its range, and the bench must check the model in both
+RANGES = ("10 uA range", "1 uA range")
 
 BENCH_LINE = re.compile(r"logic bench: (\d+) checks, (\d+) failures")
 RESET_LINE = re.compile(r"logic reset: (\d+) outputs, (\d+) unknown")
@@ -77,6 +80,11 @@ def parse_bench_log(text):
     # only the presence of FAIL lines has to agree with the count.
     if (failures == 0) != (fail_lines == 0):
         raise LogicError(f"logic bench counts {failures} failures but prints {fail_lines} FAIL lines")
+    checked = [line for line in text.splitlines()
+               if line.startswith(PASS_PREFIX) or line.startswith(FAIL_PREFIX)]
+    for name in RANGES:
+        if not any(f", {name}" in line for line in checked):
+            raise LogicError(f"logic bench made no check in the {name}")
     return failures
 
 

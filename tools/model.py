@@ -73,6 +73,9 @@ class ModelParameters:
     SUPPLY_REFERENCE: float
     OUTPUT_COEFFICIENT: float
     OUTPUT_REFERENCE: float
+    RANGE_RATIO: float
+    RANGE_TC1: float
+    RANGE_TC2: float
 
 
 # Fits
@@ -121,14 +124,24 @@ def fit_veb(kelvin, veb):
     return float(gap), float(slope), float(curvature)
 
 
-def fit_gain(celsius, gain):
-    """GAIN, GAIN_TC1 and GAIN_TC2 of G (1 + tc1 dT + tc2 dT^2) about 27 C."""
+def fit_quadratic(celsius, values, name):
+    """Value at 27 C, tc1 and tc2 of V (1 + tc1 dT + tc2 dT^2) about 27 C."""
     delta = np.asarray(celsius, dtype=float) - ROOM
     g0, g1, g2 = least_squares(np.column_stack([np.ones_like(delta), delta, delta**2]),
-                               gain, "gain")
+                               values, name)
     if g0 <= 0:
-        raise ModelError(f"gain: the fitted gain at 27 C is not positive ({g0:g})")
+        raise ModelError(f"{name}: the fitted {name} at 27 C is not positive ({g0:g})")
     return float(g0), float(g1 / g0), float(g2 / g0)
+
+
+def fit_gain(celsius, gain):
+    """GAIN, GAIN_TC1 and GAIN_TC2 of G (1 + tc1 dT + tc2 dT^2) about 27 C."""
+    return fit_quadratic(celsius, gain, "gain")
+
+
+def fit_range(celsius, ratio):
+    """RANGE_RATIO, RANGE_TC1 and RANGE_TC2, the 10 uA output over the 1 uA output, as the gain."""
+    return fit_quadratic(celsius, ratio, "range ratio")
 
 
 def relative_slope(x, y, at, name):
@@ -164,12 +177,12 @@ def block_parameters(directory, vdd):
                                     "ctat_branch", "ctat_copy"])
     celsius, sweep = split_columns(
         directory / "model_temperature.dat",
-        ["dveb", "veb", "iptat", "ictat", "iout", "stripe", "loop_error"])
+        ["dveb", "veb", "iptat", "ictat", "iout", "stripe", "loop_error", "iout_1ua"])
     worst_loop = float(np.max(sweep["loop_error"]))
     if worst_loop > LOOP_ERROR_LIMIT:
         raise ModelError(f"the ideal loops left {worst_loop * 1e6:.3g} uV between their "
                          f"inputs, more than {LOOP_ERROR_LIMIT * 1e6:g} uV")
-    for name in ("iptat", "ictat", "iout"):
+    for name in ("iptat", "ictat", "iout", "iout_1ua"):
         if np.any(sweep[name] <= 0):
             raise ModelError(f"block run: {name} is not positive at every temperature")
 
@@ -178,6 +191,7 @@ def block_parameters(directory, vdd):
     dveb_slope, dveb_curvature, dveb_offset = fit_dveb(kelvin, sweep["dveb"])
     veb_gap, veb_slope, veb_curvature = fit_veb(kelvin, sweep["veb"])
     gain, gain_tc1, gain_tc2 = fit_gain(celsius, sweep["iout"] / (sweep["iptat"] + sweep["ictat"]))
+    ratio, ratio_tc1, ratio_tc2 = fit_range(celsius, sweep["iout"] / sweep["iout_1ua"])
 
     supply, supply_sweep = split_columns(directory / "model_supply.dat", ["iout"])
     output, output_sweep = split_columns(directory / "model_output.dat", ["iout7"])
@@ -196,7 +210,8 @@ def block_parameters(directory, vdd):
         SUPPLY_REFERENCE=vdd,
         OUTPUT_COEFFICIENT=relative_slope(output, output_sweep["iout7"],
                                           values["load_voltage"], "output voltage"),
-        OUTPUT_REFERENCE=values["load_voltage"])
+        OUTPUT_REFERENCE=values["load_voltage"],
+        RANGE_RATIO=ratio, RANGE_TC1=ratio_tc1, RANGE_TC2=ratio_tc2)
 
 
 def run_blocks(context, directory):
@@ -220,16 +235,27 @@ def parameter_lines(parameters):
     return ",\n".join(f"        .{name}({value:.9g})" for name, value in items) + "\n"
 
 
+RANGE_TAGS = {"10ua": "iout", "1ua": "iout_1ua"}
+
+
 def read_model_log(text):
-    """Tester readings and the output against temperature and code, from the model bench."""
+    """Tester readings, and the output against temperature and code in each range.
+
+    The curves come back by range, "10ua" and "1ua", each by code.
+    """
     readings = measure.read_log_values(text, ["itest_ptat", "itest_ctat", "itest_iddq"])
     lines = text.splitlines()
     if "model bench done" not in (line.strip() for line in lines):
         raise ModelError("the model bench did not finish")
+    return readings, {name: read_curves(lines, tag) for name, tag in RANGE_TAGS.items()}
+
+
+def read_curves(lines, tag):
+    """Output against temperature for each code, from the lines that begin with tag."""
     curves = {}
     for line in lines:
         fields = line.split()
-        if not fields or fields[0] != "iout":
+        if not fields or fields[0] != tag:
             continue
         try:
             if len(fields) != 4:
@@ -243,14 +269,14 @@ def read_model_log(text):
             raise ModelError(f"model bench: no such code: {line.strip()!r}")
         curves.setdefault(code, {})
         if celsius in curves[code]:
-            raise ModelError(f"model bench: {celsius:g} C, code {code} given twice")
+            raise ModelError(f"model bench: {tag} at {celsius:g} C, code {code} given twice")
         curves[code][celsius] = current
     expected = [float(celsius) for celsius in TEMPERATURES]
     for code in range(CODE_MAX + 1):
         if sorted(curves.get(code, {})) != expected:
-            raise ModelError(f"model bench: code {code} lacks a temperature")
-    return readings, {code: [curves[code][celsius] for celsius in expected]
-                      for code in range(CODE_MAX + 1)}
+            raise ModelError(f"model bench: {tag} at code {code} lacks a temperature")
+    return {code: [curves[code][celsius] for celsius in expected]
+            for code in range(CODE_MAX + 1)}
 
 
 def run_model(parameters, vdd, directory):
@@ -278,15 +304,17 @@ def run_model(parameters, vdd, directory):
 
 # Comparison
 
-def max_error_pct(model, transistors):
-    """Largest difference between two curves, in % of 10 uA."""
+def max_error_pct(model, transistors, nominal=TARGET_CURRENT):
+    """Largest difference between two curves, in % of the range's nominal output."""
     model = np.asarray(model, dtype=float)
     transistors = np.asarray(transistors, dtype=float)
     if model.shape != transistors.shape or model.size == 0:
         raise ModelError("the model and transistor curves differ in length")
     if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistors))):
         raise ModelError("a current is not a finite number")
-    return float(np.max(np.abs(model - transistors)) / TARGET_CURRENT * 100.0)
+    if not nominal > 0:
+        raise ModelError(f"the nominal output is not positive: {nominal!r}")
+    return float(np.max(np.abs(model - transistors)) / nominal * 100.0)
 
 
 def model_bench():
@@ -295,23 +323,30 @@ def model_bench():
     parameters = run_blocks(context, directory / "blocks")
     readings, curves = run_model(parameters, vdd, directory)
 
-    # Tester's code from the model's own ITEST readings
+    # Tester's code from the model's own ITEST readings, for both ranges
     code = trim_code(readings["itest_ptat"], readings["itest_ctat"]).code
-    model = curves[code]
     room = TEMPERATURES.index(int(ROOM))
     print(f"code = {code}")
-    print(f"model_iout_ua = {model[room] * 1e6:.5f}")
-    print(f"model_box_pct = {measure.box_variation_pct(list(TEMPERATURES), model):.4f}")
-
-    transistors, reason = tester.box_means(context, directory, code, "transistors")
-    if reason:
-        print(reason)
-        print("max_err_pct = 100")
-        return
-    for celsius, model_current, transistor_current in zip(TEMPERATURES, model, transistors):
-        print(f"at {celsius:+d} C the model gives {model_current * 1e6:.4f} uA "
-              f"and the transistors {transistor_current * 1e6:.4f} uA")
-    print(f"max_err_pct = {max_error_pct(model, transistors):.4f}")
+    errors = []
+    for name, small_range in (("10ua", False), ("1ua", True)):
+        model = curves[name][code]
+        nominal = TARGET_CURRENT / (tester.RANGE_RATIO if small_range else 1)
+        print(f"model_iout_{name}_ua = {model[room] * 1e6:.5f}")
+        print(f"model_box_{name}_pct = {measure.box_variation_pct(list(TEMPERATURES), model):.4f}")
+        transistors, reason = tester.box_means(context, directory, code,
+                                               f"transistors_{name}", small_range)
+        if reason:
+            print(f"{name} range: {reason}")
+            print("max_err_pct = 100")
+            return
+        for celsius, model_current, transistor_current in zip(TEMPERATURES, model, transistors):
+            print(f"{name} range at {celsius:+d} C: the model gives {model_current * 1e6:.5f} uA "
+                  f"and the transistors {transistor_current * 1e6:.5f} uA")
+        error = max_error_pct(model, transistors, nominal)
+        print(f"err_{name}_pct = {error:.4f}")
+        errors.append(error)
+    # The worse of the two ranges, each in % of its own nominal output
+    print(f"max_err_pct = {max(errors):.4f}")
 
 
 def main(argv=None):
