@@ -164,30 +164,36 @@ xbank_reference_cascode bank_g bank_c bank_reference_drain vdd sky130_fd_pr__pfe
 * Nine more reference units share range_g, which a transmission gate joins to
 * bank_g in the 1 uA range and a pull-up holds at vdd in the 10 uA range. We
 * switch them at their standard-VT gates, never at their lvt cascodes, which
-* would leak about 16 nA a unit at ff_hot. The cascodes stay on bank_c, so an
-* off unit's drain node only floats down until its cascode cuts off.
+* would leak about 16 nA a unit at ff_hot.
+* Their cascodes share range_c, on bank_c in the 1 uA range and at vss in the
+* 10 uA range. An off unit's cascode is then fully on and holds the unit's
+* drain at bank_g. Left on bank_c it cut off and left that node floating, and
+* trapezoidal integration rang on it by 0.3% on every output.
 xbank_range1 bank_range1_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range1_cascode bank_g bank_c bank_range1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range1_cascode bank_g range_c bank_range1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range2 bank_range2_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range2_cascode bank_g bank_c bank_range2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range2_cascode bank_g range_c bank_range2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range3 bank_range3_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range3_cascode bank_g bank_c bank_range3_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range3_cascode bank_g range_c bank_range3_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range4 bank_range4_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range4_cascode bank_g bank_c bank_range4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range4_cascode bank_g range_c bank_range4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range5 bank_range5_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range5_cascode bank_g bank_c bank_range5_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range5_cascode bank_g range_c bank_range5_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range6 bank_range6_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range6_cascode bank_g bank_c bank_range6_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range6_cascode bank_g range_c bank_range6_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range7 bank_range7_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range7_cascode bank_g bank_c bank_range7_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range7_cascode bank_g range_c bank_range7_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range8 bank_range8_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range8_cascode bank_g bank_c bank_range8_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range8_cascode bank_g range_c bank_range8_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range9 bank_range9_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range9_cascode bank_g bank_c bank_range9_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range9_cascode bank_g range_c bank_range9_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * Switches are 0.42 by 0.5: they carry no DC current, and the length cuts leakage at 125 C
 xrange_pass_n range_g range_high bank_g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrange_pass_p range_g range_low bank_g vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrange_off range_g range_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrange_cascode_pass_n range_c range_high bank_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrange_cascode_pass_p range_c range_low bank_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrange_cascode_off range_c range_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Outputs
 * 40/7: the same W/L as a 20/3.5, so the same overdrive in the 0.5 V stack, and 280 um2 puts
@@ -222,6 +228,7 @@ cwire_turnaround_c turnaround_c vss 30f
 * Bank lines along the eight outputs
 cwire_bank_g bank_g vss 100f
 cwire_bank_c bank_c vss 100f
-* Range gate line along the nine range units
+* Range lines along the nine range units
 cwire_range_g range_g vss 100f
+cwire_range_c range_c vss 100f
 .ends output_bank
