@@ -25,24 +25,24 @@ module matte_bias_model #(
     parameter real VEB_CURVATURE = -0.000436088,
 
     // Sum copies and bank at code 8, G (1 + GAIN_TC1 dT + GAIN_TC2 dT^2) about 27 C
-    parameter real GAIN = 0.999827,
-    parameter real GAIN_TC1 = 6.73391e-06,
-    parameter real GAIN_TC2 = -3.15605e-08,
+    parameter real GAIN = 0.999826,
+    parameter real GAIN_TC1 = 6.73838e-06,
+    parameter real GAIN_TC2 = -3.15863e-08,
 
     // Test copies against their branch, at 27 C
     parameter real TEST_PTAT_GAIN = 1.00006,
     parameter real TEST_CTAT_GAIN = 1.00002,
 
     // Relative change per volt of supply and of output voltage
-    parameter real SUPPLY_COEFFICIENT = 0.00400001,
+    parameter real SUPPLY_COEFFICIENT = 0.00400003,
     parameter real SUPPLY_REFERENCE = 1.8,
     parameter real OUTPUT_COEFFICIENT = -0.000927908,
     parameter real OUTPUT_REFERENCE = 0.854294,
 
     // 10 uA output over 1 uA output, RANGE_RATIO (1 + RANGE_TC1 dT + RANGE_TC2 dT^2) about 27 C
     parameter real RANGE_RATIO = 9.99174,
-    parameter real RANGE_TC1 = -6.57799e-07,
-    parameter real RANGE_TC2 = -2.89976e-08
+    parameter real RANGE_TC1 = -6.53266e-07,
+    parameter real RANGE_TC2 = -2.90213e-08
 ) (
     input  real        vdd,
     input  real        temperature,

@@ -41,6 +41,7 @@ Each block is one hand-written subcircuit in circuits/, and circuits/matte_bias.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IOUT0..IOUT7 | output | 10 uA sources, compliance 0.3 V to VDD - 0.5 V |
 | TRIM0..TRIM3 | input | Static trim code, TRIM3 the MSB, code 8 is nominal |
+| RANGE | input | Static output range, low for 10 uA and high for 1 uA on every output, with the same trim code |
 | TEST_RST_N | input | Test logic reset, tied low in mission mode |
 | TEST_SCK, TEST_SDI, TEST_CS_N | input | Serial test code, TEST_SCK up to 10 MHz |
 | ITEST | analog | Test pad, held at 0.6 V by the tester: the PTAT copy, the CTAT copy, or open |
