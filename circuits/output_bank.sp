@@ -147,18 +147,42 @@ xturnaround_bias turnaround_c turnaround_c vss vss sky130_fd_pr__nfet_01v8 w=4 l
 xbank_bias_sink bank_c sum vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xbank_bias bank_c bank_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Range driver
-* The same inverter and buffer as a trim pin
-xrange_invert_n range_low range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrange_invert_p range_low range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrange_buffer_n range_high range_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrange_buffer_p range_high range_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-
 * Bank reference
 * The same devices as each output, so the ratio is a count of units: one in
 * the 10 uA range, ten in the 1 uA range
 xbank_reference bank_reference_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_reference_cascode bank_g bank_c bank_reference_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Outputs
+* 40/7: the same W/L as a 20/3.5, so the same overdrive in the 0.5 V stack, and 280 um2 puts
+* each device's current mismatch near 0.3% sigma. The reference's share of that reaches every
+* output at once, so it goes straight into the trimmed output.
+* 40/1 lvt cascodes: moderate inversion, so they need only 0.1 to 0.2 V of the 0.5 V stack
+xout0 out0_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout0_cascode iout0 bank_c out0_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout1 out1_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout1_cascode iout1 bank_c out1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout2 out2_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout2_cascode iout2 bank_c out2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout3 out3_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout3_cascode iout3 bank_c out3_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout4 out4_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout4_cascode iout4 bank_c out4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout5 out5_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout5_cascode iout5 bank_c out5_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout6 out6_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout6_cascode iout6 bank_c out6_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout7 out7_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout7_cascode iout7 bank_c out7_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Range driver
+* The same inverter and buffer as a trim pin. It and the range units come
+* after the outputs in this file, so that the outputs keep the mismatch draws
+* that they had before the range was added.
+xrange_invert_n range_low range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrange_invert_p range_low range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrange_buffer_n range_high range_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrange_buffer_p range_high range_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Range units
 * Nine more reference units share range_g, which a transmission gate joins to
@@ -194,28 +218,6 @@ xrange_off range_g range_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.
 xrange_cascode_pass_n range_c range_high bank_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrange_cascode_pass_p range_c range_low bank_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrange_cascode_off range_c range_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Outputs
-* 40/7: the same W/L as a 20/3.5, so the same overdrive in the 0.5 V stack, and 280 um2 puts
-* each device's current mismatch near 0.3% sigma. The reference's share of that reaches every
-* output at once, so it goes straight into the trimmed output.
-* 40/1 lvt cascodes: moderate inversion, so they need only 0.1 to 0.2 V of the 0.5 V stack
-xout0 out0_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout0_cascode iout0 bank_c out0_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout1 out1_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout1_cascode iout1 bank_c out1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout2 out2_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout2_cascode iout2 bank_c out2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout3 out3_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout3_cascode iout3 bank_c out3_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout4 out4_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout4_cascode iout4 bank_c out4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout5 out5_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout5_cascode iout5 bank_c out5_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout6 out6_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout6_cascode iout6 bank_c out6_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout7 out7_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout7_cascode iout7 bank_c out7_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Wire estimates
 * Gate and cascode lines across the sum copies
