@@ -136,3 +136,35 @@ Through benches/harness.inc the second analysis of a run logged that the Icarus 
 ## Start-up fault that did not stick
 
 A planted fault that turned off the dead detector's pull-up string, and one that left the replica's foot switch open, both still started the core, through the power-up hold and the bias injection, in 11 to 16 us at tt. The start-up is redundant in that way, so the planted fault ties off the replica's switches and the injection together. With it the core stays dead, and the startup bench then lost its crossing measures, which voided the run instead of failing the row. The crossing measures now start from a failing value and are listed as may_fail.
+
+## Second range: off units left a floating node
+
+With the nine range units' cascodes on bank_c in the 10 uA range, an off unit's cascode cut off and its drain floated at about 0.8 V with nothing but gmin on it. Every output then rang from step to step under trapezoidal integration, 10.114 to 10.178 uA about the right mean at 1.62 V in the line bench at tt, and line_regulation read 0.199% against 0.151% before the change. The supply current's mean was unchanged. With the units removed by hand the ringing went away, and with their gates tied to vdd or their cascodes tied off it stayed. The cascodes of the nine units now have their own line, range_c, held at vss in the 10 uA range, so an off unit's cascode is fully on and holds its drain at bank_g. The line bench at tt then gave 0.1505% again.
+
+## Second range: junction leakage at 125 C
+
+In the 10 uA range every output at 125 C reads 0.038% lower than before the range was added, at tt (9.8046 to 9.8009 uA) and at ff_hot_high (9.8583 to 9.8546 uA) alike. The box at ff_hot_high went from 1.040 to 1.077%. It did not follow the process corner, and with the nine units' junction areas set to zero by hand it vanished, so it is the drain junctions of the nine units leaking about 3.7 nA into bank_g. We kept it. Any unit on bank_g brings its junctions, and 0.04% at 125 C is small against the 2.5% box.
+
+## Second range: mismatch draws moved
+
+With the range units ahead of the outputs in output_bank, output_matching at tt read 0.286% against 0.312% before, with the same seeds, because the kit draws mismatch in instance order and the outputs got new draws. The driver and the range units now come after the outputs, and output_matching at tt reads 0.3116% again.
+
+## Second range: range change read a drifting state
+
+The first range_change bench required the 10 uA outputs at the end to come back within 0.3% of their value before the first edge, at 49 us. At ff_hot_high the outputs were still 0.33% below their final value at 49 us, so a live part printed the failing 1000 us. Each range is now judged settled over its own last 10 us, and the first edge comes at 60 us. ngspice's `meas when` with `from` also failed with "out of interval" for crossings inside the window, so both settling figures are taken from the last time step outside the 3% band.
+
+## Second range: start-up within 3%
+
+range_1ua_startup counts the last time any output is outside 3% of its final value after the 10 us ramp. It misses at ss_cold (21.45 us at -40 C, 20.61 us at 27 C) and at ff_hot_high (23.27, 21.23 and 21.83 us at -40, 27 and 125 C), from `signoff sim signoff/matte_bias.toml startup_1ua --corner ss_cold` and `--corner ff_hot_high`. The outputs overshoot after the release, to 147% at ss_cold and 351% at ff_hot_high at -40 C, and come back within 3% only once the CTAT loop has corrected ctat_g. That is the overshoot that the plan's start-up hand-over is meant to remove.
+
+| Attempt | Result |
+|---|---|
+| Range units' cascodes on bank_c | 21.45 us at ss_cold, -40 C, and 23.26 us at ff_hot_high, -40 C |
+| Range units' cascodes on range_c, held at vss in the 10 uA range | 21.45 us and 23.27 us, unchanged |
+| The same deck with RANGE low, ss_cold, -40 C, by hand | 21.56 us: the 10 uA range settles no sooner, so the bank is not the cause |
+
+The row stays missed until the start-up hands over near the loops' final state.
+
+## Supply current read at one time step
+
+The iq bench reads i(vdd) at 49 us, and i(vdd) rings by about 1 uA from step to step under trapezoidal integration. Its figure at tt read 52.79 uA before the range and 53.13 or 53.48 uA after, while the mean over 40 to 49 us was 134.0687 uA before and 134.0684 uA after. iq_1ua averages i(vdd) over 40 to 49 us.
