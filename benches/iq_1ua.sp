@@ -48,6 +48,7 @@ let end_alive = end_alive and (abs(end_rc - end_ec) lt 0.02) and (end_kick lt en
 meas tran supply avg i(vdd) from=40u to=49u
 let idd_ua = 1e6*(-supply - 8*mean(end_outs))
 if end_alive eq 0
+  echo "dead at the end of the run"
   let idd_ua = 1000
 end
 echo "idd_ua = $&idd_ua"

@@ -77,6 +77,7 @@ let high_alive = high_alive and (high_ictat gt 0.8*high_icnom) and (high_ictat l
 let high_alive = high_alive and (abs(high_rc - high_ec) lt 0.02) and (high_kick lt high_vdd/2)
 let change = 100*vecmax(abs(high_outs - low_outs)/low_outs)
 if (low_alive eq 0) or (high_alive eq 0)
+  echo "dead at one end of the sweep"
   let change = 100
 end
 echo "iout_low_ua = $&low_out0"

@@ -46,6 +46,7 @@ let end_alive = end_alive and (abs(end_rc - end_ec) lt 0.02) and (end_kick lt en
 * sigma, so we divide by c4(8) to estimate sigma
 let spread = 100*sqrt(mean((end_outs - mean(end_outs))^2)*8/7)/mean(end_outs)/0.965
 if end_alive eq 0
+  echo "dead at the end of the run"
   let spread = 100
 end
 let iout_mean = 1e6*mean(end_outs)
