@@ -62,9 +62,9 @@ The turnaround still sinks the whole 10 uA sum from bank_g in both ranges. In th
 | range_g, gates of the nine units | held at vdd by a pfet_01v8 pull-up | joined to bank_g by a transmission gate |
 | range_c, cascode gates of the nine units | held at vss by an nfet_01v8 pull-down | joined to bank_c by a transmission gate |
 
-The switches are standard-VT devices of 0.42 by 0.5 um and carry no DC current. RANGE comes in through the same inverter and buffer as a trim pin. An off unit has its gate at vdd, and its cascode, fully on, holds its drain at bank_g. We first left the off units' cascodes on bank_c, where they cut off and left each unit's drain floating, and the outputs then rang by 0.3% from step to step under trapezoidal integration (doc/failures.md). The driver and the nine units sit after the outputs in the netlist, so the outputs keep the mismatch draws they had before.
+The switches are standard-VT devices of 0.42 by 0.5 um and carry no DC current. RANGE comes in through the same inverter and buffer as a trim pin. An off unit has its gate at vdd, and its cascode, fully on, holds its drain at bank_g. We first left the off units' cascodes on bank_c, where they cut off and left each unit's drain floating, and the outputs then rang by 0.3% from step to step under trapezoidal integration (Design failures, "Second range: off units left a floating node"). The driver and the nine units sit after the outputs in the netlist, so the outputs keep the mismatch draws they had before.
 
-The one cost in the 10 uA range is the junction leakage of the nine units' drains into bank_g, about 3.7 nA at 125 C at every process corner. It lowers every output by 0.04% at 125 C and nothing at 27 C. With the junction areas of the nine units set to zero by hand the 125 C output at ff_hot_high came back to its value before the change.
+The one cost in the 10 uA range is the junction leakage of the nine units' drains into bank_g, about 3.7 nA at 125 C at every process corner. It lowers every output by 0.04% at 125 C and nothing at 27 C, and moves the 10 uA box at ff_hot_high from 1.040 to 1.077% (`box --corner tt` and `--corner ff_hot_high`, before and after). With the junction areas of the nine units set to zero by hand the 125 C output at ff_hot_high came back to its value before the change.
 
 ### Ratio and its error
 
@@ -72,14 +72,16 @@ The 27 C accuracy budget uses 2.6% of the 3% in the 10 uA range, which leaves 0.
 
 | Part of the ratio | Figure | Run |
 |---|---|---|
-| Nominal, 10 uA over 1 uA at code 8 | 9.9917 at 27 C, 9.9871 at 125 C (tt) | model bench block run, tt |
-| Nominal, in the harness at each corner | 9.989 (ss_cold) to 10.011 (ff_hot_high) | range_change, five corners |
-| Mismatch, each output against a tenth of its 10 uA value | sigma 0.42%, mean +0.08% (tt), sigma 0.34% (ff_hot_high) | match and match_1ua, 20 seeds each |
+| Nominal, 10 uA over 1 uA at code 8 | 9.9917 at 27 C, 9.9872 at 125 C (tt) | block runs of `model --corner tt` |
+| Nominal, in the harness at each corner | 9.989 (ss_cold) to 10.011 (ff_hot_high) | `range_change` at the five corners |
+| Mismatch, each output against a tenth of its 10 uA value | sigma 0.42%, mean +0.08% (tt), sigma 0.34% (ff_hot_high) | `match` and `match_1ua`, 20 seeds each |
 | Mismatch, mean of the eight outputs | sigma 0.32% (tt), 0.28% (ff_hot_high) | the same runs |
 
-The mean of eight stands for the reference alone, one unit at 10 uA against the mean of ten at 1 uA, and sits inside the 0.4%. Each output adds its own change of mismatch between 10 uA and 1 uA, which puts the sigma of a single output at 0.42%, at the edge of the budget. The ratio figures come from the per-seed outputs of `signoff sim signoff/matte_bias.toml match --corner tt` and `match_1ua --corner tt`, which draw the same seeds.
+The mean of eight stands for the reference alone, one unit at 10 uA against the mean of ten at 1 uA, and sits inside the 0.4%. Each output adds its own change of mismatch between 10 uA and 1 uA, which puts the sigma of a single output at 0.42%, at the edge of the budget. The mismatch figures pair the outputs of `match` and `match_1ua` seed by seed, since both draw the same seeds.
 
 ### Outputs at 1 uA
+
+Every bench named in this section ran as `signoff sim signoff/matte_bias.toml BENCH --corner CORNER -j 2`, with `--samples 0` except for the matching benches, on the schematics with bjt_core extracted.
 
 The outputs and the reference units run in moderate inversion at 1 uA. Their mismatch sigma is 0.48 to 0.74% over the corners, within the 1% row. At 1 uA the output cascode's VSG is smaller, so with the cascode line unchanged the output device keeps more of the stack and the cascode less. At VDD - 0.5 V the cascode is closer to triode than in the 10 uA range, and the load change is 0.18 to 0.47% against 0.10 to 0.18% at 10 uA. That is within 1%, so bank_c is left as it is.
 
@@ -87,15 +89,17 @@ The outputs and the reference units run in moderate inversion at 1 uA. Their mis
 
 Each row runs at every corner of the configuration. The function and box rows come from the tester, which finds the code in the 10 uA range and then reads the outputs with RANGE high. The box in the 1 uA range is taken on each output, the worst of eight.
 
-| Row | Limit | Bench |
-|---|---|---|
-| range_1ua_iout | 0.97 to 1.03 uA | `python3 -m tools.tester function --range high` |
-| range_1ua_box | 2.5% | `python3 -m tools.tester box --range high` |
-| range_1ua_line | 1% | benches/line_1ua.sp |
-| range_1ua_load | 1% | benches/load_1ua.sp |
-| range_1ua_matching | 1%, mean of 20 seeds | benches/match_1ua.sp |
-| range_change | 20 us | benches/range_change.sp |
-| range_1ua_startup | 20 us, within 3% | benches/startup_1ua.sp |
-| range_1ua_supply_current | reported | benches/iq_1ua.sp |
+| Row | Limit | Bench | Worst | Where |
+|---|---|---|---|---|
+| range_1ua_iout | 0.97 to 1.03 uA | function_1ua, `python3 -m tools.tester function --range high` | 0.9899 uA (greatest 1.0048) | ss_cold (ff_hot) |
+| range_1ua_box | 2.5% | box_1ua, `python3 -m tools.tester box --range high` | 1.082% | ss_hot_low |
+| range_1ua_line | 1% | line_1ua, benches/line_1ua.sp | 0.171% | ss_cold |
+| range_1ua_load | 1% | load_1ua, benches/load_1ua.sp | 0.468% | ff_hot |
+| range_1ua_matching | 1%, mean of 20 seeds | match_1ua, benches/match_1ua.sp | 0.744% | ss_cold |
+| range_change | 20 us | range_change, benches/range_change.sp | 2.01 us | ss_hot_low |
+| range_1ua_startup | 20 us, within 3% | startup_1ua, benches/startup_1ua.sp | 23.27 us, missed | ff_hot_high, -40 C |
+| range_1ua_supply_current | reported | iq_1ua, benches/iq_1ua.sp | 42.9 to 67.4 uA | ss_cold, ss_hot_low |
+
+The start-up row misses at ss_cold and ff_hot_high in the 1 uA range as it would in the 10 uA range, because the outputs overshoot after the start-up's release (Design failures, "Second range: start-up within 3%"). It waits on the start-up hand-over.
 
 The chip model takes RANGE and divides its outputs by RANGE_RATIO (1 + RANGE_TC1 dT + RANGE_TC2 dT^2), fitted from a second bank in the 1 uA range in the model's block runs. model_agreement is the worse of the two ranges, each in % of its own nominal output.
