@@ -168,3 +168,5 @@ The row stays missed until the start-up hands over near the loops' final state.
 ## Supply current read at one time step
 
 The iq bench reads i(vdd) at 49 us, and i(vdd) rings by about 1 uA from step to step under trapezoidal integration. Its figure at tt read 52.79 uA before the range and 53.13 or 53.48 uA after, while the mean over 40 to 49 us was 134.0687 uA before and 134.0684 uA after. iq_1ua averages i(vdd) over 40 to 49 us.
+
+The test copies in test_mux come after output_bank in the netlist, so the nine range units still move their mismatch draws. trimmed_mean_mismatch at tt now reads 9.832 to 10.084 uA over its 20 seeds, a new draw of the same statistics, and stays within its 9.7 to 10.3 uA.

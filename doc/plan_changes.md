@@ -99,6 +99,8 @@ Each row runs at every corner of the configuration. The function and box rows co
 | range_change | 20 us | range_change, benches/range_change.sp | 2.01 us | ss_hot_low |
 | range_1ua_startup | 20 us, within 3% | startup_1ua, benches/startup_1ua.sp | 23.27 us, missed | ff_hot_high, -40 C |
 | range_1ua_supply_current | reported | iq_1ua, benches/iq_1ua.sp | 42.9 to 67.4 uA | ss_cold, ss_hot_low |
+| range_1ua_trimmed_mean_mismatch (tt only) | 0.97 to 1.03 uA, every one of 20 seeds | function_1ua | 0.9838 uA (greatest 1.0094) | tt, 20 seeds |
+| range_1ua_box_mismatch (tt only) | 2.5%, every one of 20 seeds | box_1ua | 1.649% | tt, 20 seeds |
 
 The start-up row misses at ss_cold and ff_hot_high in the 1 uA range as it would in the 10 uA range, because the outputs overshoot after the start-up's release (Design failures, "Second range: start-up within 3%"). It waits on the start-up hand-over.
 
