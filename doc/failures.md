@@ -149,6 +149,8 @@ In the 10 uA range every output at 125 C reads 0.038% lower than before the rang
 
 With the range units ahead of the outputs in output_bank, output_matching at tt read 0.286% against 0.312% before, with the same seeds, because the kit draws mismatch in instance order and the outputs got new draws. The driver and the range units now come after the outputs, and output_matching at tt reads 0.3116% again.
 
+The test copies in test_mux come after output_bank in the netlist, so the nine range units still move their mismatch draws. trimmed_mean_mismatch at tt now reads 9.832 to 10.084 uA over its 20 seeds, a new draw of the same statistics, and stays within its 9.7 to 10.3 uA.
+
 ## Second range: range change read a drifting state
 
 The first range_change bench required the 10 uA outputs at the end to come back within 0.3% of their value before the first edge, at 49 us. At ff_hot_high the outputs were still 0.33% below their final value at 49 us, so a live part printed the failing 1000 us. Each range is now judged settled over its own last 10 us, and the first edge comes at 60 us. ngspice's `meas when` with `from` also failed with "out of interval" for crossings inside the window, so both settling figures are taken from the last time step outside the 3% band.
@@ -168,5 +170,3 @@ The row stays missed until the start-up hands over near the loops' final state.
 ## Supply current read at one time step
 
 The iq bench reads i(vdd) at 49 us, and i(vdd) rings by about 1 uA from step to step under trapezoidal integration. Its figure at tt read 52.79 uA before the range and 53.13 or 53.48 uA after, while the mean over 40 to 49 us was 134.0687 uA before and 134.0684 uA after. iq_1ua averages i(vdd) over 40 to 49 us.
-
-The test copies in test_mux come after output_bank in the netlist, so the nine range units still move their mismatch draws. trimmed_mean_mismatch at tt now reads 9.832 to 10.084 uA over its 20 seeds, a new draw of the same statistics, and stays within its 9.7 to 10.3 uA.
