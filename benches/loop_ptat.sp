@@ -14,7 +14,7 @@ xst isense ptat_g ctat_g rc ec ibias hold hold_n vdd 0 startup
 
 * the gate lines' real load: bank at code 8, test copies dumped, wires
 xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd o0 o1 o2 o3 o4 o5 o6 o7 vdd 0
-+ ptat_test ctat_test
++ ptat_test ctat_test 0
 + output_bank
 xmux ptat_test ctat_test 0 0 itest vdd 0 test_mux
 vitest itest 0 0.6

@@ -11,6 +11,7 @@ vtrim3 drive_trim3 0 pwl(0 0 10u {vdd})
 vtrim2 drive_trim2 0 0
 vtrim1 drive_trim1 0 0
 vtrim0 drive_trim0 0 0
+vrange drive_range 0 0
 vitest itest 0 0.6
 .include benches/harness.inc
 

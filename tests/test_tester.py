@@ -175,6 +175,53 @@ def test_iddq_reading_must_be_near_zero(iddq, accepted):
     assert (reason == "") is accepted, reason
 
 
+# The 1 uA range
+
+def pin_sources(text):
+    return {line.split()[0]: line for line in text.splitlines()}
+
+
+@pytest.mark.parametrize("small_range, level", [(False, "0"), (True, "1.8")])
+def test_range_pin_follows_the_ramp(small_range, level):
+    sources = pin_sources(tester.pins_deck(1.8, 8, [], 12e-6, small_range))
+    assert sources["vrange"] == f"vrange drive_range 0 pwl(0 0 1e-05 {level})"
+    assert sources["vtrim3"] == "vtrim3 drive_trim3 0 pwl(0 0 1e-05 1.8)"
+
+
+def state(outputs, ictat=4.94e-6, kick=1e-10):
+    readings = {f"after_out{k}": current for k, current in enumerate(outputs)}
+    readings.update(after_ictat=ictat, after_kick=kick)
+    return readings
+
+
+def test_1_ua_outputs_are_live_at_a_tenth():
+    outputs, alive, reason = tester.check_live(state([1.0e-6] * 8), "after", 8, 27.0, 10)
+    assert alive, reason
+    assert outputs == [1.0e-6] * 8
+
+
+@pytest.mark.parametrize("outputs, ratio", [
+    ([10.0e-6] * 8, 10),   # 10 uA outputs read as the 1 uA range
+    ([1.0e-6] * 8, 1),     # 1 uA outputs read as the 10 uA range
+    ([1.0e-6] * 7 + [0.8e-6], 10),
+])
+def test_outputs_in_the_wrong_range_are_dead(outputs, ratio):
+    _, alive, reason = tester.check_live(state(outputs), "after", 8, 27.0, ratio)
+    assert not alive
+    assert "output" in reason
+
+
+def test_1_ua_liveness_still_checks_i_c():
+    _, alive, reason = tester.check_live(state([1.0e-6] * 8, ictat=0.494e-6), "after", 8, 27.0, 10)
+    assert not alive
+    assert "I_C" in reason
+
+
+def test_range_option():
+    with pytest.raises(SystemExit):
+        tester.main(["function", "--range", "middle"])
+
+
 # Settled readings
 
 def windows(pairs):

@@ -75,3 +75,60 @@ The copies now have other instance names, so each fixed mismatch seed draws othe
 R1's two stripes now sit nine pitches either side of the middle of the row, among R2's, and R2's long stripe sits in the middle between two dummies of its own 28.5 um. From the left the row is a dummy, six R2 stripes, R1a, seven R2 stripes, a long dummy, the long R2 stripe, a long dummy, seven R2 stripes, R1b, six R2 stripes and a dummy. The long stripes are centred on the unit stripes' middle, so the two resistors share their centroid along the row and across it, and at nine pitches R1 also matches R2's second moment along the row. layout/bjt_core.py prints the distance between the length-weighted centroids (0.000 um, was 1.3 um) and the dummy count (4, was 2).
 
 With the long stripe at one end next to its dummy, no placement of R1 brings the centroids closer than 0.31 um, which is why the long stripe moved to the middle. R2 now runs from rc at the left end to the middle, hops to the right half on met2 at the bottom, runs out to the right end and returns on met2 above the heads to the long stripe, which ends in the vss bus. The links over R1's heads cross on met2, and e8 leaves R1b on met3. The core is 90.92 by 35.59 um (3,235 um2), where it was 87.14 by 35.59 um (3,101 um2).
+
+## Second output range
+
+A static pin RANGE selects 10 uA (low) or 1 uA (high) on every output. The tester finds the trim code in the 10 uA range as before, and the same code serves both ranges, so the range is a fixed ratio and not a second trim.
+
+### Bank reference
+
+The turnaround still sinks the whole 10 uA sum from bank_g in both ranges. In the 10 uA range one reference unit carries it, as before. In the 1 uA range nine more units join it, ten share the 10 uA, and each output, a unit of the same size, carries a tenth. Every unit is its own pfet_01v8 w=40 l=7 with its own pfet_01v8_lvt w=40 l=1 cascode, the same devices as an output. ptat_g, ctat_g and the sum see nothing of the range, and no output has a switch in it. Only bank_g moves, up by the smaller VSG of a unit at 1 uA.
+
+| Line | 10 uA range | 1 uA range |
+|---|---|---|
+| range_g, gates of the nine units | held at vdd by a pfet_01v8 pull-up | joined to bank_g by a transmission gate |
+| range_c, cascode gates of the nine units | held at vss by an nfet_01v8 pull-down | joined to bank_c by a transmission gate |
+
+The switches are standard-VT devices of 0.42 by 0.5 um and carry no DC current. RANGE comes in through the same inverter and buffer as a trim pin. An off unit has its gate at vdd, and its cascode, fully on, holds its drain at bank_g. We first left the off units' cascodes on bank_c, where they cut off and left each unit's drain floating, and the outputs then rang by 0.3% from step to step under trapezoidal integration (Design failures, "Second range: off units left a floating node"). The driver and the nine units sit after the outputs in the netlist, so the outputs keep the mismatch draws they had before.
+
+The one cost in the 10 uA range is the junction leakage of the nine units' drains into bank_g, about 3.7 nA at 125 C at every process corner. It lowers every output by 0.04% at 125 C and nothing at 27 C, and moves the 10 uA box at ff_hot_high from 1.040 to 1.077% (`box --corner tt` and `--corner ff_hot_high`, before and after). With the junction areas of the nine units set to zero by hand the 125 C output at ff_hot_high came back to its value before the change.
+
+### Ratio and its error
+
+The 27 C accuracy budget uses 2.6% of the 3% in the 10 uA range, which leaves 0.4% for the ratio.
+
+| Part of the ratio | Figure | Run |
+|---|---|---|
+| Nominal, 10 uA over 1 uA at code 8 | 9.9917 at 27 C, 9.9872 at 125 C (tt) | block runs of `model --corner tt` |
+| Nominal, in the harness at each corner | 9.989 (ss_cold) to 10.011 (ff_hot_high) | `range_change` at the five corners |
+| Mismatch, each output against a tenth of its 10 uA value | sigma 0.42%, mean +0.08% (tt), sigma 0.34% (ff_hot_high) | `match` and `match_1ua`, 20 seeds each |
+| Mismatch, mean of the eight outputs | sigma 0.32% (tt), 0.28% (ff_hot_high) | the same runs |
+
+The mean of eight stands for the reference alone, one unit at 10 uA against the mean of ten at 1 uA, and sits inside the 0.4%. Each output adds its own change of mismatch between 10 uA and 1 uA, which puts the sigma of a single output at 0.42%, at the edge of the budget. The mismatch figures pair the outputs of `match` and `match_1ua` seed by seed, since both draw the same seeds.
+
+### Outputs at 1 uA
+
+Every bench named in this section ran as `signoff sim signoff/matte_bias.toml BENCH --corner CORNER -j 2`, with `--samples 0` except for the matching benches, on the schematics with bjt_core extracted.
+
+The outputs and the reference units run in moderate inversion at 1 uA. Their mismatch sigma is 0.48 to 0.74% over the corners, within the 1% row. At 1 uA the output cascode's VSG is smaller, so with the cascode line unchanged the output device keeps more of the stack and the cascode less. At VDD - 0.5 V the cascode is closer to triode than in the 10 uA range, and the load change is 0.18 to 0.47% against 0.10 to 0.18% at 10 uA. That is within 1%, so bank_c is left as it is.
+
+### Rows
+
+Each row runs at every corner of the configuration. The function and box rows come from the tester, which finds the code in the 10 uA range and then reads the outputs with RANGE high. The box in the 1 uA range is taken on each output, the worst of eight.
+
+| Row | Limit | Bench | Worst | Where |
+|---|---|---|---|---|
+| range_1ua_iout | 0.97 to 1.03 uA | function_1ua, `python3 -m tools.tester function --range high` | 0.9899 uA (greatest 1.0048) | ss_cold (ff_hot) |
+| range_1ua_box | 2.5% | box_1ua, `python3 -m tools.tester box --range high` | 1.082% | ss_hot_low |
+| range_1ua_line | 1% | line_1ua, benches/line_1ua.sp | 0.171% | ss_cold |
+| range_1ua_load | 1% | load_1ua, benches/load_1ua.sp | 0.468% | ff_hot |
+| range_1ua_matching | 1%, mean of 20 seeds | match_1ua, benches/match_1ua.sp | 0.744% | ss_cold |
+| range_change | 20 us | range_change, benches/range_change.sp | 2.01 us | ss_hot_low |
+| range_1ua_startup | 20 us, within 3% | startup_1ua, benches/startup_1ua.sp | 23.27 us, missed | ff_hot_high, -40 C |
+| range_1ua_supply_current | reported | iq_1ua, benches/iq_1ua.sp | 42.9 to 67.4 uA | ss_cold, ss_hot_low |
+| range_1ua_trimmed_mean_mismatch (tt only) | 0.97 to 1.03 uA, every one of 20 seeds | function_1ua | 0.9838 uA (greatest 1.0094) | tt, 20 seeds |
+| range_1ua_box_mismatch (tt only) | 2.5%, every one of 20 seeds | box_1ua | 1.649% | tt, 20 seeds |
+
+The start-up row misses at ss_cold and ff_hot_high in the 1 uA range as it would in the 10 uA range, because the outputs overshoot after the start-up's release (Design failures, "Second range: start-up within 3%"). It waits on the start-up hand-over.
+
+The chip model takes RANGE and divides its outputs by RANGE_RATIO (1 + RANGE_TC1 dT + RANGE_TC2 dT^2), fitted from a second bank in the 1 uA range in the model's block runs. model_agreement is the worse of the two ranges, each in % of its own nominal output.
