@@ -43,8 +43,17 @@ let end_share = 0.486 - 1.466e-3*(end_temp - 27) + 3.9e-7*(end_temp - 27)^2
 let end_icnom = end_share*mean(end_outs)
 let end_alive = end_alive and (end_ictat gt 0.8*end_icnom) and (end_ictat lt 1.2*end_icnom)
 let end_alive = end_alive and (abs(end_rc - end_ec) lt 0.02) and (end_kick lt end_vdd/2)
-meas tran supply find i(vdd) at=49u
+* i(vdd) rings by about 1 uA from step to step under trapezoidal integration,
+* so we average it over the last 9 us, in two halves that must agree
+meas tran supply avg i(vdd) from=40u to=49u
+meas tran supply_early avg i(vdd) from=40u to=44.5u
+meas tran supply_late avg i(vdd) from=44.5u to=49u
+let supply_drift = abs(supply_late - supply_early)/abs(supply)
 let idd_ua = 1e6*(-supply - 8*mean(end_outs))
+if supply_drift gt 2e-3
+  echo "supply current still moving: halves differ by $&supply_drift"
+  let idd_ua = 1000
+end
 if end_alive eq 0
   let idd_ua = 1000
 end
