@@ -17,7 +17,8 @@ rtrim2 trim2 0 1k
 rtrim3 trim3 vdd 1k
 
 xdut ptat_g ptat_c ctat_g ctat_c trim0 trim1 trim2 trim3
-+ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd_bank 0 output_bank
++ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd_bank 0
++ vdd_bank output_bank
 
 * Next stages, diode-connected nfets
 vsense0 iout0 load0 0

@@ -9,11 +9,12 @@ vpa iap ea 0
 vpb ibp eb 0
 xctat ctat_g ctat_c rc vdd ctat_branch
 xbias ibias vbn ptat_c ctat_c vdd 0 bias
-xoc rc ec ctat_g vbn hold hold_n vdd 0 ota_ctat
-xst isense ptat_g ctat_g rc ec ibias hold hold_n vdd 0 startup
+xoc rc ec ctat_g vbn hold_ctat hold_ctat_n hold_ptat hold_ptat_n vdd 0 ota_ctat
+xst isense ptat_g ctat_g rc ec ibias hold_ctat hold_ctat_n hold_ptat hold_ptat_n hold hold_n vdd 0 startup
 
 * the gate lines' real load: bank at code 8, test copies off, wires
-xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd o0 o1 o2 o3 o4 o5 o6 o7 vdd 0 output_bank
+xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd o0 o1 o2 o3 o4 o5 o6 o7 vdd 0
++ hold_n output_bank
 xmux ptat_g ptat_c ctat_g ctat_c 0 0 itest vdd 0 test_mux
 vitest itest 0 0.6
 cwire_ptat_g ptat_g vdd 100f
@@ -30,7 +31,7 @@ vo7 o7 0 0.6
 * Tian probe between the OTA output and the gate line
 * A break at the OTA input would miss the second loop through ibias and the
 * OTA bias, which also closes at the output.
-xop eb ea drive vbn hold hold_n vdd 0 ota_ptat
+xop eb ea drive vbn hold_ptat hold_ptat_n vdd 0 ota_ptat
 vprobe drive ptat_g dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
 

@@ -23,7 +23,8 @@ bctat ctat_g 0 v = {vdd/2} * (1 + tanh(1e5 * (v(rc) - v(ec))))
 
 * bank at code 8 and the test copies
 xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
-+ vdd 0 output_bank
++ vdd 0
++ vdd output_bank
 xmux ptat_g ptat_c ctat_g ctat_c sel_ptat sel_ctat itest vdd 0 test_mux
 vsel_ptat sel_ptat 0 {vdd}
 vsel_ctat sel_ctat 0 0

@@ -10,15 +10,16 @@ vdd vdd 0 {vdd} ac 1
 * core and loops
 xcore ea eb ec rc 0 bjt_core
 xmirror ptat_g ptat_c ea eb ec ibias isense vdd core_mirror
-xota_ptat eb ea ptat_g vbn hold hold_n vdd 0 ota_ptat
+xota_ptat eb ea ptat_g vbn hold_ptat hold_ptat_n vdd 0 ota_ptat
 xctat ctat_g ctat_c rc vdd ctat_branch
-xota_ctat rc ec ctat_g vbn hold hold_n vdd 0 ota_ctat
+xota_ctat rc ec ctat_g vbn hold_ctat hold_ctat_n hold_ptat hold_ptat_n vdd 0 ota_ctat
 xbias ibias vbn ptat_c ctat_c vdd 0 bias
-xstartup isense ptat_g ctat_g rc ec ibias hold hold_n vdd 0 startup
+xstartup isense ptat_g ctat_g rc ec ibias hold_ctat hold_ctat_n hold_ptat hold_ptat_n hold hold_n vdd 0 startup
 
 * output bank at code 8, test path idle
 xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd
-+ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd 0 output_bank
++ iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd 0
++ hold_n output_bank
 xmux ptat_g ptat_c ctat_g ctat_c 0 0 itest vdd 0 test_mux
 vitest itest 0 0.6
 cwire_ptat_g ptat_g vdd 100f

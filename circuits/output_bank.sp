@@ -1,6 +1,7 @@
 * matte-bias output bank
 .subckt output_bank ptat_g ptat_c ctat_g ctat_c trim0 trim1 trim2 trim3
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd vss
++ bank_hold_n
 
 * Trim drivers
 * 0.42/0.84 by 0.5: they only switch gates, and the longer channel cuts leakage at 125 C
@@ -150,6 +151,11 @@ xbank_bias bank_c bank_c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=6 ad=0.29 as=
 * The same devices as each output, so the ratio is 1:1
 xbank_reference bank_reference_drain bank_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_reference_cascode bank_g bank_c bank_reference_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Bank hold
+* Start-up hold of the outputs, bank_g at vdd until both loops have settled. A
+* standard-VT switch, because an lvt one leaks into bank_g at 125 C.
+xbank_hold bank_g bank_hold_n vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Outputs
 * 40/7: the same W/L as a 20/3.5, so the same overdrive in the 0.5 V stack, and 280 um2 puts
