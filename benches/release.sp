@@ -1,7 +1,9 @@
-Start-up injection left after release
-* The replica and tie switches, the rc-ec short, the bias injector and the OTA
-* hold switches are the only paths the start-up has into the loops. Their drain
-* currents are read once the circuit has settled.
+Start-up paths left into the loops and the bank after release
+* Every device through which the start-up reaches the loops, ota_ctat's boost
+* and the bank after release is read once the circuit has settled, and the
+* magnitudes are summed: the replica, tie and rc-ec switches, the bias
+* injector, both OTA holds, ota_ctat's boost switches (the tail and the load
+* bypass) and the bank hold.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vtrim3 drive_trim3 0 pwl(0 0 10u {vdd})
 vtrim2 drive_trim2 0 0
@@ -13,7 +15,14 @@ vsdi drive_sdi 0 0
 vcs drive_cs 0 pwl(0 0 10u {vdd})
 vitest itest 0 0.6
 .include benches/harness.inc
-.save v(vdd) v(temperature) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7) i(vdd) i(vitest) v(xdut.rc) v(xdut.ec) v(xdut.hold) @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xstartup.xpn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstartup.xpp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstartup.xtn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstartup.xtp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xstartup.xsn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstartup.xsp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xstartup.xib.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota_ptat.xhn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota_ptat.xhp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota_ctat.xhn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota_ctat.xhp.msky130_fd_pr__pfet_01v8_lvt[id]
+.save v(vdd) v(temperature) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7) i(vdd) i(vitest)
++ v(xdut.rc) v(xdut.ec) v(xdut.hold) @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xstartup.xpn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstartup.xpp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstartup.xtn.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xstartup.xtp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xstartup.xsn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstartup.xsp.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xstartup.xib.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota_ptat.xhn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota_ptat.xhp.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xdut.xota_ctat.xhn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota_ctat.xhp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota_ctat.xm5s.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xota_ctat.xbs3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota_ctat.xbs4.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xbank.xbank_hold.msky130_fd_pr__pfet_01v8[id]
 
 .control
 tran 0.2u 50u
@@ -55,7 +64,14 @@ meas tran hold_ptat_n find @m.xdut.xota_ptat.xhn.msky130_fd_pr__nfet_01v8_lvt[id
 meas tran hold_ptat_p find @m.xdut.xota_ptat.xhp.msky130_fd_pr__pfet_01v8_lvt[id] at=49u
 meas tran hold_ctat_n find @m.xdut.xota_ctat.xhn.msky130_fd_pr__nfet_01v8_lvt[id] at=49u
 meas tran hold_ctat_p find @m.xdut.xota_ctat.xhp.msky130_fd_pr__pfet_01v8_lvt[id] at=49u
-let kick_na = 1e9*(abs(replica_n) + abs(replica_p) + abs(tie_n) + abs(tie_p) + abs(short_n) + abs(short_p) + abs(bias_inject) + abs(hold_ptat_n) + abs(hold_ptat_p) + abs(hold_ctat_n) + abs(hold_ctat_p))
+meas tran boost_tail find @m.xdut.xota_ctat.xm5s.msky130_fd_pr__nfet_01v8[id] at=49u
+meas tran boost_load_d find @m.xdut.xota_ctat.xbs3.msky130_fd_pr__pfet_01v8[id] at=49u
+meas tran boost_load_x find @m.xdut.xota_ctat.xbs4.msky130_fd_pr__pfet_01v8[id] at=49u
+meas tran bank_hold find @m.xdut.xbank.xbank_hold.msky130_fd_pr__pfet_01v8[id] at=49u
+let kick_na = 0
+foreach name replica_n replica_p tie_n tie_p short_n short_p bias_inject hold_ptat_n hold_ptat_p hold_ctat_n hold_ctat_p boost_tail boost_load_d boost_load_x bank_hold
+  let kick_na = kick_na + 1e9*abs($name)
+end
 if end_alive eq 0
   let kick_na = 1000
 end

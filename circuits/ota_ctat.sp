@@ -18,9 +18,9 @@ xr3 vdd sd vss sky130_fd_pr__res_high_po_0p35 l=627
 xr4 vdd sx vss sky130_fd_pr__res_high_po_0p35 l=627
 
 * load bypass while boosted
-* Six times the tail through the 627 um stripes would leave d below the tail
-* node, with m2 in triode and the first stage stalled 60 mV off balance. A
-* 110 um stripe across each cuts the drop to about a third.
+* The boosted tail through the 627 um stripes would leave d near the tail node,
+* with m2 in triode and the first stage stalled off balance (60 mV at six
+* times). A 110 um stripe across each cuts the drop to about a sixth.
 xbs3 sbd boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbs4 sbx boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb3 sbd sd vss sky130_fd_pr__res_high_po_0p35 l=110
@@ -31,11 +31,12 @@ xrb4 sbx sx vss sky130_fd_pr__res_high_po_0p35 l=110
 * 0.4, so the CTAT loop needs the lower bandwidth.
 xm5 tl vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 
-* boosted tail, 10 more fingers
+* boosted tail, 4 more fingers
 * While the PTAT side is still on its replica, boost is high and the tail runs
-* at six times its own current, so ctat_g slews near 0.15 V/us in place of
-* 0.026. The switch sits in the drain, so vbn sees no charge at release.
-xm5b tb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 mult=10
+* at three times its own current, so ctat_g slews about three times faster.
+* Six times left 38 degrees in the boosted state at tt. The switch sits in the
+* drain, so vbn sees no charge when boost ends.
+xm5b tb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 xm5s tl boost tb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage
@@ -48,21 +49,14 @@ xm7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 * While held, x is tied to a full-size replica of the second stage, so the
 * output sinks as much as it sources at release and the loop starts from rest.
 * Tied to d instead, x settled at only 0.05 V/us against the Miller capacitor
-* and let the sink pull ctat_g the wrong way at 125 C.
+* and let the sink pull ctat_g the wrong way at 125 C. The replica stays on
+* after release (about 2 uA), so xb sits at x and the open hold switches have
+* no voltage across them. Left to float up, xb leaked into x and moved rc - ec
+* by 25 uV over 50 us at ss_hot_low.
 xhn x hold xb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xhp x hold_n xb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb6 xb xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28
-xmb7 xbs vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-xmbs xb hold xbs vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* boosted second stage
-* A second 28/16 stage, switched in with the boosted tail, keeps the output
-* pole above the boosted crossover. Both halves switch together, so their
-* currents cancel when boost ends.
-xm6b out x s6b vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28
-xm6s s6b boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm7b d7b vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
-xm7s out boost d7b vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb7 xb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
 
 * Miller capacitor with nulling resistor
 * 70 x 70 um MIM (about 10 pF), 2.4 times ota_ptat's, for about a tenth of its

@@ -1,4 +1,4 @@
-* Power-up start-up: replica pre-bias, hold of both loops, timed release
+* Power-up start-up: replica pre-bias, then the CTAT loop, the PTAT loop and the bank released in turn
 .subckt startup isense ptat_g ctat_g rc ec ibias hold_ctat hold_ctat_n hold_ptat hold_ptat_n hold hold_n vdd vss
 
 * dead detector
@@ -6,8 +6,8 @@
 * lines are up and the core itself conducts. The pull-up is a string of 20 um
 * lvt pfets (no bin is longer) with their gates at vss, on from VDD near 0.5 V,
 * about 0.3 uA at 1.8 V. Against four times the 0.5 uA sense copy, k is high
-* below roughly 15% of nominal. Only a dead core ever sets the hold again, so
-* the threshold may move with the supply.
+* below roughly 15% of nominal. Only a dead core ever sets the holds again,
+* so the threshold may move with the supply.
 xms isense isense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn k isense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 xmku1 ku1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -25,10 +25,17 @@ xkj kb k vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps
 xib ibias kb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * release delays
-* Three delays in a chain, each a MIM capacitor charged by a string of lvt pfets
-* with their gates at vss once the hold before it has ended, and a Schmitt
-* trigger. k high discharges the first capacitor at once, and each hold high
-* discharges the next, so a dead core sets all three holds again in order.
+* Three delays in a chain, each a MIM capacitor charged by two lvt pfets
+* w=0.42 l=20 in series with their gates at vss, and a Schmitt trigger near
+* VDD/2 that ends one hold. k high discharges the first capacitor at once, and
+* each hold discharges the capacitor after it, so a dead core sets all three
+* holds again in order. The string current follows the supply and the corner
+* (0.34 uA at ss, -40 C, 1.62 V and 0.55 uA at tt), and the delays with it.
+* The capacitors are sized so that the bank is out by about 18 us at ss_cold,
+* where the core only comes up 11.3 us into the ramp.
+
+* CTAT release, 14 x 14 um (0.4 pF), 0.9 us at tt, 1.6 us at ss_cold
+* Long enough for vbn and the cascode lines to settle after k falls.
 xmdu1 du1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmdu2 delay vss du1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmdn delay k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,6 +49,8 @@ xst6 vss hold_ctat sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 xmg hold_ctat_n hold_ctat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmh hold_ctat_n hold_ctat vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
+* PTAT release, 16 x 16 um (0.5 pF), 1.1 us at tt, 2.1 us at ss_cold
+* The phase in which the boosted ota_ctat settles I_C on the replica.
 xpdu1 pdu1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdu2 delay_ptat vss pdu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdn delay_ptat hold_ctat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -55,6 +64,8 @@ xpst6 vss hold_ptat psp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 xpmg hold_ptat_n hold_ptat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpmh hold_ptat_n hold_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
+* bank release, 20 x 20 um (0.8 pF), 1.6 us at tt, 3.1 us at ss_cold
+* The phase in which ota_ptat takes ptat_g over from the replica.
 xbdu1 bdu1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbdu2 delay_bank vss bdu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbdn delay_bank hold_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -69,7 +80,7 @@ xbmg hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd
 xbmh hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * gate-line replica
-* While held, ptat_g is switched onto a diode of six times the core branch's
+* Until the PTAT release, ptat_g is switched onto a diode of six times the core branch's
 * W/L, fed from a resistor, so the core sits near its nominal current with no
 * dead zone for ota_ptat to slew across. VDD less a VSG over a poly resistor
 * follows the core's own current over the corners within about 40%, and the
@@ -82,12 +93,12 @@ xrs rr hold_ptat vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd
 xpn ptat_g hold_ptat rep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpp ptat_g hold_ptat_n rep vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* tie ctat_g to ptat_g
+* tie ctat_g to ptat_g until the CTAT release
 * lvt switches, which still conduct at ss, -40 C with the lines near mid-supply
 xtn ctat_g hold_ctat ptat_g vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xtp ctat_g hold_ctat_n ptat_g vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* short the ota_ctat inputs while tied
+* short the ota_ctat inputs until the CTAT release
 * With ctat_g forced, rc and ec differ by tens of mV and ota_ctat would wind
 * its Miller capacitor up, then throw ctat_g off at release. Holding rc at ec
 * keeps it balanced until it takes over.
