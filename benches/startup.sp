@@ -11,13 +11,12 @@ vcs drive_cs 0 pwl(0 0 10u {vdd})
 vitest itest 0 0.6
 .include benches/harness.inc
 .save v(vdd) v(temperature) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7) i(vdd) i(vitest)
-+ v(xdut.rc) v(xdut.ec) v(xdut.hold) v(xdut.hold_ptat) v(xdut.hold_ctat) v(xdut.ptat_g) v(xdut.ctat_g) v(xdut.vbn) v(xdut.xstartup.k) v(xdut.xota_ctat.x) v(xdut.xota_ctat.d) v(xdut.xota_ctat.tl) v(xdut.xota_ctat.tb) @m.xdut.xstartup.xtn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstartup.xtp.msky130_fd_pr__pfet_01v8_lvt[id]
++ v(xdut.rc) v(xdut.ec) v(xdut.hold) v(xdut.hold_ptat)
 + @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirror.xma.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 tran 0.05u 80u
 wrdata startup_wave.dat v(vdd) i(vprobe0)
-wrdata startup_debug.dat v(vdd) i(vprobe0) v(xdut.hold_ctat) v(xdut.hold_ptat) v(xdut.hold) v(xdut.ptat_g) v(xdut.ctat_g) v(xdut.rc) v(xdut.ec) v(xdut.vbn) @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmirror.xma.msky130_fd_pr__pfet_01v8_lvt[id] v(xdut.xstartup.k) v(xdut.xota_ctat.x) v(xdut.xota_ctat.d) v(xdut.xota_ctat.tl) v(xdut.xota_ctat.tb) @m.xdut.xstartup.xtn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstartup.xtp.msky130_fd_pr__pfet_01v8_lvt[id]
 meas tran end_out0 find i(vprobe0) at=79u
 meas tran end_out1 find i(vprobe1) at=79u
 meas tran end_out2 find i(vprobe2) at=79u
@@ -96,6 +95,11 @@ end
 let half = end_vdd/2
 let t_release = 1
 meas tran t_release when v(xdut.hold_ptat)=$&half fall=last
+* A run that never releases keeps these zeros and fails on liveness below.
+let release_rc = 0
+let release_ec = 0
+let release_ictat = 0
+let release_iptat = 0
 meas tran release_rc find v(xdut.rc) at=$&t_release
 meas tran release_ec find v(xdut.ec) at=$&t_release
 meas tran release_ictat find @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id] at=$&t_release

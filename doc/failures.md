@@ -136,3 +136,28 @@ Through benches/harness.inc the second analysis of a run logged that the Icarus 
 ## Start-up fault that did not stick
 
 A planted fault that turned off the dead detector's pull-up string, and one that left the replica's foot switch open, both still started the core, through the power-up hold and the bias injection, in 11 to 16 us at tt. The start-up is redundant in that way, so the planted fault ties off the replica's switches and the injection together. With it the core stays dead, and the startup bench then lost its crossing measures, which voided the run instead of failing the row. The crossing measures now start from a failing value and are listed as may_fail.
+
+## Start-up hand-over in two phases
+
+The start-up now releases the CTAT loop first, with ota_ctat boosted, then the PTAT side, then the bank (see the start-up section of the plan changes). These failures came up while we built it, in `signoff sim signoff/matte_bias.toml startup --corner tt` unless another corner is named.
+
+The boosted tail stalled the first stage. With six times the tail through the 627 um load resistors, d fell to 0.2 V, below what m2 needs, and ota_ctat sat 60 mV off balance with I_C 8% low for 2 us at tt, -40 C. A 110 um stripe switched across each load resistor while boosted removed it.
+
+ota_ctat's hold left its output stage unbalanced. With x shorted to d, x settles against the 10 pF Miller capacitor at only 0.05 V/us, and at release the second stage sourced 0.25 uA against a 1.84 uA sink at tt, -40 C. The sink then pulled ctat_g down, the wrong way at 125 C (I_C from 119% to 179%, rc 0.94 V). x is now held on a full-size replica of the second stage, which settles in about 0.2 us.
+
+The replica of the second stage first had a switch in its sink, so that it drew nothing after release. xb then crept up, the open hold switches leaked into x, and loop_ctat at ss_hot_low failed its settled-state check (rc - ec moved by 25 uV between 200 and 250 us, pm printed -180). The replica now stays on, about 2 uA, and loop_ctat gives 68.4 to 83.5 degrees at the five corners.
+
+The boosted loop rang. A second 28/16 output stage switched in with the boost, meant to raise the output pole, raised the loop gain instead: by hand on the loop_ctat deck with the boost held on, the margin was 1 degree at tt and -11 at ss_cold. With a six-times tail and no second stage it was 38 degrees. The kept design has a three-times tail and no second stage, 59 degrees at 470 kHz at tt and 52 at ss_cold.
+
+### Attempts at the settling and peak rows
+
+Each row is one `signoff sim signoff/matte_bias.toml startup --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high` run. The delays are the three MIM squares of the chain in um, and the boost is the number of extra tail fingers.
+
+| Attempt | Delays | Boost | t90, worst | Settling, worst | Peak, worst |
+|---|---|---|---|---|---|
+| Replica second stage, slow chain | 22, 22, 30 | 10 and a second stage | 26.9 us, ss_cold, -40 C | 27.1 us, ss_cold, -40 C | 142% ff_hot_high, 125 C |
+| Short chain | 14, 16, 20 | 10 and a second stage | 19.3 us, ss_cold, -40 C | 23.1 us, ff_hot_high, 125 C | 331% ff_hot_high, 27 C |
+| Dead detector at 30% of nominal | 18, 20, 26 | 10 and a second stage | 23.4 us, ss_cold, -40 C | 29.4 us, ff_hot_high, 125 C | 229% ff_hot_high, 125 C |
+| Kept: short chain, three-times tail | 14, 16, 20 | 4 | 19.2 us, ss_cold, -40 C | 22.4 us, ff_hot_high, 125 C | 314% ff_hot_high, 27 C |
+
+startup_settle and startup_peak stay unmet. The sequence has to start after the core comes up, which is 11.2 us into the ramp at ss_cold, -40 C, and its delays, set by a string current, are about twice as long there as at tt, so a chain short enough for startup_time at ss_cold is short at the fast corners. There the core is up at 4.7 us (ff_hot_high, 125 C) and both loop releases fall inside the supply ramp, while ota_ctat starts from the tie's I_C = I_P, which is up to twice the final I_C when hot. The CTAT loop then leaves rc above ota_ctat's input range (release_offset_mv 672 at ff_hot_high, -40 C), the PTAT loop overshoots from a replica that is 55 to 60% low when hot, and the bank is released before either has settled. The ramp and dip decks show the same at the fast corners.

@@ -22,20 +22,25 @@ Each OTA has two more ports, hold and hold_n, driven by the start-up. While the 
 
 ## Start-up
 
-The kick and the window are gone. The start-up now has a power-up hold that only a dead core sets.
+The start-up now hands the loops over one at a time. While the core is dead it holds everything as before: ptat_g on the replica, ctat_g tied to ptat_g with rc shorted to ec, and both OTAs with their first stage held. Once the core is up, three delays in a chain end three holds in turn. The CTAT side goes first, while ptat_g is still on the replica, because I_C = VEB(Q3)/R2 sees I_P only through Q3's bias (40% of I_P moves I_C by about 1.3%). ota_ctat runs boosted for that phase so that it can move ctat_g in time. The PTAT side goes next, and the bank, held off with its gate line at VDD, goes last, so the outputs stay at zero while the loops settle.
 
 | Part | Operation |
 |---|---|
-| Dead detector | Four times the cascoded sense copy against a string of four lvt pfets w=0.42 l=20 in series with their gates at vss, about 0.3 uA at 1.8 V. k is high below roughly 15% of nominal |
-| Bias injection | While k is high, an lvt pfet injects about 2 uA into ibias, so vbn and the cascode lines come up in about 1 us |
-| Release delay | Once k is low, two lvt pfets w=0.42 l=20 in series with their gates at vss (0.34 uA at ss, -40 C, 1.62 V and 0.55 uA at tt) charge 1 pF. A Schmitt trigger ends the hold when the cap reaches about VDD/2, 1 to 3 us later. k high discharges the cap at once |
-| Replica pre-bias | While held, ptat_g is switched onto the gate of an lvt diode of twelve w=5 l=8 fingers, six times the core branch's W/L, fed from VDD through a 45 um res_high_po_0p35 resistor (about 42 kOhm) and a switch that hold opens. The core runs near its nominal current, within about 40% over the corners, and the replica draws nothing after release |
-| Tie and short | While held, ctat_g is tied to ptat_g and rc is shorted to ec, as in the first cut, with lvt switches |
-| OTA hold | While held, both OTAs have x shorted to d |
+| Dead detector and bias injection | As before. Four times the cascoded sense copy against a string of four lvt pfets w=0.42 l=20, so k is high below about 15% of nominal, and about 2 uA into ibias while k is high |
+| Delay chain | Three stages, each two lvt pfets w=0.42 l=20 in series with their gates at vss charging a MIM capacitor (14, 16 and 20 um square), and a Schmitt trigger. k high discharges the first capacitor and each hold discharges the next, so a dead core sets all three holds again in order |
+| hold_ctat (first delay) | Ties ctat_g to ptat_g, shorts rc to ec and holds ota_ctat's first stage. Its end is the CTAT release |
+| hold_ptat (second delay) | Keeps ptat_g on the replica, holds ota_ptat's first stage and boosts ota_ctat. Its end is the PTAT release |
+| hold (third delay) | Pulls the bank's gate line bank_g to VDD through a pfet_01v8 w=4 l=0.5 in output_bank. Its end is the bank release |
+| ota_ctat hold | x is tied to a full-size replica of the second stage (28 pfet and 16 sink fingers), so the output stage is balanced when the hold ends. The replica stays on after release (about 2 uA) so that the open hold switches have no voltage across them |
+| ota_ctat boost | Four more tail fingers switched in at their drain, so the tail runs at three times its current, and a 110 um stripe across each 627 um load resistor so that the boosted current does not push the pair into triode |
 
-The ports are isense, ptat_g, ctat_g, rc, ec, ibias, hold, hold_n, vdd and vss. After release the only paths from the start-up into the loops are the off switches and the off injector, which the release bench sums.
+At tt and 27 C the core comes up (k falls) at 8.4 us into the 10 us ramp, the CTAT release follows at 9.6 us, the PTAT release at 10.9 us and the bank release at 12.6 us, and every output is within 3% of its settled value at 17.2 us. At ss_cold and -40 C the core only comes up at 11.2 us, and the bank is released at 18.0 us (`signoff sim signoff/matte_bias.toml startup --corner tt,ss_cold`).
 
-The tie still gives I_C = I_P at release, where the design needs 0.53 (125 C) to 1.42 (-40 C) times I_P, so ota_ctat has to correct ctat_g after release. The start-up bench prints the peak output during start-up as a reported row.
+The CTAT loop measures 59 degrees at 470 kHz in its boosted state at tt and 52 degrees at ss_cold, by hand on the deck of `signoff sim signoff/matte_bias.toml loop_ctat` with ota_ctat's boost tied on, against 73 and 69 degrees at about 170 kHz in its normal state. ota_ptat and its hold are unchanged.
+
+After release the start-up reaches the loops and the bank only through open switches and the off injector. The release bench sums all of them, the replica, tie and short switches, the injector, both OTA holds, ota_ctat's boost switches and the bank hold.
+
+The two-phase release does not yet meet its own settling and peak rows at the fast corners. The delays follow the string current, so they are about twice as long at ss_cold as at tt, and they have to fit after a core that comes up at 11.2 us there, while at ff_hot the core is up at 4.7 us and the first two releases fall inside the supply ramp. The figures and attempts are in doc/failures.md.
 
 ## Loop bandwidths
 
