@@ -161,3 +161,20 @@ Each row is one `signoff sim signoff/matte_bias.toml startup --corner tt,ss_cold
 | Kept: short chain, three-times tail | 14, 16, 20 | 4 | 19.2 us, ss_cold, -40 C | 22.4 us, ff_hot_high, 125 C | 314% ff_hot_high, 27 C |
 
 startup_settle and startup_peak stay unmet. The sequence has to start after the core comes up, which is 11.2 us into the ramp at ss_cold, -40 C, and its delays, set by a string current, are about twice as long there as at tt, so a chain short enough for startup_time at ss_cold is short at the fast corners. There the core is up at 4.7 us (ff_hot_high, 125 C) and both loop releases fall inside the supply ramp, while ota_ctat starts from the tie's I_C = I_P, which is up to twice the final I_C when hot. The CTAT loop then leaves rc above ota_ctat's input range (release_offset_mv 672 at ff_hot_high, -40 C), the PTAT loop overshoots from a replica that is 55 to 60% low when hot, and the bank is released before either has settled. The ramp and dip decks show the same at the fast corners.
+
+The kept design at the five corners and at -40, 27 and 125 C, each figure from `signoff sim signoff/matte_bias.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high -j 2`:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| startup_time | 20 us | 19.2 us | ss_cold, -40 C |
+| startup_settle | 20 us | 22.4 us | ff_hot_high, 125 C |
+| startup_peak | 120% | 314% | ff_hot_high, 27 C |
+| ramp_fast_recovery | 20 us | 49.1 us | ff_hot_high, -40 C |
+| ramp_fast_peak | 120% | 333% | ff_hot_high, 27 C |
+| ramp_slow_recovery | 20 us | 0 us | every run |
+| ramp_slow_peak | 120% | 148% | ff_hot_high, -40 C |
+| dip_deep_recovery | 20 us | 6.9 us | ss_cold, -40 C |
+| dip_deep_peak | 120% | 258% | ff_hot_high, -40 C |
+| dip_shallow_recovery | 20 us | 11.2 us | ss_cold, -40 C |
+| dip_shallow_peak | 120% | 224% | ff_hot_high, -40 C |
+| startup_release | 10 nA | 0.46 nA | ff_hot_high, 125 C |

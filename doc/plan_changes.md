@@ -38,6 +38,8 @@ At tt and 27 C the core comes up (k falls) at 8.4 us into the 10 us ramp, the CT
 
 The CTAT loop measures 59 degrees at 470 kHz in its boosted state at tt and 52 degrees at ss_cold, by hand on the deck of `signoff sim signoff/matte_bias.toml loop_ctat` with ota_ctat's boost tied on, against 73 and 69 degrees at about 170 kHz in its normal state. ota_ptat and its hold are unchanged.
 
+Only a dead core re-arms the start-up. After a 5 us dip to 1.2 V the outputs were back within 3% of their settled value 11.2 us after the supply's return at worst (ss_cold, -40 C), and after a dip to 0.9 V, which kills the core and re-arms the chain, 6.9 us, so no supply detector was built (`signoff sim signoff/matte_bias.toml dip_shallow dip_deep` at the five corners).
+
 After release the start-up reaches the loops and the bank only through open switches and the off injector. The release bench sums all of them, the replica, tie and short switches, the injector, both OTA holds, ota_ctat's boost switches and the bank hold.
 
 The two-phase release does not yet meet its own settling and peak rows at the fast corners. The delays follow the string current, so they are about twice as long at ss_cold as at tt, and they have to fit after a core that comes up at 11.2 us there, while at ff_hot the core is up at 4.7 us and the first two releases fall inside the supply ramp. The figures and attempts are in doc/failures.md.
