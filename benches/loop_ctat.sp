@@ -9,7 +9,7 @@ vpa iap ea 0
 vpb ibp eb 0
 xctat ctat_g ctat_c rc vdd ctat_branch
 xbias ibias vbn ptat_c ctat_c vdd 0 bias
-xop eb ea ptat_g vbn hold_ptat hold_ptat_n vdd 0 ota_ptat
+xop eb ea ptat_g vbn hold_ptat hold_ptat_n hold hold_n vdd 0 ota_ptat
 xst isense ptat_g ctat_g rc ec ibias hold_ctat hold_ctat_n hold_ptat hold_ptat_n hold hold_n vdd 0 startup
 
 * the gate lines' real load: bank at code 8, test copies off, wires

@@ -31,7 +31,7 @@ vo7 o7 0 0.6
 * Tian probe between the OTA output and the gate line
 * A break at the OTA input would miss the second loop through ibias and the
 * OTA bias, which also closes at the output.
-xop eb ea drive vbn hold_ptat hold_ptat_n vdd 0 ota_ptat
+xop eb ea drive vbn hold_ptat hold_ptat_n hold hold_n vdd 0 ota_ptat
 vprobe drive ptat_g dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
 

@@ -15,8 +15,8 @@ bibias vdd ibias i = 1.02u*(temper + 273.15)/300.15
 xbias ibias vbn ptat_c ctat_c vdd 0 bias
 
 * followers, as in matte_bias
-xota_ptat cm_ptat out_ptat out_ptat vbn 0 vdd vdd 0 ota_ptat
-xota_ctat cm_ctat out_ctat out_ctat vbn 0 vdd vdd 0 ota_ctat
+xota_ptat cm_ptat out_ptat out_ptat vbn 0 vdd 0 vdd vdd 0 ota_ptat
+xota_ctat cm_ctat out_ctat out_ctat vbn 0 vdd 0 vdd vdd 0 ota_ctat
 
 * gate-line loads
 * 207 units of 46 fF and 0.24 pF of wire on ptat_g, 127 units and 0.22 pF

@@ -1,9 +1,9 @@
 Start-up paths left into the loops and the bank after release
-* Every device through which the start-up reaches the loops, ota_ctat's boost
-* and the bank after release is read once the circuit has settled, and the
-* magnitudes are summed: the replica, tie and rc-ec switches, the bias
-* injector, both OTA holds, ota_ctat's boost switches (the tail and the load
-* bypass) and the bank hold.
+* Every device through which the start-up reaches the loops and the bank
+* after release is read once the circuit has settled, and the magnitudes are
+* summed: the replica, tie and rc-ec switches, the bias injector, both OTA
+* holds, the boost devices of both OTAs (tail switch, load bypass, slew pair,
+* boosted second stage) and the bank hold.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vtrim3 drive_trim3 0 pwl(0 0 10u {vdd})
 vtrim2 drive_trim2 0 0
@@ -20,9 +20,10 @@ vitest itest 0 0.6
 + @m.xdut.xstartup.xpn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstartup.xpp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xstartup.xtn.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xstartup.xtp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xstartup.xsn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xstartup.xsp.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xstartup.xib.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota_ptat.xhn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota_ptat.xhp.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xdut.xota_ctat.xhn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota_ctat.xhp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota_ctat.xm5s.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xota_ctat.xbs3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota_ctat.xbs4.msky130_fd_pr__pfet_01v8[id]
-+ @m.xdut.xbank.xbank_hold.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xota_ctat.xhn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota_ctat.xhp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xota_ptat.xm5s.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xota_ptat.xbs3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota_ptat.xbs4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota_ctat.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xota_ctat.xm2a.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xota_ctat.xbs3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota_ctat.xbs4.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xota_ctat.xm6b.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota_ctat.xm7s.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbank.xbank_hold.msky130_fd_pr__pfet_01v8[id]
 
 .control
 tran 0.2u 50u
@@ -64,12 +65,18 @@ meas tran hold_ptat_n find @m.xdut.xota_ptat.xhn.msky130_fd_pr__nfet_01v8_lvt[id
 meas tran hold_ptat_p find @m.xdut.xota_ptat.xhp.msky130_fd_pr__pfet_01v8_lvt[id] at=49u
 meas tran hold_ctat_n find @m.xdut.xota_ctat.xhn.msky130_fd_pr__nfet_01v8_lvt[id] at=49u
 meas tran hold_ctat_p find @m.xdut.xota_ctat.xhp.msky130_fd_pr__pfet_01v8_lvt[id] at=49u
-meas tran boost_tail find @m.xdut.xota_ctat.xm5s.msky130_fd_pr__nfet_01v8[id] at=49u
-meas tran boost_load_d find @m.xdut.xota_ctat.xbs3.msky130_fd_pr__pfet_01v8[id] at=49u
-meas tran boost_load_x find @m.xdut.xota_ctat.xbs4.msky130_fd_pr__pfet_01v8[id] at=49u
+meas tran boost_ptat_tail find @m.xdut.xota_ptat.xm5s.msky130_fd_pr__nfet_01v8[id] at=49u
+meas tran boost_ptat_load_d find @m.xdut.xota_ptat.xbs3.msky130_fd_pr__pfet_01v8[id] at=49u
+meas tran boost_ptat_load_x find @m.xdut.xota_ptat.xbs4.msky130_fd_pr__pfet_01v8[id] at=49u
+meas tran boost_ctat_slew_x find @m.xdut.xota_ctat.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] at=49u
+meas tran boost_ctat_slew_d find @m.xdut.xota_ctat.xm2a.msky130_fd_pr__nfet_01v8_lvt[id] at=49u
+meas tran boost_ctat_load_d find @m.xdut.xota_ctat.xbs3.msky130_fd_pr__pfet_01v8[id] at=49u
+meas tran boost_ctat_load_x find @m.xdut.xota_ctat.xbs4.msky130_fd_pr__pfet_01v8[id] at=49u
+meas tran boost_ctat_source find @m.xdut.xota_ctat.xm6b.msky130_fd_pr__pfet_01v8[id] at=49u
+meas tran boost_ctat_sink find @m.xdut.xota_ctat.xm7s.msky130_fd_pr__nfet_01v8[id] at=49u
 meas tran bank_hold find @m.xdut.xbank.xbank_hold.msky130_fd_pr__pfet_01v8[id] at=49u
 let kick_na = 0
-foreach name replica_n replica_p tie_n tie_p short_n short_p bias_inject hold_ptat_n hold_ptat_p hold_ctat_n hold_ctat_p boost_tail boost_load_d boost_load_x bank_hold
+foreach name replica_n replica_p tie_n tie_p short_n short_p bias_inject hold_ptat_n hold_ptat_p hold_ctat_n hold_ctat_p boost_ptat_tail boost_ptat_load_d boost_ptat_load_x boost_ctat_slew_x boost_ctat_slew_d boost_ctat_load_d boost_ctat_load_x boost_ctat_source boost_ctat_sink bank_hold
   let kick_na = kick_na + 1e9*abs($name)
 end
 if end_alive eq 0

@@ -5,13 +5,13 @@
 * PTAT core and its loop
 xcore ea eb ec rc vss bjt_core
 xmirror ptat_g ptat_c ea eb ec ibias isense vdd core_mirror
-xota_ptat eb ea ptat_g vbn hold_ptat hold_ptat_n vdd vss ota_ptat
+xota_ptat eb ea ptat_g vbn hold_ptat hold_ptat_n hold hold_n vdd vss ota_ptat
 
 * CTAT converter and its loop
 * ota_ctat runs on a quarter of the tail and 2.4 times the Miller capacitor, so
 * near a tenth of the bandwidth, because gm R2 is 3 to 4 against gm R1 of 0.2 to 0.4.
 xctat ctat_g ctat_c rc vdd ctat_branch
-xota_ctat rc ec ctat_g vbn hold_ctat hold_ctat_n hold_ptat hold_ptat_n vdd vss ota_ctat
+xota_ctat rc ec ctat_g vbn hold_ctat hold_ctat_n hold hold_n vdd vss ota_ctat
 
 * bias and start-up
 xbias ibias vbn ptat_c ctat_c vdd vss bias

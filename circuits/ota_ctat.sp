@@ -18,32 +18,49 @@ xr3 vdd sd vss sky130_fd_pr__res_high_po_0p35 l=627
 xr4 vdd sx vss sky130_fd_pr__res_high_po_0p35 l=627
 
 * load bypass while boosted
-* The boosted tail through the 627 um stripes would leave d near the tail node,
-* with m2 in triode and the first stage stalled off balance (60 mV at six
-* times). A 110 um stripe across each cuts the drop to about a sixth.
-xbs3 sbd boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbs4 sbx boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb3 sbd sd vss sky130_fd_pr__res_high_po_0p35 l=110
-xrb4 sbx sx vss sky130_fd_pr__res_high_po_0p35 l=110
+* The slew pair's current through the 627 um stripes would leave d near the
+* tail node, with m2 in triode and the first stage stalled off balance, so
+* both stripes are shorted while boosted. The hold ties x to its own
+* replica, so the load's level does not matter at release.
+xbs3 sd boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs4 sx boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail, 2 fingers, about 0.25 uA
 * A quarter of ota_ptat's tail, because gm R2 is 3 to 4 against gm R1 of 0.2 to
 * 0.4, so the CTAT loop needs the lower bandwidth.
 xm5 tl vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
 
-* boosted tail, 4 more fingers
-* While the PTAT side is still on its replica, boost is high and the tail runs
-* at three times its own current, so ctat_g slews about three times faster.
-* Six times left 38 degrees in the boosted state at tt. The switch sits in the
-* drain, so vbn sees no charge when boost ends.
-xm5b tb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
-xm5s tl boost tb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* slew pair while boosted
+* Until the bank release, boost switches on a second lvt pair with a 1 uA tail
+* on each side and a 430 um stripe (about 400 kOhm) between its sources. It
+* adds up to 2 uA of slew current into x and d, eight times the tail, but only
+* about 2 uS of gm, so the boosted loop keeps 54 degrees at ss_cold. A tail
+* simply run at six times its current left 38 degrees at tt. The switches sit
+* in the drains of the tails, so vbn sees no charge when boost ends.
+xm1a x inp sa1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2a d inn sa2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xra sa1 sa2 vss sky130_fd_pr__res_high_po_0p35 l=430
+xm5a ta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xm5as sa1 boost ta1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm5c ta2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xm5cs sa2 boost ta2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage
 * 28 fingers against 16 sink fingers rather than the balanced 32, which centres
 * the offset in the loop, where this output sits higher than ota_ptat's
 xm6 out x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28
 xm7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+
+* boosted second stage
+* The slew pair can pull more current through the Miller capacitor than the
+* 16 sink fingers take from ctat_g, and x then runs past the output device's
+* threshold (ss_cold, -40 C, where ctat_g must fall). A second 28/16 stage
+* switched in with the slew pair doubles the sink. Both of its halves switch
+* together, so their currents cancel when boost ends.
+xm6b out x s6b vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28
+xm6s s6b boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm7b d7b vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+xm7s out boost d7b vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up hold
 * While held, x is tied to a full-size replica of the second stage, so the

@@ -1,7 +1,7 @@
 * PTAT loop amplifier: two-stage Miller OTA driving ptat_g
 * Fingers are nfet_01v8 w=1 l=4 at about 0.128 uA off vbn (tail, sink) and
 * pfet_01v8 w=1 l=4 (load, second stage).
-.subckt ota_ptat inp inn out vbn hold hold_n vdd vss
+.subckt ota_ptat inp inn out vbn hold hold_n boost boost_n vdd vss
 
 * input pair
 * 20/20 lvt, 400 um2 each: under 0.4 mV of VT sigma a device, and weak
@@ -19,8 +19,22 @@ xm4 x d sx vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m
 xr3 vdd sd vss sky130_fd_pr__res_high_po_0p35 l=157
 xr4 vdd sx vss sky130_fd_pr__res_high_po_0p35 l=157
 
+* load bypass while boosted
+* A 28 um stripe across each load resistor keeps the boosted drop near 0.08 V.
+xbs3 sbd boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs4 sbx boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb3 sbd sd vss sky130_fd_pr__res_high_po_0p35 l=28
+xrb4 sbx sx vss sky130_fd_pr__res_high_po_0p35 l=28
+
 * tail, 8 fingers, about 1 uA
 xm5 tl vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+
+* boosted tail, 16 more fingers
+* While the bank is held, the tail runs at three times its current, so the PTAT
+* loop settles from the replica about three times faster. It keeps 61 degrees
+* at tt and ss_cold, measured with boost tied on.
+xm5b tb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+xm5s tl boost tb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage
 * 32 fingers, four times the load's finger density against 32 sink fingers,
@@ -29,11 +43,16 @@ xm6 out x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.5
 xm7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 mult=32
 
 * start-up hold
-* While the start-up holds the loops, x is shorted to d, which keeps the first
-* stage at its balanced point and the Miller capacitor charged as in
-* regulation, so the OTA takes over at release without slewing.
-xhn x hold d vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhp x hold_n d vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While held, x is tied to a replica of the second stage at a quarter of its
+* size, so the output sinks as much as it sources when the hold ends. Tied to
+* d, x sat 0.15 V above the output stage's balance at 125 C, and at release
+* the sink threw I_P from 69% to 117% of its final value. The replica stays on
+* after release (about 1 uA), so that xb sits at x and the open hold switches
+* have no voltage across them.
+xhn x hold xb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhp x hold_n xb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb6 xb xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xmb7 xb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
 
 * Miller capacitor with nulling resistor
 * 45 x 45 um MIM (about 4 pF) puts the PTAT loop's crossover near 100 kHz

@@ -29,17 +29,18 @@ xib ibias kb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1
 * w=0.42 l=20 in series with their gates at vss, and a Schmitt trigger near
 * VDD/2 that ends one hold. k high discharges the first capacitor at once, and
 * each hold discharges the capacitor after it, so a dead core sets all three
-* holds again in order. The string current follows the supply and the corner
-* (0.34 uA at ss, -40 C, 1.62 V and 0.55 uA at tt), and the delays with it.
-* The capacitors are sized so that the bank is out by about 18 us at ss_cold,
-* where the core only comes up 11.3 us into the ramp.
+* holds again in order. The string current follows the supply and the corner,
+* so the delays at ss_cold are about 1.8 times those at tt. The sizes fit the
+* chain after a core that comes up only 11.5 us into the ramp at ss_cold, -40 C.
 
-* CTAT release, 14 x 14 um (0.4 pF), 0.9 us at tt, 1.6 us at ss_cold
-* Long enough for vbn and the cascode lines to settle after k falls.
+* CTAT release, 12 x 12 um (0.3 pF), 1.2 us after the ramp at tt
+* It must also outlast the dead detector at power-up. A 0.13 pF capacitor
+* charged past the trigger before k rose at ff_hot, 125 C, and the tie never
+* held.
 xmdu1 du1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmdu2 delay vss du1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmdn delay k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xst1 hold_ctat delay sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xst2 sn delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xst3 vdd hold_ctat sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -49,12 +50,13 @@ xst6 vss hold_ctat sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 xmg hold_ctat_n hold_ctat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmh hold_ctat_n hold_ctat vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* PTAT release, 16 x 16 um (0.5 pF), 1.1 us at tt, 2.1 us at ss_cold
-* The phase in which the boosted ota_ctat settles I_C on the replica.
+* PTAT release, 18 x 18 um (0.65 pF), 1.5 us at tt, 2.6 us at ss_cold
+* The phase in which the boosted ota_ctat settles I_C on the replica. At 125 C
+* the tie starts it from up to 1.7 times the final I_C.
 xpdu1 pdu1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdu2 delay_ptat vss pdu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpdn delay_ptat hold_ctat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpcd delay_ptat vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xpcd delay_ptat vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xpst1 hold_ptat delay_ptat psn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpst2 psn delay_ptat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpst3 vdd hold_ptat psn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -64,12 +66,12 @@ xpst6 vss hold_ptat psp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 xpmg hold_ptat_n hold_ptat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpmh hold_ptat_n hold_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* bank release, 20 x 20 um (0.8 pF), 1.6 us at tt, 3.1 us at ss_cold
-* The phase in which ota_ptat takes ptat_g over from the replica.
+* bank release, 18 x 18 um (0.65 pF), 1.4 us at tt, 2.5 us at ss_cold
+* The phase in which the boosted ota_ptat takes ptat_g over from the replica.
 xbdu1 bdu1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbdu2 delay_bank vss bdu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbdn delay_bank hold_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbcd delay_bank vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xbcd delay_bank vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
 xbst1 hold delay_bank bsn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbst2 bsn delay_bank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbst3 vdd hold bsn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -80,15 +82,17 @@ xbmg hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd
 xbmh hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * gate-line replica
-* Until the PTAT release, ptat_g is switched onto a diode of six times the core branch's
-* W/L, fed from a resistor, so the core sits near its nominal current with no
-* dead zone for ota_ptat to slew across. VDD less a VSG over a poly resistor
-* follows the core's own current over the corners within about 40%, and the
-* 20 uA diode is stiff enough to override both OTA output stages. The pfet
+* Until the PTAT release, ptat_g is switched onto a diode of six times the
+* core branch's W/L, fed from a resistor, so the core sits near its nominal
+* current with no dead zone for ota_ptat to slew across. VDD less a VSG over a
+* 36 um stripe (about 34 kOhm) gives the core 61% (ss_cold, 125 C) to 135%
+* (ff_hot_high, -40 C) of its own current at the PTAT release, and the 25 uA
+* diode is stiff enough to override both OTA output stages. The 45 um stripe
+* of the one-phase release left I_P half its value at ss_cold, 125 C. The pfet
 * switch is standard VT, because an lvt one leaks 13 nA from the idle replica
 * into ptat_g at 125 C.
 xrep rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12 mult=12
-xrr rep rr vss sky130_fd_pr__res_high_po_0p35 l=45
+xrr rep rr vss sky130_fd_pr__res_high_po_0p35 l=36
 xrs rr hold_ptat vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpn ptat_g hold_ptat rep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xpp ptat_g hold_ptat_n rep vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
