@@ -29,7 +29,7 @@ vo6 o6 0 0.6
 vo7 o7 0 0.6
 
 * Tian probe between the OTA output and the gate line
-xoc rc ec drive vbn hold_ctat hold_ctat_n hold_ptat hold_ptat_n vdd 0 ota_ctat
+xoc rc ec drive vbn hold_ctat hold_ctat_n hold hold_n vdd 0 ota_ctat
 vprobe drive ctat_g dc 0 ac 0
 iprobe 0 drive dc 0 ac 0
 

@@ -9,7 +9,7 @@ vpa iap ea 0
 vpb ibp eb 0
 xctat ctat_g ctat_c rc vdd ctat_branch
 xbias ibias vbn ptat_c ctat_c vdd 0 bias
-xoc rc ec ctat_g vbn hold_ctat hold_ctat_n hold_ptat hold_ptat_n vdd 0 ota_ctat
+xoc rc ec ctat_g vbn hold_ctat hold_ctat_n hold hold_n vdd 0 ota_ctat
 xst isense ptat_g ctat_g rc ec ibias hold_ctat hold_ctat_n hold_ptat hold_ptat_n hold hold_n vdd 0 startup
 
 * the gate lines' real load: bank at code 8, test copies off, wires

@@ -12,7 +12,7 @@ xcore ea eb ec rc 0 bjt_core
 xmirror ptat_g ptat_c ea eb ec ibias isense vdd core_mirror
 xota_ptat eb ea ptat_g vbn hold_ptat hold_ptat_n hold hold_n vdd 0 ota_ptat
 xctat ctat_g ctat_c rc vdd ctat_branch
-xota_ctat rc ec ctat_g vbn hold_ctat hold_ctat_n hold_ptat hold_ptat_n vdd 0 ota_ctat
+xota_ctat rc ec ctat_g vbn hold_ctat hold_ctat_n hold hold_n vdd 0 ota_ctat
 xbias ibias vbn ptat_c ctat_c vdd 0 bias
 xstartup isense ptat_g ctat_g rc ec ibias hold_ctat hold_ctat_n hold_ptat hold_ptat_n hold hold_n vdd 0 startup
 

@@ -33,6 +33,23 @@ xib ibias kb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1
 * so the delays at ss_cold are about 1.8 times those at tt. The sizes fit the
 * chain after a core that comes up only 11.5 us into the ramp at ss_cold, -40 C.
 
+* supply slew detector
+* While VDD rises faster than about 0.1 V/us, the current through a 2 pF MIM
+* from VDD, mirrored, outweighs a one-finger copy of ptat_g and ramping is high.
+* It keeps the first delay discharged until the CTAT release, so that no loop
+* is released while the gate lines still have to follow the supply. Released
+* inside the ramp at ff_hot, ota_ctat lagged the supply and left rc above its
+* input range. A 1 ms ramp gives 4 nA and never trips it, and once hold_ctat
+* is low it does nothing, so a supply step cannot re-arm the start-up.
+xcr vdd ramp_sense sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xrd ramp_sense ramp_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrm ramp_low ramp_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xru ramp_low ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xri ramping ramp_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrj ramping ramp_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrs1 delay ramping dr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrs2 dr hold_ctat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * CTAT release, 12 x 12 um (0.3 pF), 1.2 us after the ramp at tt
 * It must also outlast the dead detector at power-up. A 0.13 pF capacitor
 * charged past the trigger before k rose at ff_hot, 125 C, and the tie never
