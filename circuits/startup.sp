@@ -17,12 +17,13 @@ xmku4 k vss ku3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1
 xki kb k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkj kb k vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* bias injection while dead
+* bias injection until the CTAT release
 * ibias alone charges the 6 pF of vbn at only 0.17 V/us, which left the
 * cascode lines down for 4 us at ss, -40 C. About 2 uA more into ibias brings
-* them up in 1 us, and stops as soon as the core conducts, so vbn has settled
-* to its own level before the release.
-xib ibias kb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* them up in 1 us. It runs until the CTAT release, not only while the core is
+* dead, because after a 1 us ramp the core is up at 1.3 us with the bias lines
+* still at half their level, and the loops released on them reached 274%.
+xib ibias hold_ctat_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * release delays
 * Three delays in a chain, each a MIM capacitor charged by two lvt pfets
