@@ -139,42 +139,50 @@ A planted fault that turned off the dead detector's pull-up string, and one that
 
 ## Start-up hand-over in two phases
 
-The start-up now releases the CTAT loop first, with ota_ctat boosted, then the PTAT side, then the bank (see the start-up section of the plan changes). These failures came up while we built it, in `signoff sim signoff/matte_bias.toml startup --corner tt` unless another corner is named.
+The start-up now releases the CTAT loop first, then the PTAT side, then the bank (see the start-up section of the plan changes). These failures came up while we built it, in `signoff sim signoff/matte_bias.toml startup` at the corners named, with the holds, gate lines and OTA nodes probed by hand in the run's deck.
 
-The boosted tail stalled the first stage. With six times the tail through the 627 um load resistors, d fell to 0.2 V, below what m2 needs, and ota_ctat sat 60 mV off balance with I_C 8% low for 2 us at tt, -40 C. A 110 um stripe switched across each load resistor while boosted removed it.
+The boosted tail stalled the first stage. With six times the tail through ota_ctat's 627 um load resistors, d fell to 0.2 V, below what m2 needs, and ota_ctat sat 60 mV off balance with I_C 8% low for 2 us at tt, -40 C. The load resistors are now shorted while boosted.
 
-ota_ctat's hold left its output stage unbalanced. With x shorted to d, x settles against the 10 pF Miller capacitor at only 0.05 V/us, and at release the second stage sourced 0.25 uA against a 1.84 uA sink at tt, -40 C. The sink then pulled ctat_g down, the wrong way at 125 C (I_C from 119% to 179%, rc 0.94 V). x is now held on a full-size replica of the second stage, which settles in about 0.2 us.
+The OTA holds left the output stages unbalanced. With x shorted to d, x settles against the Miller capacitor at only 0.05 V/us, and at release ota_ctat's second stage sourced 0.25 uA against a 1.84 uA sink at tt, -40 C. The sink then pulled ctat_g the wrong way at 125 C (I_C from 119% to 179%). In ota_ptat x sat 0.15 V above the balance at 125 C and threw I_P from 69% to 117%. Each x is now held on a replica of its own second stage.
 
-The replica of the second stage first had a switch in its sink, so that it drew nothing after release. xb then crept up, the open hold switches leaked into x, and loop_ctat at ss_hot_low failed its settled-state check (rc - ec moved by 25 uV between 200 and 250 us, pm printed -180). The replica now stays on, about 2 uA, and loop_ctat gives 68.4 to 83.5 degrees at the five corners.
+The replica first had a switch in its sink, so that it drew nothing after release. xb then crept up, the open hold switches leaked into x, and loop_ctat at ss_hot_low failed its settled-state check (rc - ec moved by 25 uV between 200 and 250 us). The replicas now stay on.
 
-The boosted loop rang. A second 28/16 output stage switched in with the boost, meant to raise the output pole, raised the loop gain instead: by hand on the loop_ctat deck with the boost held on, the margin was 1 degree at tt and -11 at ss_cold. With a six-times tail and no second stage it was 38 degrees. The kept design has a three-times tail and no second stage, 59 degrees at 470 kHz at tt and 52 at ss_cold.
+Loops released inside the supply ramp lost their gate lines. At ff_hot the core is up 4.7 us into the ramp, the chain released both loops before 10 us, the gate lines could not follow VDD, rc rose 0.9 V above ec and ota_ctat reversed, with outputs at 314%. A slew detector now holds the first delay while VDD rises.
 
-### Attempts at the settling and peak rows
+Slew and margin traded against each other in the boosted ota_ctat. Its pair runs in weak inversion, so more tail current raises the crossover as much as the slew rate: six times the tail gave 38 degrees at tt. A degenerated second pair gives slew current with little gm. Its current then outran the 16 sink fingers at ss_cold, -40 C, where ctat_g must fall, x ran past the output device's threshold and I_C stayed 46% low. A second output stage switched in with it doubles the sink. With a 215 um degeneration stripe the boosted loop had 23 degrees at ss_cold, with 430 um it has 54.
 
-Each row is one `signoff sim signoff/matte_bias.toml startup --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high` run. The delays are the three MIM squares of the chain in um, and the boost is the number of extra tail fingers.
+After a 1 us ramp the core is up at 1.3 us while the bias lines are still at half their level, and loops released on them reached 274% at ff_hot_high, 27 C. The bias injection now runs until the CTAT release, which brought that to 135%.
 
-| Attempt | Delays | Boost | t90, worst | Settling, worst | Peak, worst |
-|---|---|---|---|---|---|
-| Replica second stage, slow chain | 22, 22, 30 | 10 and a second stage | 26.9 us, ss_cold, -40 C | 27.1 us, ss_cold, -40 C | 142% ff_hot_high, 125 C |
-| Short chain | 14, 16, 20 | 10 and a second stage | 19.3 us, ss_cold, -40 C | 23.1 us, ff_hot_high, 125 C | 331% ff_hot_high, 27 C |
-| Dead detector at 30% of nominal | 18, 20, 26 | 10 and a second stage | 23.4 us, ss_cold, -40 C | 29.4 us, ff_hot_high, 125 C | 229% ff_hot_high, 125 C |
-| Kept: short chain, three-times tail | 14, 16, 20 | 4 | 19.2 us, ss_cold, -40 C | 22.4 us, ff_hot_high, 125 C | 314% ff_hot_high, 27 C |
+A short first delay let the tie go at power-up. With an 8 um capacitor the first delay charged past its trigger at ff_hot, 125 C before k rose, hold_ctat never went high and the outputs reached 206%.
 
-startup_settle and startup_peak stay unmet. The sequence has to start after the core comes up, which is 11.2 us into the ramp at ss_cold, -40 C, and its delays, set by a string current, are about twice as long there as at tt, so a chain short enough for startup_time at ss_cold is short at the fast corners. There the core is up at 4.7 us (ff_hot_high, 125 C) and both loop releases fall inside the supply ramp, while ota_ctat starts from the tie's I_C = I_P, which is up to twice the final I_C when hot. The CTAT loop then leaves rc above ota_ctat's input range (release_offset_mv 672 at ff_hot_high, -40 C), the PTAT loop overshoots from a replica that is 55 to 60% low when hot, and the bank is released before either has settled. The ramp and dip decks show the same at the fast corners.
+### Attempts
 
-The kept design at the five corners and at -40, 27 and 125 C, each figure from `signoff sim signoff/matte_bias.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high -j 2`:
+Each row is one `signoff sim signoff/matte_bias.toml startup --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high` run. The delays are the three MIM squares of the chain in um.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| startup_time | 20 us | 19.2 us | ss_cold, -40 C |
-| startup_settle | 20 us | 22.4 us | ff_hot_high, 125 C |
-| startup_peak | 120% | 314% | ff_hot_high, 27 C |
-| ramp_fast_recovery | 20 us | 49.1 us | ff_hot_high, -40 C |
-| ramp_fast_peak | 120% | 333% | ff_hot_high, 27 C |
-| ramp_slow_recovery | 20 us | 0 us | every run |
-| ramp_slow_peak | 120% | 148% | ff_hot_high, -40 C |
-| dip_deep_recovery | 20 us | 6.9 us | ss_cold, -40 C |
-| dip_deep_peak | 120% | 258% | ff_hot_high, -40 C |
-| dip_shallow_recovery | 20 us | 11.2 us | ss_cold, -40 C |
-| dip_shallow_peak | 120% | 224% | ff_hot_high, -40 C |
-| startup_release | 10 nA | 0.46 nA | ff_hot_high, 125 C |
+| Attempt | Delays | t90, worst | Settling, worst | Peak, worst |
+|---|---|---|---|---|
+| Boost by 10 tail fingers and a second stage, slow chain | 22, 22, 30 | 26.9 us, ss_cold, -40 C | 27.1 us, ss_cold, -40 C | 142% ff_hot_high, 125 C |
+| The same, short chain | 14, 16, 20 | 19.3 us, ss_cold, -40 C | 23.1 us, ff_hot_high, 125 C | 331% ff_hot_high, 27 C |
+| Dead detector at 30% of nominal | 18, 20, 26 | 23.4 us, ss_cold, -40 C | 29.4 us, ff_hot_high, 125 C | 229% ff_hot_high, 125 C |
+| Boost by 4 tail fingers | 14, 16, 20 | 19.2 us, ss_cold, -40 C | 22.4 us, ff_hot_high, 125 C | 314% ff_hot_high, 27 C |
+| Slew detector, replica holds, ota_ptat boosted | 12, 16, 18 | 18.5 us, ss_cold, -40 C | 21.7 us, ss_cold, 125 C | 148% ff_hot_high, 125 C |
+| Slew pair, second stage, boost until the bank release | 12, 18, 18 | 19.8 us, ss_cold, 125 C | 23.4 us, ss_cold, 125 C | 114% ff_hot_high, 125 C |
+| Shorter chain | 10, 16, 15 | 17.9 us, ss_cold, 125 C | 22.3 us, ss_cold, 125 C | 127% ss_cold, 125 C |
+| 36 um replica stripe | 12, 18, 18 | 19.5 us, ss_cold, 125 C | 22.8 us, ss_cold, 125 C | 108% ff_hot_high, 125 C |
+| Kept: injection until the CTAT release | 12, 18, 18 | 19.4 us, ss_cold, 125 C | 22.9 us, ss_cold, 125 C | 106% ss_hot_low, 125 C |
+
+startup_settle stays unmet at ss_cold only (21.3 to 22.9 us). There the core comes up 11.5 us into the ramp, the string-charged delays run about 1.8 times longer than at tt, and the bank is released at 17.8 us with the outputs 1.3 us from their level (bank_g has to fall about 1.2 V). The loops are within about 7% then, the boost ends at the bank release, and the loops, back at their normal bandwidth, take another 3 to 4 us to come within 3%. A shorter chain lets the bank go before the loops have settled at 125 C (peak 127%), and t90 at ss_cold, 125 C is already at 19.4 us against the specification's 20.
+
+The dip rows show that a re-arm is needed. After a 5 us dip to 0.9 V the core stays alive at ff_hot_high, -40 C, the OTAs wind their gate lines to the rails, and the outputs overshoot to 254% on the supply's return. After a dip to 1.2 V they overshoot to 220%. Both recover within 20 us. A supply detector tripping between 1.2 and 1.62 V at every corner would re-arm the chain, which from a 1 us supply edge then peaks at 135% (ramp_fast). It is not built yet.
+
+| Row | Attempt | Worst |
+|---|---|---|
+| ramp_fast_peak | boost by 4 tail fingers | 333% ff_hot_high, 27 C |
+| ramp_fast_peak | slew detector, slew pair, 36 um replica stripe | 274% ff_hot_high, 27 C |
+| ramp_fast_peak | kept, injection until the CTAT release | 135% ff_hot_high, 27 C |
+| dip_deep_peak | boost by 4 tail fingers | 258% ff_hot_high, -40 C |
+| dip_deep_peak | slew detector, slew pair, 36 um replica stripe | 254% ff_hot_high, -40 C |
+| dip_deep_peak | kept | 254% ff_hot_high, -40 C |
+| dip_shallow_peak | boost by 4 tail fingers | 224% ff_hot_high, -40 C |
+| dip_shallow_peak | slew detector, slew pair, 36 um replica stripe | 221% ff_hot_high, -40 C |
+| dip_shallow_peak | kept | 220% ff_hot_high, -40 C |

@@ -22,27 +22,28 @@ Each OTA has two more ports, hold and hold_n, driven by the start-up. While the 
 
 ## Start-up
 
-The start-up now hands the loops over one at a time. While the core is dead it holds everything as before: ptat_g on the replica, ctat_g tied to ptat_g with rc shorted to ec, and both OTAs with their first stage held. Once the core is up, three delays in a chain end three holds in turn. The CTAT side goes first, while ptat_g is still on the replica, because I_C = VEB(Q3)/R2 sees I_P only through Q3's bias (40% of I_P moves I_C by about 1.3%). ota_ctat runs boosted for that phase so that it can move ctat_g in time. The PTAT side goes next, and the bank, held off with its gate line at VDD, goes last, so the outputs stay at zero while the loops settle.
+The start-up now hands the loops over one at a time, and the outputs stay off until both have settled. While the core is dead it holds everything as before: ptat_g on the replica, ctat_g tied to ptat_g with rc shorted to ec, and both OTAs with their first stage held. Once the core is up and the supply has stopped rising, three delays in a chain end three holds in turn. The CTAT side goes first, while ptat_g is still on the replica, because I_C = VEB(Q3)/R2 sees I_P only through Q3's bias (40% of I_P moves I_C by about 1.3%). The PTAT side goes next. The bank, held off with its gate line bank_g at VDD, goes last. Both OTAs run boosted from their release until the bank release, so that they can slew their gate lines in the time the chain allows.
 
 | Part | Operation |
 |---|---|
-| Dead detector and bias injection | As before. Four times the cascoded sense copy against a string of four lvt pfets w=0.42 l=20, so k is high below about 15% of nominal, and about 2 uA into ibias while k is high |
-| Delay chain | Three stages, each two lvt pfets w=0.42 l=20 in series with their gates at vss charging a MIM capacitor (14, 16 and 20 um square), and a Schmitt trigger. k high discharges the first capacitor and each hold discharges the next, so a dead core sets all three holds again in order |
-| hold_ctat (first delay) | Ties ctat_g to ptat_g, shorts rc to ec and holds ota_ctat's first stage. Its end is the CTAT release |
-| hold_ptat (second delay) | Keeps ptat_g on the replica, holds ota_ptat's first stage and boosts ota_ctat. Its end is the PTAT release |
-| hold (third delay) | Pulls the bank's gate line bank_g to VDD through a pfet_01v8 w=4 l=0.5 in output_bank. Its end is the bank release |
-| ota_ctat hold | x is tied to a full-size replica of the second stage (28 pfet and 16 sink fingers), so the output stage is balanced when the hold ends. The replica stays on after release (about 2 uA) so that the open hold switches have no voltage across them |
-| ota_ctat boost | Four more tail fingers switched in at their drain, so the tail runs at three times its current, and a 110 um stripe across each 627 um load resistor so that the boosted current does not push the pair into triode |
+| Dead detector | As before. Four times the cascoded sense copy against a string of four lvt pfets w=0.42 l=20, so k is high below about 15% of nominal |
+| Bias injection | About 2 uA into ibias until the CTAT release, so the bias lines are up before any loop is released, also after a 1 us ramp |
+| Slew detector | A 2 pF MIM from VDD into an nfet mirror, against a one-finger copy of ptat_g. While VDD rises faster than about 0.1 V/us it keeps the first delay discharged. It acts only until the CTAT release |
+| Delay chain | Three stages, each two lvt pfets w=0.42 l=20 in series with their gates at vss charging a MIM capacitor (12, 18 and 18 um square), and a Schmitt trigger. k high discharges the first capacitor and each hold discharges the next, so a dead core sets all three holds again in order |
+| hold_ctat (first delay) | Ties ctat_g to ptat_g, shorts rc to ec, holds ota_ctat's first stage and keeps the bias injection on. Its end is the CTAT release |
+| hold_ptat (second delay) | Keeps ptat_g on the replica (a 36 um stripe now, for more current at 1.62 V) and holds ota_ptat's first stage. Its end is the PTAT release |
+| hold (third delay) | Pulls bank_g to VDD through a pfet_01v8 w=4 l=0.5 in output_bank, and boosts both OTAs. Its end is the bank release |
+| OTA holds | x is tied to a replica of the OTA's own second stage (full size in ota_ctat, a quarter in ota_ptat), so the output stage sources what it sinks when the hold ends. The replicas stay on, about 3 uA together, so the open hold switches have no voltage across them |
+| ota_ctat boost | A second lvt pair with 1 uA tails and a 430 um stripe between its sources (up to 2 uA of slew current, little gm), a second 28/16 output stage, and the load resistors shorted |
+| ota_ptat boost | Sixteen more tail fingers (three times the tail), and a 28 um stripe across each load resistor |
 
-At tt and 27 C the core comes up (k falls) at 8.4 us into the 10 us ramp, the CTAT release follows at 9.6 us, the PTAT release at 10.9 us and the bank release at 12.6 us, and every output is within 3% of its settled value at 17.2 us. At ss_cold and -40 C the core only comes up at 11.2 us, and the bank is released at 18.0 us (`signoff sim signoff/matte_bias.toml startup --corner tt,ss_cold`).
+At tt and 27 C the core comes up (k falls) 8.5 us into the 10 us ramp, the CTAT release follows at 11.3 us, the PTAT release at 12.8 us and the bank release at 14.2 us, and every output is within 3% of its settled value at 16.2 us. At ss_cold and -40 C the core only comes up at 11.5 us, and the bank is released at 17.8 us (`signoff sim signoff/matte_bias.toml startup --corner tt,ss_cold`, with the holds probed by hand in the run's deck).
 
-The CTAT loop measures 59 degrees at 470 kHz in its boosted state at tt and 52 degrees at ss_cold, by hand on the deck of `signoff sim signoff/matte_bias.toml loop_ctat` with ota_ctat's boost tied on, against 73 and 69 degrees at about 170 kHz in its normal state. ota_ptat and its hold are unchanged.
+The boosted loops were measured by hand on the decks of `signoff sim signoff/matte_bias.toml loop_ctat loop_ptat` with the boost tied on. The CTAT loop keeps 54 degrees at 830 kHz at ss_cold and 76 to 81 degrees at the other corners, the PTAT loop 61 to 66 degrees at 150 to 190 kHz. In the normal state they measure 68 and 62 degrees at worst, as before.
 
-Only a dead core re-arms the start-up. After a 5 us dip to 1.2 V the outputs were back within 3% of their settled value 11.2 us after the supply's return at worst (ss_cold, -40 C), and after a dip to 0.9 V, which kills the core and re-arms the chain, 6.9 us, so no supply detector was built (`signoff sim signoff/matte_bias.toml dip_shallow dip_deep` at the five corners).
+After release the start-up reaches the loops and the bank only through open switches, the off injector and the switched-off boost devices. The release bench sums all of them.
 
-After release the start-up reaches the loops and the bank only through open switches and the off injector. The release bench sums all of them, the replica, tie and short switches, the injector, both OTA holds, ota_ctat's boost switches and the bank hold.
-
-The two-phase release does not yet meet its own settling and peak rows at the fast corners. The delays follow the string current, so they are about twice as long at ss_cold as at tt, and they have to fit after a core that comes up at 11.2 us there, while at ff_hot the core is up at 4.7 us and the first two releases fall inside the supply ramp. The figures and attempts are in doc/failures.md.
+Only a dead core re-arms the start-up. After a 5 us dip to 1.2 V the outputs recover within 20 us, but at ff_hot_high, -40 C they overshoot to 220%, and a dip to 0.9 V leaves the core alive there and overshoots to 254%. A supply detector that re-arms the start-up is still needed and is not built. The figures and the attempts are in doc/failures.md.
 
 ## Loop bandwidths
 
