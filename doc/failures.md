@@ -186,3 +186,24 @@ The dip rows show that a re-arm is needed. After a 5 us dip to 0.9 V the core st
 | dip_shallow_peak | boost by 4 tail fingers | 224% ff_hot_high, -40 C |
 | dip_shallow_peak | slew detector, slew pair, 36 um replica stripe | 221% ff_hot_high, -40 C |
 | dip_shallow_peak | kept | 220% ff_hot_high, -40 C |
+
+The kept design at the five corners, each figure from `signoff sim signoff/matte_bias.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high -j 2`, at -40, 27 and 125 C where the row asks for them. The ramps count recovery from VDD crossing 1.62 V (or the top of the ramp at a 1.62 V corner), the dips from the end of a 1 us rise back to VDD, after a 1 us fall and 5 us at the dip level. One 1 ms ramp takes about 9 s at tt with a 0.2 us step.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| startup_time | 20 us | 19.4 us | ss_cold, 125 C |
+| startup_settle | 20 us | 22.9 us | ss_cold, 125 C |
+| startup_peak | 120% | 106% | ss_hot_low, 125 C |
+| ramp_fast_recovery | 20 us | 13.5 us | ss_cold, 27 C |
+| ramp_fast_peak | 120% | 135% | ff_hot_high, 27 C |
+| ramp_slow_recovery | 20 us | 0 us | every run |
+| ramp_slow_peak | 120% | 146% | ff_hot_high, -40 C |
+| dip_deep_recovery | 20 us | 6.7 us | ss_hot_low, -40 C |
+| dip_deep_peak | 120% | 254% | ff_hot_high, -40 C |
+| dip_shallow_recovery | 20 us | 10.2 us | ss_cold, -40 C |
+| dip_shallow_peak | 120% | 220% | ff_hot_high, -40 C |
+| startup_release | 10 nA | 0.99 nA | ff_hot_high, 125 C |
+| pm_ptat_loop | 45 deg | 61.6 deg | ss_cold |
+| pm_ctat_loop | 45 deg | 68.2 deg | ss_cold |
+| line_regulation | 1% | 0.28% | tt |
+| supply_current | 80 uA | 56.4 uA at tt (73.6 at ff_hot) | tt |
