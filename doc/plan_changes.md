@@ -43,7 +43,9 @@ The boosted loops were measured by hand on the decks of `signoff sim signoff/mat
 
 After release the start-up reaches the loops and the bank only through open switches, the off injector and the switched-off boost devices. The release bench sums all of them.
 
-Only a dead core re-arms the start-up. After a 5 us dip to 1.2 V the outputs recover within 20 us, but at ff_hot_high, -40 C they overshoot to 220%, and a dip to 0.9 V leaves the core alive there and overshoots to 254%. A supply detector that re-arms the start-up is still needed and is not built. The figures and the attempts are in doc/failures.md.
+Only a dead core re-arms the start-up. After a 5 us dip to 1.2 V the outputs recover within 20 us, but at ff_hot_high, -40 C they overshoot to 220%, and a dip to 0.9 V leaves the core alive there and overshoots to 254%. A supply detector that re-arms the start-up is still needed and is not built.
+
+Three more of the start-up's own rows are not met yet. At ss_cold the outputs settle within 3% only at 21.3 to 22.9 us, because the core comes up late and the string-charged delays run long there. After a 1 us ramp the outputs peak at 135% at ff_hot_high, 27 C, and during a 1 ms ramp at 146% at ff_hot_high, -40 C, while VDD is still below 1.62 V. Every other start-up figure is within its limit at the five corners. The figures and the attempts are in the design failures, section "Start-up hand-over in two phases".
 
 ## Loop bandwidths
 
