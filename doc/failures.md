@@ -207,3 +207,7 @@ The kept design at the five corners, each figure from `signoff sim signoff/matte
 | pm_ctat_loop | 45 deg | 68.2 deg | ss_cold |
 | line_regulation | 1% | 0.28% | tt |
 | supply_current | 80 uA | 56.4 uA at tt (73.6 at ff_hot) | tt |
+
+### Planted fault
+
+The first planted slip was the release order swapped, the PTAT side released before the CTAT side. With both OTAs boosted until the bank release it changed little: at tt, ss_cold and ff_hot_high the patched copy settled within 21.5 us (against 22.9 us) with a peak of 101%, so no row that the design meets could catch it. The planted slip is now the slew detector left out of the chain, which takes startup_peak from 106% to 152% at ff_hot_high, 125 C (`signoff sim signoff/matte_bias.toml startup --corner ff_hot,ff_hot_high,tt` on a patched copy). The remade kick fault still leaves the core dead: on a patched copy at tt, startup_time, startup_release, line_regulation, load_regulation and supply_current all print their failing values.
