@@ -173,7 +173,7 @@ Each row is one `signoff sim signoff/matte_bias.toml startup --corner tt,ss_cold
 
 startup_settle stays unmet at ss_cold only (21.3 to 22.9 us). There the core comes up 11.5 us into the ramp, the string-charged delays run about 1.8 times longer than at tt, and the bank is released at 17.8 us with the outputs 1.3 us from their level (bank_g has to fall about 1.2 V). The loops are within about 7% then, the boost ends at the bank release, and the loops, back at their normal bandwidth, take another 3 to 4 us to come within 3%. A shorter chain lets the bank go before the loops have settled at 125 C (peak 127%), and t90 at ss_cold, 125 C is already at 19.4 us against the specification's 20.
 
-The dip rows show that a re-arm is needed. After a 5 us dip to 0.9 V the core stays alive at ff_hot_high, -40 C, the OTAs wind their gate lines to the rails, and the outputs overshoot to 254% on the supply's return. After a dip to 1.2 V they overshoot to 220%. Both recover within 20 us. A supply detector tripping between 1.2 and 1.62 V at every corner would re-arm the chain, which from a 1 us supply edge then peaks at 135% (ramp_fast). It is not built yet.
+The dip rows show that a re-arm is needed. After a 5 us dip to 0.9 V the core stays alive at ff_hot_high, -40 C, the OTAs wind their gate lines to the rails, and the outputs overshoot to 254% on the supply's return. After a dip to 1.2 V they overshoot to 220%. Both recover within 20 us. A supply detector tripping between 1.2 and 1.62 V at every corner would re-arm the chain, which from a 1 us supply edge then peaks at 135% (ramp_fast). It is not built yet. The same detector would serve the 1 ms ramp: at ff_hot_high, -40 C the holds are already low below 1 V, because the dead detector's pull-ups are too weak there to hold the first delay discharged, the core is overdriven until k rises at 1.35 V and sets the holds again, and the loops are then released at 1.4 V with the outputs at 146%.
 
 | Row | Attempt | Worst |
 |---|---|---|
