@@ -24,14 +24,14 @@ bctat ctat_g 0 v = {vdd/2} * (1 + tanh(1e5 * (v(rc) - v(ec))))
 * bank at code 8 and the test copies
 xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + vdd 0
-+ ptat_test ctat_test 0
++ ptat_test ctat_test 0 vdd
 + output_bank
 * A second bank in the 1 uA range on the same lines. The ideal loops hold the
 * gate lines whatever the banks draw, so neither bank moves the other. Its
 * test copies run into vss.
 xbank_1ua ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd small0 small1 small2 small3 small4 small5
 + small6 small7 vdd 0
-+ 0 0 vdd
++ 0 0 vdd vdd
 + output_bank
 xmux ptat_test ctat_test sel_ptat sel_ctat itest vdd 0 test_mux
 vsel_ptat sel_ptat 0 {vdd}

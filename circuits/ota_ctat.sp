@@ -1,7 +1,7 @@
 * CTAT loop amplifier: two-stage Miller OTA driving ctat_g
 * Fingers are nfet_01v8 w=1 l=4 at about 0.128 uA off vbn (tail, sink) and
 * pfet_01v8 w=1 l=4 (load, second stage).
-.subckt ota_ctat inp inn out vbn hold hold_n vdd vss
+.subckt ota_ctat inp inn out vbn hold hold_n boost boost_n vdd vss
 
 * input pair
 * 14/14 lvt, 196 um2 each. Its gates load rc against R2, and a 400 um2 pair
@@ -17,10 +17,33 @@ xm4 x d sx vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m
 xr3 vdd sd vss sky130_fd_pr__res_high_po_0p35 l=627
 xr4 vdd sx vss sky130_fd_pr__res_high_po_0p35 l=627
 
+* load bypass while boosted
+* The slew pair's current through the 627 um stripes would leave d near the
+* tail node, with m2 in triode and the first stage stalled off balance, so
+* both stripes are shorted while boosted. The hold ties x to its own
+* replica, so the load's level does not matter at release.
+xbs3 sd boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbs4 sx boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * tail, 2 fingers, about 0.25 uA
 * A quarter of ota_ptat's tail, because gm R2 is 3 to 4 against gm R1 of 0.2 to
 * 0.4, so the CTAT loop needs the lower bandwidth.
 xm5 tl vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 mult=2
+
+* slew pair while boosted
+* Until the bank release, boost switches on a second lvt pair with a 1 uA tail
+* on each side and a 430 um stripe (about 400 kOhm) between its sources. It
+* adds up to 2 uA of slew current into x and d, eight times the tail, but only
+* about 2 uS of gm, so the boosted loop keeps 54 degrees at ss_cold. A tail
+* simply run at six times its current left 38 degrees at tt. The switches sit
+* in the drains of the tails, so vbn sees no charge when boost ends.
+xm1a x inp sa1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2a d inn sa2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xra sa1 sa2 vss sky130_fd_pr__res_high_po_0p35 l=430
+xm5a ta1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xm5as sa1 boost ta1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm5c ta2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8
+xm5cs sa2 boost ta2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage
 * 28 fingers against 16 sink fingers rather than the balanced 32, which centres
@@ -28,9 +51,29 @@ xm5 tl vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 xm6 out x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28
 xm7 out vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
 
+* boosted second stage
+* The slew pair can pull more current through the Miller capacitor than the
+* 16 sink fingers take from ctat_g, and x then runs past the output device's
+* threshold (ss_cold, -40 C, where ctat_g must fall). A second 28/16 stage
+* switched in with the slew pair doubles the sink. Both of its halves switch
+* together, so their currents cancel when boost ends.
+xm6b out x s6b vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28
+xm6s s6b boost_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm7b d7b vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
+xm7s out boost d7b vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * start-up hold
-xhn x hold d vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhp x hold_n d vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While held, x is tied to a full-size replica of the second stage, so the
+* output sinks as much as it sources at release and the loop starts from rest.
+* Tied to d instead, x settled at only 0.05 V/us against the Miller capacitor
+* and let the sink pull ctat_g the wrong way at 125 C. The replica stays on
+* after release (about 2 uA), so xb sits at x and the open hold switches have
+* no voltage across them. Left to float up, xb leaked into x and moved rc - ec
+* by 25 uV over 50 us at ss_hot_low.
+xhn x hold xb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhp x hold_n xb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb6 xb xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28 mult=28
+xmb7 xb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 mult=16
 
 * Miller capacitor with nulling resistor
 * 70 x 70 um MIM (about 10 pF), 2.4 times ota_ptat's, for about a tenth of its

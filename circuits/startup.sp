@@ -1,13 +1,13 @@
-* Power-up start-up: replica pre-bias, hold of both loops, timed release
-.subckt startup isense ptat_g ctat_g rc ec ibias hold hold_n vdd vss
+* Power-up start-up: replica pre-bias, then the CTAT loop, the PTAT loop and the bank released in turn
+.subckt startup isense ptat_g ctat_g rc ec ibias hold_ctat hold_ctat_n hold_ptat hold_ptat_n hold hold_n vdd vss
 
 * dead detector
 * The sense copy is cascoded like the core, so k falls only once the cascode
 * lines are up and the core itself conducts. The pull-up is a string of 20 um
 * lvt pfets (no bin is longer) with their gates at vss, on from VDD near 0.5 V,
 * about 0.3 uA at 1.8 V. Against four times the 0.5 uA sense copy, k is high
-* below roughly 15% of nominal. Only a dead core ever sets the hold again, so
-* the threshold may move with the supply.
+* below roughly 15% of nominal. Only a dead core ever sets the holds again,
+* so the threshold may move with the supply.
 xms isense isense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn k isense vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 xmku1 ku1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -17,62 +17,119 @@ xmku4 k vss ku3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1
 xki kb k vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkj kb k vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* bias injection while dead
+* bias injection until the CTAT release
 * ibias alone charges the 6 pF of vbn at only 0.17 V/us, which left the
 * cascode lines down for 4 us at ss, -40 C. About 2 uA more into ibias brings
-* them up in 1 us, and stops as soon as the core conducts, so vbn has settled
-* to its own level before the release.
-xib ibias kb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* them up in 1 us. It runs until the CTAT release, not only while the core is
+* dead, because after a 1 us ramp the core is up at 1.3 us with the bias lines
+* still at half their level, and the loops released on them reached 274%.
+xib ibias hold_ctat_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* release delay
-* The cap charges once the core is up, and the hold ends when it reaches the
-* trigger's threshold near VDD/2. That is C VDD/2 over a string current that
-* follows the supply, 1 to 3 us, and gives the replica below time to settle.
+* release delays
+* Three delays in a chain, each a MIM capacitor charged by two lvt pfets
+* w=0.42 l=20 in series with their gates at vss, and a Schmitt trigger near
+* VDD/2 that ends one hold. k high discharges the first capacitor at once, and
+* each hold discharges the capacitor after it, so a dead core sets all three
+* holds again in order. The string current follows the supply and the corner,
+* so the delays at ss_cold are about 1.8 times those at tt. The sizes fit the
+* chain after a core that comes up only 11.5 us into the ramp at ss_cold, -40 C.
+
+* supply slew detector
+* While VDD rises faster than about 0.1 V/us, the current through a 2 pF MIM
+* from VDD, mirrored, outweighs a one-finger copy of ptat_g and ramping is high.
+* It keeps the first delay discharged until the CTAT release, so that no loop
+* is released while the gate lines still have to follow the supply. Released
+* inside the ramp at ff_hot, ota_ctat lagged the supply and left rc above its
+* input range. A 1 ms ramp gives 4 nA and never trips it, and once hold_ctat
+* is low it does nothing, so a supply step cannot re-arm the start-up.
+xcr vdd ramp_sense sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xrd ramp_sense ramp_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrm ramp_low ramp_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xru ramp_low ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xri ramping ramp_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrj ramping ramp_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xrs1 delay ramping dr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrs2 dr hold_ctat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* CTAT release, 12 x 12 um (0.3 pF), 1.2 us after the ramp at tt
+* It must also outlast the dead detector at power-up. A 0.13 pF capacitor
+* charged past the trigger before k rose at ff_hot, 125 C, and the tie never
+* held.
 xmdu1 du1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmdu2 delay vss du1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmdn delay k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* hold drivers
-* A Schmitt trigger on the delay node, so the hold ends in nanoseconds though
-* the node crosses at 0.3 V/us. hold is high from power-up, because k rises
-* with the pull-ups while the sense copy is still zero.
-xst1 hold delay sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xst1 hold_ctat delay sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xst2 sn delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst3 vdd hold sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xst4 hold delay sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xst3 vdd hold_ctat sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xst4 hold_ctat delay sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xst5 sp delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xst6 vss hold sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xmh hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xst6 vss hold_ctat sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmg hold_ctat_n hold_ctat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmh hold_ctat_n hold_ctat vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* PTAT release, 18 x 18 um (0.65 pF), 1.5 us at tt, 2.6 us at ss_cold
+* The phase in which the boosted ota_ctat settles I_C on the replica. At 125 C
+* the tie starts it from up to 1.7 times the final I_C.
+xpdu1 pdu1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdu2 delay_ptat vss pdu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdn delay_ptat hold_ctat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcd delay_ptat vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xpst1 hold_ptat delay_ptat psn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpst2 psn delay_ptat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpst3 vdd hold_ptat psn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpst4 hold_ptat delay_ptat psp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpst5 psp delay_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpst6 vss hold_ptat psp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpmg hold_ptat_n hold_ptat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpmh hold_ptat_n hold_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+* bank release, 18 x 18 um (0.65 pF), 1.4 us at tt, 2.5 us at ss_cold
+* The phase in which the boosted ota_ptat takes ptat_g over from the replica.
+xbdu1 bdu1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbdu2 delay_bank vss bdu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbdn delay_bank hold_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbcd delay_bank vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xbst1 hold delay_bank bsn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbst2 bsn delay_bank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbst3 vdd hold bsn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbst4 hold delay_bank bsp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbst5 bsp delay_bank vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbst6 vss hold bsp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbmg hold_n hold vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xbmh hold_n hold vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * gate-line replica
-* While held, ptat_g is switched onto a diode of six times the core branch's
-* W/L, fed from a resistor, so the core sits near its nominal current with no
-* dead zone for ota_ptat to slew across. VDD less a VSG over a poly resistor
-* follows the core's own current over the corners within about 40%, and the
-* 20 uA diode is stiff enough to override both OTA output stages. The pfet
+* Until the PTAT release, ptat_g is switched onto a diode of six times the
+* core branch's W/L, fed from a resistor, so the core sits near its nominal
+* current with no dead zone for ota_ptat to slew across. VDD less a VSG over a
+* 36 um stripe (about 34 kOhm) gives the core 61% (ss_cold, 125 C) to 135%
+* (ff_hot_high, -40 C) of its own current at the PTAT release, and the 25 uA
+* diode is stiff enough to override both OTA output stages. The 45 um stripe
+* of the one-phase release left I_P half its value at ss_cold, 125 C. The pfet
 * switch is standard VT, because an lvt one leaks 13 nA from the idle replica
 * into ptat_g at 125 C.
 xrep rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=12 mult=12
-xrr rep rr vss sky130_fd_pr__res_high_po_0p35 l=45
-xrs rr hold vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpn ptat_g hold rep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpp ptat_g hold_n rep vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrr rep rr vss sky130_fd_pr__res_high_po_0p35 l=36
+xrs rr hold_ptat vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpn ptat_g hold_ptat rep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpp ptat_g hold_ptat_n rep vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* tie ctat_g to ptat_g
+* tie ctat_g to ptat_g until the CTAT release
 * lvt switches, which still conduct at ss, -40 C with the lines near mid-supply
-xtn ctat_g hold ptat_g vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtp ctat_g hold_n ptat_g vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtn ctat_g hold_ctat ptat_g vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtp ctat_g hold_ctat_n ptat_g vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* short the ota_ctat inputs while tied
+* short the ota_ctat inputs until the CTAT release
 * With ctat_g forced, rc and ec differ by tens of mV and ota_ctat would wind
 * its Miller capacitor up, then throw ctat_g off at release. Holding rc at ec
 * keeps it balanced until it takes over.
-xsn rc hold ec vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsp rc hold_n ec vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsn rc hold_ctat ec vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsp rc hold_ctat_n ec vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * wire estimates
 cwk k vss 10f
 cwt hold vss 10f
+cwc hold_ctat vss 10f
+cwp hold_ptat vss 10f
 .ends startup

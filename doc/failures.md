@@ -178,3 +178,78 @@ The row stays missed until the start-up hands over near the loops' final state.
 ## Supply current read at one time step
 
 The iq bench reads i(vdd) at 49 us, and i(vdd) rings by about 1 uA from step to step under trapezoidal integration. Its figure at tt read 52.79 uA before the range and 53.13 or 53.48 uA after, while the mean over 40 to 49 us was 134.0687 uA before and 134.0684 uA after. iq_1ua averages i(vdd) over 40 to 49 us.
+
+## Start-up hand-over in two phases
+
+The start-up now releases the CTAT loop first, then the PTAT side, then the bank (see the start-up section of the plan changes). These failures came up while we built it, in `signoff sim signoff/matte_bias.toml startup` at the corners named, with the holds, gate lines and OTA nodes probed by hand in the run's deck.
+
+The boosted tail stalled the first stage. With six times the tail through ota_ctat's 627 um load resistors, d fell to 0.2 V, below what m2 needs, and ota_ctat sat 60 mV off balance with I_C 8% low for 2 us at tt, -40 C. The load resistors are now shorted while boosted.
+
+The OTA holds left the output stages unbalanced. With x shorted to d, x settles against the Miller capacitor at only 0.05 V/us, and at release ota_ctat's second stage sourced 0.25 uA against a 1.84 uA sink at tt, -40 C. The sink then pulled ctat_g the wrong way at 125 C (I_C from 119% to 179%). In ota_ptat x sat 0.15 V above the balance at 125 C and threw I_P from 69% to 117%. Each x is now held on a replica of its own second stage.
+
+The replica first had a switch in its sink, so that it drew nothing after release. xb then crept up, the open hold switches leaked into x, and loop_ctat at ss_hot_low failed its settled-state check (rc - ec moved by 25 uV between 200 and 250 us). The replicas now stay on.
+
+Loops released inside the supply ramp lost their gate lines. At ff_hot the core is up 4.7 us into the ramp, the chain released both loops before 10 us, the gate lines could not follow VDD, rc rose 0.9 V above ec and ota_ctat reversed, with outputs at 314%. A slew detector now holds the first delay while VDD rises.
+
+Slew and margin traded against each other in the boosted ota_ctat. Its pair runs in weak inversion, so more tail current raises the crossover as much as the slew rate: six times the tail gave 38 degrees at tt. A degenerated second pair gives slew current with little gm. Its current then outran the 16 sink fingers at ss_cold, -40 C, where ctat_g must fall, x ran past the output device's threshold and I_C stayed 46% low. A second output stage switched in with it doubles the sink. With a 215 um degeneration stripe the boosted loop had 23 degrees at ss_cold, with 430 um it has 54.
+
+After a 1 us ramp the core is up at 1.3 us while the bias lines are still at half their level, and loops released on them reached 274% at ff_hot_high, 27 C. The bias injection now runs until the CTAT release, which brought that to 135%.
+
+A short first delay let the tie go at power-up. With an 8 um capacitor the first delay charged past its trigger at ff_hot, 125 C before k rose, hold_ctat never went high and the outputs reached 206%.
+
+### Attempts
+
+Each row is one `signoff sim signoff/matte_bias.toml startup --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high` run. The delays are the three MIM squares of the chain in um.
+
+| Attempt | Delays | t90, worst | Settling, worst | Peak, worst |
+|---|---|---|---|---|
+| Boost by 10 tail fingers and a second stage, slow chain | 22, 22, 30 | 26.9 us, ss_cold, -40 C | 27.1 us, ss_cold, -40 C | 142% ff_hot_high, 125 C |
+| The same, short chain | 14, 16, 20 | 19.3 us, ss_cold, -40 C | 23.1 us, ff_hot_high, 125 C | 331% ff_hot_high, 27 C |
+| Dead detector at 30% of nominal | 18, 20, 26 | 23.4 us, ss_cold, -40 C | 29.4 us, ff_hot_high, 125 C | 229% ff_hot_high, 125 C |
+| Boost by 4 tail fingers | 14, 16, 20 | 19.2 us, ss_cold, -40 C | 22.4 us, ff_hot_high, 125 C | 314% ff_hot_high, 27 C |
+| Slew detector, replica holds, ota_ptat boosted | 12, 16, 18 | 18.5 us, ss_cold, -40 C | 21.7 us, ss_cold, 125 C | 148% ff_hot_high, 125 C |
+| Slew pair, second stage, boost until the bank release | 12, 18, 18 | 19.8 us, ss_cold, 125 C | 23.4 us, ss_cold, 125 C | 114% ff_hot_high, 125 C |
+| Shorter chain | 10, 16, 15 | 17.9 us, ss_cold, 125 C | 22.3 us, ss_cold, 125 C | 127% ss_cold, 125 C |
+| 36 um replica stripe | 12, 18, 18 | 19.5 us, ss_cold, 125 C | 22.8 us, ss_cold, 125 C | 108% ff_hot_high, 125 C |
+| Kept: injection until the CTAT release | 12, 18, 18 | 19.4 us, ss_cold, 125 C | 22.9 us, ss_cold, 125 C | 106% ss_hot_low, 125 C |
+
+startup_settle stays unmet at ss_cold only (21.3 to 22.9 us). There the core comes up 11.5 us into the ramp, the string-charged delays run about 1.8 times longer than at tt, and the bank is released at 17.8 us with the outputs 1.3 us from their level (bank_g has to fall about 1.2 V). The loops are within about 7% then, the boost ends at the bank release, and the loops, back at their normal bandwidth, take another 3 to 4 us to come within 3%. A shorter chain lets the bank go before the loops have settled at 125 C (peak 127%), and t90 at ss_cold, 125 C is already at 19.4 us against the specification's 20.
+
+The dip rows show that a re-arm is needed. After a 5 us dip to 0.9 V the core stays alive at ff_hot_high, -40 C, the OTAs wind their gate lines to the rails, and the outputs overshoot to 254% on the supply's return. After a dip to 1.2 V they overshoot to 220%. Both recover within 20 us. A supply detector tripping between 1.2 and 1.62 V at every corner would re-arm the chain, which from a 1 us supply edge then peaks at 135% (ramp_fast). It is not built yet. The same detector would serve the 1 ms ramp: at ff_hot_high, -40 C the holds are already low below 1 V, because the dead detector's pull-ups are too weak there to hold the first delay discharged, the core is overdriven until k rises at 1.35 V and sets the holds again, and the loops are then released at 1.4 V with the outputs at 146%.
+
+| Row | Attempt | Worst |
+|---|---|---|
+| ramp_fast_peak | boost by 4 tail fingers | 333% ff_hot_high, 27 C |
+| ramp_fast_peak | slew detector, slew pair, 36 um replica stripe | 274% ff_hot_high, 27 C |
+| ramp_fast_peak | kept, injection until the CTAT release | 135% ff_hot_high, 27 C |
+| dip_deep_peak | boost by 4 tail fingers | 258% ff_hot_high, -40 C |
+| dip_deep_peak | slew detector, slew pair, 36 um replica stripe | 254% ff_hot_high, -40 C |
+| dip_deep_peak | kept | 254% ff_hot_high, -40 C |
+| dip_shallow_peak | boost by 4 tail fingers | 224% ff_hot_high, -40 C |
+| dip_shallow_peak | slew detector, slew pair, 36 um replica stripe | 221% ff_hot_high, -40 C |
+| dip_shallow_peak | kept | 220% ff_hot_high, -40 C |
+
+The kept design at the five corners, each figure from `signoff sim signoff/matte_bias.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high -j 2`, at -40, 27 and 125 C where the row asks for them. The ramps count recovery from VDD crossing 1.62 V (or the top of the ramp at a 1.62 V corner), the dips from the end of a 1 us rise back to VDD, after a 1 us fall and 5 us at the dip level. One 1 ms ramp takes about 9 s at tt with a 0.2 us step.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| startup_time | 20 us | 19.4 us | ss_cold, 125 C |
+| startup_settle | 20 us | 22.9 us | ss_cold, 125 C |
+| startup_peak | 120% | 106% | ss_hot_low, 125 C |
+| ramp_fast_recovery | 20 us | 13.5 us | ss_cold, 27 C |
+| ramp_fast_peak | 120% | 135% | ff_hot_high, 27 C |
+| ramp_slow_recovery | 20 us | 0 us | every run |
+| ramp_slow_peak | 120% | 146% | ff_hot_high, -40 C |
+| dip_deep_recovery | 20 us | 6.7 us | ss_hot_low, -40 C |
+| dip_deep_peak | 120% | 254% | ff_hot_high, -40 C |
+| dip_shallow_recovery | 20 us | 10.2 us | ss_cold, -40 C |
+| dip_shallow_peak | 120% | 220% | ff_hot_high, -40 C |
+| startup_release | 10 nA | 0.99 nA | ff_hot_high, 125 C |
+| pm_ptat_loop | 45 deg | 61.6 deg | ss_cold |
+| pm_ctat_loop | 45 deg | 68.2 deg | ss_cold |
+| line_regulation | 1% | 0.28% | tt |
+| supply_current | 80 uA | 56.4 uA at tt (73.6 at ff_hot) | tt |
+
+### Planted fault
+
+The first planted slip was the release order swapped, the PTAT side released before the CTAT side. With both OTAs boosted until the bank release it changed little: at tt, ss_cold and ff_hot_high the patched copy settled within 21.5 us (against 22.9 us) with a peak of 101%, so no row that the design meets could catch it. The planted slip is now the slew detector left out of the chain, which takes startup_peak from 106% to 152% at ff_hot_high, 125 C (`signoff sim signoff/matte_bias.toml startup --corner ff_hot,ff_hot_high,tt` on a patched copy). The remade kick fault still leaves the core dead: on a patched copy at tt, startup_time, startup_release, line_regulation, load_regulation and supply_current all print their failing values.

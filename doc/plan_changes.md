@@ -22,20 +22,30 @@ Each OTA has two more ports, hold and hold_n, driven by the start-up. While the 
 
 ## Start-up
 
-The kick and the window are gone. The start-up now has a power-up hold that only a dead core sets.
+The start-up now hands the loops over one at a time, and the outputs stay off until both have settled. While the core is dead it holds everything as before: ptat_g on the replica, ctat_g tied to ptat_g with rc shorted to ec, and both OTAs with their first stage held. Once the core is up and the supply has stopped rising, three delays in a chain end three holds in turn. The CTAT side goes first, while ptat_g is still on the replica, because I_C = VEB(Q3)/R2 sees I_P only through Q3's bias (40% of I_P moves I_C by about 1.3%). The PTAT side goes next. The bank, held off with its gate line bank_g at VDD, goes last. Both OTAs run boosted from their release until the bank release, so that they can slew their gate lines in the time the chain allows.
 
 | Part | Operation |
 |---|---|
-| Dead detector | Four times the cascoded sense copy against a string of four lvt pfets w=0.42 l=20 in series with their gates at vss, about 0.3 uA at 1.8 V. k is high below roughly 15% of nominal |
-| Bias injection | While k is high, an lvt pfet injects about 2 uA into ibias, so vbn and the cascode lines come up in about 1 us |
-| Release delay | Once k is low, two lvt pfets w=0.42 l=20 in series with their gates at vss (0.34 uA at ss, -40 C, 1.62 V and 0.55 uA at tt) charge 1 pF. A Schmitt trigger ends the hold when the cap reaches about VDD/2, 1 to 3 us later. k high discharges the cap at once |
-| Replica pre-bias | While held, ptat_g is switched onto the gate of an lvt diode of twelve w=5 l=8 fingers, six times the core branch's W/L, fed from VDD through a 45 um res_high_po_0p35 resistor (about 42 kOhm) and a switch that hold opens. The core runs near its nominal current, within about 40% over the corners, and the replica draws nothing after release |
-| Tie and short | While held, ctat_g is tied to ptat_g and rc is shorted to ec, as in the first cut, with lvt switches |
-| OTA hold | While held, both OTAs have x shorted to d |
+| Dead detector | As before. Four times the cascoded sense copy against a string of four lvt pfets w=0.42 l=20, so k is high below about 15% of nominal |
+| Bias injection | About 2 uA into ibias until the CTAT release, so the bias lines are up before any loop is released, also after a 1 us ramp |
+| Slew detector | A 2 pF MIM from VDD into an nfet mirror, against a one-finger copy of ptat_g. While VDD rises faster than about 0.1 V/us it keeps the first delay discharged. It acts only until the CTAT release |
+| Delay chain | Three stages, each two lvt pfets w=0.42 l=20 in series with their gates at vss charging a MIM capacitor (12, 18 and 18 um square), and a Schmitt trigger. k high discharges the first capacitor and each hold discharges the next, so a dead core sets all three holds again in order |
+| hold_ctat (first delay) | Ties ctat_g to ptat_g, shorts rc to ec, holds ota_ctat's first stage and keeps the bias injection on. Its end is the CTAT release |
+| hold_ptat (second delay) | Keeps ptat_g on the replica (a 36 um stripe now, for more current at 1.62 V) and holds ota_ptat's first stage. Its end is the PTAT release |
+| hold (third delay) | Pulls bank_g to VDD through a pfet_01v8 w=4 l=0.5 in output_bank, and boosts both OTAs. Its end is the bank release |
+| OTA holds | x is tied to a replica of the OTA's own second stage (full size in ota_ctat, a quarter in ota_ptat), so the output stage sources what it sinks when the hold ends. The replicas stay on, about 3 uA together, so the open hold switches have no voltage across them |
+| ota_ctat boost | A second lvt pair with 1 uA tails and a 430 um stripe between its sources (up to 2 uA of slew current, little gm), a second 28/16 output stage, and the load resistors shorted |
+| ota_ptat boost | Sixteen more tail fingers (three times the tail), and a 28 um stripe across each load resistor |
 
-The ports are isense, ptat_g, ctat_g, rc, ec, ibias, hold, hold_n, vdd and vss. After release the only paths from the start-up into the loops are the off switches and the off injector, which the release bench sums.
+At tt and 27 C the core comes up (k falls) 8.5 us into the 10 us ramp, the CTAT release follows at 11.3 us, the PTAT release at 12.8 us and the bank release at 14.2 us, and every output is within 3% of its settled value at 16.2 us. At ss_cold and -40 C the core only comes up at 11.5 us, and the bank is released at 17.8 us (`signoff sim signoff/matte_bias.toml startup --corner tt,ss_cold`, with the holds probed by hand in the run's deck).
 
-The tie still gives I_C = I_P at release, where the design needs 0.53 (125 C) to 1.42 (-40 C) times I_P, so ota_ctat has to correct ctat_g after release. The start-up bench prints the peak output during start-up as a reported row.
+The boosted loops were measured by hand on the decks of `signoff sim signoff/matte_bias.toml loop_ctat loop_ptat` with the boost tied on. The CTAT loop keeps 54 degrees at 830 kHz at ss_cold and 76 to 81 degrees at the other corners, the PTAT loop 61 to 66 degrees at 150 to 190 kHz. In the normal state they measure 68 and 62 degrees at worst, as before.
+
+After release the start-up reaches the loops and the bank only through open switches, the off injector and the switched-off boost devices. The release bench sums all of them.
+
+Only a dead core re-arms the start-up. After a 5 us dip to 1.2 V the outputs recover within 20 us, but at ff_hot_high, -40 C they overshoot to 220%, and a dip to 0.9 V leaves the core alive there and overshoots to 254%. A supply detector that re-arms the start-up is still needed and is not built.
+
+Three more of the start-up's own rows are not met yet. At ss_cold the outputs settle within 3% only at 21.3 to 22.9 us, because the core comes up late and the string-charged delays run long there. After a 1 us ramp the outputs peak at 135% at ff_hot_high, 27 C, and during a 1 ms ramp at 146% at ff_hot_high, -40 C, while VDD is still below 1.62 V. Every other start-up figure is within its limit at the five corners. The figures and the attempts are in the design failures, section "Start-up hand-over in two phases".
 
 ## Loop bandwidths
 
