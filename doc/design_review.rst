@@ -282,3 +282,131 @@ the run in the last column decided it, and the change document now gives that fi
      - The replica is twelve w=5 l=8 fingers, 480 um2. Its shorter length tracks the
        core less closely, which the pre-bias tolerates
      - startup at every corner and crossing
+
+Review of the release
+---------------------
+
+The release was reviewed by reading its netlists, benches, layout script and
+datasheet, and by runs outside CI at six corners that the project never ran, over
+20 seeds, and with supply shapes other than the 10 us ramp. Rows 32 to 37 are its
+findings. The last column names the row or bench that now covers each, and the
+figures there come from the CI run that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 32
+     - The outputs overshoot at release. At ff_hot_high, -40 C the rc-ec short
+       opens with rc 0.17 V below ec, ctat_g falls 0.3 V below its final level, rc
+       reaches 1.80 V and the outputs 3.5 times nominal, back within 10% only at
+       21.9 us while t90 reads 9.5 us.
+     - every power-up drives the loads at up to 35 uA
+     - Two-phase release: the CTAT loop first, boosted, while ptat_g stays on its
+       replica, then the PTAT loop, then the bank, held off at bank_g until then. A
+       slew detector keeps the chain from starting while the supply still rises
+     - startup_settle (3%, 20 us) and startup_peak (120%) at every corner and at
+       -40, 27 and 125 C; the startup bench prints rc - ec and both currents at
+       release
+   * - 33
+     - Ramps and dips other than the 10 us ramp were not run, and the only re-arm
+       is a dead core. After a 1 us ramp the peak is 254% at ff_hot_high.
+     - one disturbance from a latched state
+     - Benches for a 1 us and a 1 ms ramp and 5 us dips to 0.9 V and 1.2 V, each
+       with a recovery and a peak row
+     - ramp_fast, ramp_slow, dip_deep and dip_shallow at every corner and at -40,
+       27 and 125 C; the peak rows that still miss stand in signoff/pending
+   * - 34
+     - The datasheet's headline accuracy was not the worst figure, and the box was
+       taken on the mean of the eight outputs. 20 seeds give 1.28% at tt and 1.33%
+       at ss_hot_low.
+     - an integrator budgets too little
+     - The box bench reads the worst single output (measure.worst_box_pct), the
+       two mismatch rows run at tt, ss_hot_low and ff_hot_high, and the datasheet
+       quotes worst figures with their runs
+     - box_trimmed, box_trimmed_mismatch and trimmed_mean_mismatch; the 1 uA box
+       rows read the worst output too
+   * - 35
+     - The start-up time was quoted as t90 while the outputs settle within 10%
+       only later.
+     - misleading figure
+     - The datasheet quotes the settling within 3%
+     - startup_settle
+   * - 36
+     - Selecting a test copy disturbs every output. The copy's 40 fingers leave
+       triode and put charge on ptat_g, and the comment said it does not glitch.
+     - false comment, unstated behaviour
+     - The copies move into output_bank and conduct at every select. test_mux
+       steers each to ITEST or to vss. They now draw about 10 uA always
+     - test_frames prints the worst output step while a copy is selected
+       (output_step_pct), 2.6 to 3.1% before and under 0.01% after at tt, ss_cold
+       and ff_hot_high; supply_current
+   * - 37
+     - Claims that no longer held: R1 was two adjacent centre stripes (centroids
+       1.3 um apart), gm R2 "about 14", a kick that no longer exists, and a copy
+       agreement of 10% described as 2 to 3% sigma.
+     - misleads the next designer
+     - R1 drawn among R2's stripes with its centroid on R2's and the long R2
+       stripe between two dummies of its length; the comments corrected; the
+       tester rejects copies more than 2.5% (one trim step) off the code-8 output
+     - layout/bjt_core.py prints the centroid distance (0.000 um) and dummy count;
+       tests/test_tester.py holds the agreement at 2.4 and 2.6%
+
+Review of the plan after the release
+------------------------------------
+
+One reviewer read only the specification and the plan's section "After the release"
+as first written. Each finding changed the plan before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 38
+     - A range switched at the outputs' lvt cascodes leaks about 16 nA a unit at
+       ff_hot, 125 C, 64% of 1 uA on a 40 um output.
+     - blocks the 1 uA range
+     - The ratio sits in the bank reference, nine extra units switched at their
+       gates by standard-VT switches, their cascodes on a line of their own that is
+       held at vss in the 10 uA range
+     - range_1ua_box and range_1ua_iout at ff_hot and ff_hot_high
+   * - 39
+     - No pre-bias met the hand-over's accuracy. ota_ctat is linear over about 5%
+       of I_C and reverses 12% above it, the tie gives 0.53 to 1.42 times the
+       needed I_C, and the ptat_g replica tracks within 40%.
+     - blocks a clean hand-over
+     - The two-phase release, chosen because it needs no change to the drawn core
+     - the startup bench's release_offset_mv, release_ictat_pct and
+       release_iptat_pct; startup_peak
+   * - 40
+     - A release gated on the supply cannot serve every shape. A 1 ms ramp is at
+       36 mV 20 us after its start, and a VSG-based detector spreads 0.26 V.
+     - risks the ramp and dip rows
+     - Slow ramps are counted from VDD crossing 1.62 V. The chain waits on a slew
+       detector rather than on a supply level
+     - ramp_slow and the dip rows
+   * - 41
+     - No drawn leaf's row can fail for a bad placement, and the test copies in
+       their own cell could sit far from the sum copies they stand for.
+     - risks the trimmed output once drawn
+     - The test copies move into output_bank. Each layout script prints its
+       centroid distances and dummy counts, and a gradient bench and a
+       swapped-finger fault come with the drawn leaves
+     - layout/bjt_core.py's centroid figures; the gradient bench is not built yet,
+       since no other leaf is drawn
+   * - 42
+     - The area budget did not add up to 0.04 mm2.
+     - risks the floorplan
+     - 0.06 mm2, MIM over arrays where the kit's rules allow, a floorplan before
+       any leaf is drawn
+     - doc/floorplan.md, 0.057 mm2
