@@ -1,6 +1,6 @@
 # matte-bias
 
-matte-bias is a 10 uA temperature-compensated current reference with eight matched outputs, for SKY130 mixed-signal microcontrollers. It runs from 1.62 to 1.98 V over -40 to 125 C. The output is the sum of a PTAT current, dVEB/R1 from a 1:8 pnp pair, and a CTAT current, VEB/R2, both made with res_high_po. R2/R1 is chosen so that the sum cancels the resistor's drift. A 4-bit trim, set by the production tester at 27 C, scales the sum in 2.5% steps from -20% to +17.5%.
+matte-bias is a 10 uA temperature-compensated current reference with eight matched outputs, for SKY130 mixed-signal microcontrollers. A static RANGE pin switches every output to 1 uA. It runs from 1.62 to 1.98 V over -40 to 125 C. The output is the sum of a PTAT current, dVEB/R1 from a 1:8 pnp pair, and a CTAT current, VEB/R2, both made with res_high_po. R2/R1 is chosen so that the sum cancels the resistor's drift. A 4-bit trim, set by the production tester at 27 C, scales the sum in 2.5% steps from -20% to +17.5%.
 
 Everything is at transistor level on the kit's devices. The test logic is SystemVerilog and runs inside every top-level ngspice run through d_cosim and Icarus.
 
@@ -10,13 +10,13 @@ Everything is at transistor level on the kit's devices. The test logic is System
  ota_ptat --ptat_g--> core_mirror --ia,ib--> bjt_core Q1 | Q8+R1  --eb (+), ea (-)--> ota_ptat
     ^                     |  --ic------> bjt_core Q3 --ec--------------> ota_ctat (-)
     | vbn                 |  --ibias---> bias --vbn, ptat_c, ctat_c
-    |                     |  --isense--> startup --hold--> ptat_g onto a replica, ctat_g tied to ptat_g,
-    |                     |                      rc shorted to ec, both OTAs held, until released
+    |                     |  --isense--> startup --hold_ctat, hold_ptat, hold--> releases the CTAT loop,
+    |                     |                      then the PTAT loop, then the bank
  ota_ctat --ctat_g--> ctat_branch --ir2--> bjt_core R2 --rc-----------> ota_ctat (+)
 
  ptat_g/c, ctat_g/c --> output_bank: sum copies with trim segments, cascoded NMOS turnaround,
-                        low-voltage cascoded PMOS bank --> IOUT0..IOUT7   (TRIM0..3 in)
- ptat_g/c, ctat_g/c --> test_mux: gated copies, transmission gates --> ITEST
+                        low-voltage cascoded PMOS bank --> IOUT0..IOUT7   (TRIM0..3, RANGE in),
+                        steered test copies --> test_mux: transmission gates --> ITEST
  TEST_SCK, TEST_SDI, TEST_CS_N, TEST_RST_N --> test_ctrl (SystemVerilog, d_cosim) --> test_mux
 ```
 
@@ -24,15 +24,15 @@ Each block is one hand-written subcircuit in circuits/, and circuits/matte_bias.
 
 | Cell | Contents |
 |---|---|
-| bjt_core | Q1, eight Q8, Q3, R1 (two unit stripes) and R2 (27 stripes) of res_high_po 1.41 um, dummy stripes. Drawn by layout/bjt_core.py |
+| bjt_core | Q1, eight Q8, Q3, R1 (two unit stripes) and R2 (27 stripes) of res_high_po 1.41 um, interdigitated on a common centroid, four dummy stripes. Drawn by layout/bjt_core.py |
 | core_mirror | Cascoded mirror of the core in w=0.5 l=16 lvt fingers, with copies for Q3, the bias reference and the start-up sense |
 | ota_ptat | PTAT loop amplifier: two-stage Miller OTA, 20/20 nfet_01v8_lvt pair, degenerated pfet_01v8 load, MIM Miller capacitor with a res_high_po nulling resistor, a start-up hold of its first stage |
 | ota_ctat | CTAT loop amplifier: the same topology at a quarter of the tail and 2.4 times the Miller capacitor, 14/14 pair |
 | ctat_branch | Cascoded converter device into R2 |
 | bias | OTA tail reference with a current limit and a filtered vbn, cascode lines |
-| startup | Power-up hold set only by a dead core: replica pre-bias of ptat_g, tie of ctat_g with rc shorted to ec, bias injection, released by a delay and a Schmitt trigger |
-| output_bank | PTAT and CTAT sum copies with steered trim segments, cascoded NMOS turnaround, eight-output cascoded PMOS bank |
-| test_mux | Gated 1:1 PTAT and CTAT copies and transmission gates to ITEST |
+| startup | Power-up holds set by a dead core: replica pre-bias of ptat_g, tie of ctat_g with rc shorted to ec, bias injection, the bank held off. A slew detector and a chain of three delays release the CTAT loop (boosted), the PTAT loop and the bank in turn |
+| output_bank | PTAT and CTAT sum copies with steered trim segments, the tester's 1:1 test copies, cascoded NMOS turnaround, eight-output cascoded PMOS bank, nine reference units switched in by RANGE, the start-up's bank hold |
+| test_mux | Transmission gates from the test copies to ITEST, dump switches that take an unselected copy to vss, their drivers |
 | test_ctrl | rtl/test_ctrl.sv, the serial test code |
 
 ## Ports
@@ -40,7 +40,7 @@ Each block is one hand-written subcircuit in circuits/, and circuits/matte_bias.
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IOUT0..IOUT7 | output | 10 uA sources, compliance 0.3 V to VDD - 0.5 V |
+| IOUT0..IOUT7 | output | 10 uA (or 1 uA) sources, compliance 0.3 V to VDD - 0.5 V |
 | TRIM0..TRIM3 | input | Static trim code, TRIM3 the MSB, code 8 is nominal |
 | RANGE | input | Static output range, low for 10 uA and high for 1 uA on every output, with the same trim code |
 | TEST_RST_N | input | Test logic reset, tied low in mission mode |
