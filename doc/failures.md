@@ -253,3 +253,7 @@ The kept design at the five corners, each figure from `signoff sim signoff/matte
 ### Planted fault
 
 The first planted slip was the release order swapped, the PTAT side released before the CTAT side. With both OTAs boosted until the bank release it changed little: at tt, ss_cold and ff_hot_high the patched copy settled within 21.5 us (against 22.9 us) with a peak of 101%, so no row that the design meets could catch it. The planted slip is now the slew detector left out of the chain, which takes startup_peak from 106% to 152% at ff_hot_high, 125 C (`signoff sim signoff/matte_bias.toml startup --corner ff_hot,ff_hot_high,tt` on a patched copy). The remade kick fault still leaves the core dead: on a patched copy at tt, startup_time, startup_release, line_regulation, load_regulation and supply_current all print their failing values.
+
+## Range leakage read from device currents
+
+We tried a leakage bench that summed the drain and junction currents of the nine idle range units and the open range switches in the 10 uA range at 125 C. It read 3.7 nA at ss_hot_low, 13.6 nA at tt, 35.5 nA at ff_hot and 49.4 nA at ff_hot_high, which would lower the outputs by up to 0.5%. A by-hand run with the nine units commented out of output_bank moved the 10 uA output at ff_hot_high, 125 C by only 0.074% (8.7586 against 8.7521 uA), and at ss_hot_low by 0.05% the other way. The device sum does not stand for what reaches bank_g, so the bench was withdrawn and the leakage row stays open in signoff/pending.
