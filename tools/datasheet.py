@@ -338,7 +338,7 @@ def figure_rows(inputs):
                  "%", load.core, sim_command("load", "tt")))
     startup = inputs.startup
     for name, figure, unit in (("t90_us", "Start-up to 90% of the settled output", "us"),
-                               ("settle_us", "Start-up to within 10% of the settled output", "us"),
+                               ("settle_us", "Start-up to within 3% of the settled output", "us"),
                                ("peak_pct", "Peak output during start-up", "% of settled")):
         rows.append((f"{figure}, 27 C", f"{startup.figures[name]:.2f}", unit, startup.core,
                      sim_command("startup", "tt")))
@@ -437,12 +437,12 @@ def plot_sweep(plt, run, xlabel, path):
 
 def plot_startup(plt, run, path):
     figure, (axis,) = new_figure(plt)
-    t90 = run.figures["t90_us"]
-    end = min(run.time_us[-1], max(40.0, 2 * t90))
+    settle = run.figures["settle_us"]
+    end = min(run.time_us[-1], max(40.0, 2 * settle))
     shown = run.time_us <= end
     axis.plot(run.time_us[shown], run.current_ua[shown], color="C0", label="IOUT0")
-    axis.axvline(t90, color="C0", linestyle="--", linewidth=1,
-                 label=f"90% of the settled output, {t90:.1f} us")
+    axis.axvline(settle, color="C0", linestyle="--", linewidth=1,
+                 label=f"within 3% of the settled output, {settle:.1f} us")
     axis.set_xlabel("Time from the start of the supply ramp (us)")
     axis.set_ylabel("IOUT0 (uA)")
     axis.set_xlim(0, end)
