@@ -51,6 +51,58 @@ xrj ramping ramp_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.2
 xrs1 delay ramping dr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrs2 dr hold_ctat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* supply detector
+* Compares a fraction of VDD with a copy of the output current, I_P + I_C,
+* through a res_high_po stripe. I_P R = dVEB R/R1 and I_C R = VEB R/R2, so the
+* reference depends only on resistor ratios and the pnp, and the trip lands
+* near 1.4 V at every corner, between the 1.2 V dip and the 1.62 V minimum. One
+* VSG as the reference would spread 0.26 V over the corners. Below the trip
+* supply_low discharges the first delay, like a dead core, so the chain sets
+* all three holds again and runs from the start once VDD is back.
+xsrp sref ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+xsrc sref ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+xsrr1 sref sr1 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsrr2 sr1 sr2 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsrr3 sr2 sr3 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsrr4 sr3 sr4 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsrr5 sr4 sr5 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsrr6 sr5 sr6 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsrr7 sr6 sr7 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsrr8 sr7 sr8 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsrr9 sr8 sr9 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsrr10 sr9 vss vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdt1 vdd sd1 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdt2 sd1 sd2 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdt3 sd2 sd3 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdt4 sd3 sd4 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdt5 sd4 sd5 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdt6 sd5 sd6 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdt7 sd6 sd7 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdt8 sd7 sd8 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdt9 sd8 sd9 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdt10 sd9 sd10 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdt11 sd10 sd11 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdt12 sd11 sd12 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdt13 sd12 sd13 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdt14 sd13 stap vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdb1 stap sb1 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdb2 sb1 sb2 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdb3 sb2 sb3 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdb4 sb3 sb4 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdb5 sb4 sb5 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdb6 sb5 sb6 vss sky130_fd_pr__res_high_po_0p35 l=40
+xsdh sb6 vss vss sky130_fd_pr__res_high_po_0p35 l=8
+xshs sb6 supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsmt stail ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+xsma sa stap stail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsmb supply_ok sref stail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsna sa sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsnb supply_ok sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsi supply_low supply_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsj supply_low ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsd delay supply_low sdg vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsg sdg hold_ptat_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * CTAT release, 12 x 12 um (0.3 pF), 1.2 us after the ramp at tt
 * It must also outlast the dead detector at power-up. A 0.13 pF capacitor
 * charged past the trigger before k rose at ff_hot, 125 C, and the tie never
