@@ -107,8 +107,8 @@ xsg sdg hold_ptat_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 * It must also outlast the dead detector at power-up. A 0.13 pF capacitor
 * charged past the trigger before k rose at ff_hot, 125 C, and the tie never
 * held.
-xmdu1 du1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdu2 delay vss du1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmdu1 delay ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
+xmdu2 delay ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdn delay k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcd delay vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xst1 hold_ctat delay sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -123,10 +123,10 @@ xmh hold_ctat_n hold_ctat vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 a
 * PTAT release, 18 x 18 um (0.65 pF), 1.5 us at tt, 2.6 us at ss_cold
 * The phase in which the boosted ota_ctat settles I_C on the replica. At 125 C
 * the tie starts it from up to 1.7 times the final I_C.
-xpdu1 pdu1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xpdu2 delay_ptat vss pdu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpdu1 delay_ptat ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+xpdu2 delay_ptat ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
 xpdn delay_ptat hold_ctat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpcd delay_ptat vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xpcd delay_ptat vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xpst1 hold_ptat delay_ptat psn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpst2 psn delay_ptat vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpst3 vdd hold_ptat psn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -138,10 +138,10 @@ xpmh hold_ptat_n hold_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 
 
 * bank release, 18 x 18 um (0.65 pF), 1.4 us at tt, 2.5 us at ss_cold
 * The phase in which the boosted ota_ptat takes ptat_g over from the replica.
-xbdu1 bdu1 vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xbdu2 delay_bank vss bdu1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbdu1 delay_bank ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+xbdu2 delay_bank ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
 xbdn delay_bank hold_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbcd delay_bank vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xbcd delay_bank vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xbst1 hold delay_bank bsn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbst2 bsn delay_bank vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbst3 vdd hold bsn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
