@@ -26,13 +26,13 @@ xkj kb k vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps
 xib ibias hold_ctat_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * release delays
-* Three delays in a chain, each a MIM capacitor charged by two lvt pfets
-* w=0.42 l=20 in series with their gates at vss, and a Schmitt trigger near
-* VDD/2 that ends one hold. k high discharges the first capacitor at once, and
-* each hold discharges the capacitor after it, so a dead core sets all three
-* holds again in order. The string current follows the supply and the corner,
-* so the delays at ss_cold are about 1.8 times those at tt. The sizes fit the
-* chain after a core that comes up only 11.5 us into the ramp at ss_cold, -40 C.
+* Three delays in a chain, each a MIM capacitor charged by gate-line fingers
+* and a Schmitt trigger near VDD/2 that ends one hold. k high or supply_low
+* discharges the first capacitor, and each hold discharges the capacitor after
+* it, so all three holds are set again in order. The charging current is a
+* copy of I_P + I_C, which spreads far less over the corners than a string of
+* pfets with their gates at vss did (1.8 times weaker at ss_cold than at tt),
+* and it also lets the loops' own speed set the chain's length.
 
 * supply slew detector
 * While VDD rises faster than about 0.1 V/us, the current through a 2 pF MIM
@@ -41,7 +41,7 @@ xib ibias hold_ctat_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=
 * is released while the gate lines still have to follow the supply. Released
 * inside the ramp at ff_hot, ota_ctat lagged the supply and left rc above its
 * input range. A 1 ms ramp gives 4 nA and never trips it, and once hold_ctat
-* is low it does nothing, so a supply step cannot re-arm the start-up.
+* is low it does nothing. The supply detector below re-arms the start-up.
 xcr vdd ramp_sense sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xrd ramp_sense ramp_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrm ramp_low ramp_sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -57,8 +57,12 @@ xrs2 dr hold_ctat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * reference depends only on resistor ratios and the pnp, and the trip lands
 * near 1.4 V at every corner, between the 1.2 V dip and the 1.62 V minimum. One
 * VSG as the reference would spread 0.26 V over the corners. Below the trip
-* supply_low discharges the first delay, like a dead core, so the chain sets
-* all three holds again and runs from the start once VDD is back.
+* supply_low discharges the first delay, so the chain sets all three holds
+* again and runs from the start once VDD is back.
+* It acts only once the PTAT loop is released. Under the holds the gate lines
+* sit on the tie and the replica, the copy runs up to 1.8 times its settled
+* value at ff, -40 C, and the detector would then hold the chain at 1.98 V.
+* reference, 4 + 4 fingers, about 1 uA into 375 kOhm
 xsrp sref ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
 xsrc sref ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
 xsrr1 sref sr1 vss sky130_fd_pr__res_high_po_0p35 l=40
@@ -71,6 +75,10 @@ xsrr7 sr6 sr7 vss sky130_fd_pr__res_high_po_0p35 l=40
 xsrr8 sr7 sr8 vss sky130_fd_pr__res_high_po_0p35 l=40
 xsrr9 sr8 sr9 vss sky130_fd_pr__res_high_po_0p35 l=40
 xsrr10 sr9 vss vss sky130_fd_pr__res_high_po_0p35 l=40
+* divider, 14 stripes over 6, 2.4 uA at 1.8 V
+* Tap at 0.30 of VDD puts the settled trip near 1.4 V. The 8 um stripe at the
+* foot is shorted while supply_low is high, which raises the trip by about 2%
+* so that the 1 ms ramp does not chatter across it.
 xsdt1 vdd sd1 vss sky130_fd_pr__res_high_po_0p35 l=40
 xsdt2 sd1 sd2 vss sky130_fd_pr__res_high_po_0p35 l=40
 xsdt3 sd2 sd3 vss sky130_fd_pr__res_high_po_0p35 l=40
@@ -93,20 +101,28 @@ xsdb5 sb4 sb5 vss sky130_fd_pr__res_high_po_0p35 l=40
 xsdb6 sb5 sb6 vss sky130_fd_pr__res_high_po_0p35 l=40
 xsdh sb6 vss vss sky130_fd_pr__res_high_po_0p35 l=8
 xshs sb6 supply_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* comparator, lvt pfet pair at about 0.12 uA each
+* The pair runs with its inputs near 0.4 V, so it still works at 1.2 V at ss.
 xsmt stail ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
 xsma sa stap stail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsmb supply_ok sref stail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsna sa sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsnb supply_ok sa vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output stage against a one-finger load
+* Taken off the pair's load side, supply_ok swings only up to its tail, so an
+* nfet against a gate-line finger turns it into a full-swing supply_low.
 xsi supply_low supply_ok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsj supply_low ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* discharge of the first delay after the PTAT release
 xsd delay supply_low sdg vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsg sdg hold_ptat_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* CTAT release, 12 x 12 um (0.3 pF), 1.2 us after the ramp at tt
+* CTAT release, 12 x 12 um (0.3 pF), 2 + 1 fingers
 * It must also outlast the dead detector at power-up. A 0.13 pF capacitor
 * charged past the trigger before k rose at ff_hot, 125 C, and the tie never
-* held.
+* held. During a 0.9 V dip the fingers carry almost nothing, so the first delay
+* stays discharged until VDD is back, where the former pfet string recharged it
+* inside the dip and the chain then released the bank on unsettled loops.
 xmdu1 delay ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
 xmdu2 delay ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdn delay k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -120,7 +136,7 @@ xst6 vss hold_ctat sp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 xmg hold_ctat_n hold_ctat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmh hold_ctat_n hold_ctat vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* PTAT release, 18 x 18 um (0.65 pF), 1.5 us at tt, 2.6 us at ss_cold
+* PTAT release, 15 x 15 um (0.45 pF), 4 + 2 fingers
 * The phase in which the boosted ota_ctat settles I_C on the replica. At 125 C
 * the tie starts it from up to 1.7 times the final I_C.
 xpdu1 delay_ptat ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
@@ -136,8 +152,10 @@ xpst6 vss hold_ptat psp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 xpmg hold_ptat_n hold_ptat vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpmh hold_ptat_n hold_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* bank release, 18 x 18 um (0.65 pF), 1.4 us at tt, 2.5 us at ss_cold
+* bank release, 20 x 20 um (0.8 pF), 4 + 2 fingers
 * The phase in which the boosted ota_ptat takes ptat_g over from the replica.
+* It is the longer of the two, because at ss_cold, 125 C the replica gives
+* only 61% of I_P and ota_ptat has the most to slew.
 xbdu1 delay_bank ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
 xbdu2 delay_bank ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
 xbdn delay_bank hold_ptat vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
