@@ -202,4 +202,8 @@ cwk k vss 10f
 cwt hold vss 10f
 cwc hold_ctat vss 10f
 cwp hold_ptat vss 10f
+cws supply_low vss 10f
+cwo supply_ok vss 10f
+cwr sref vss 10f
+cwd stap vss 10f
 .ends startup
