@@ -120,9 +120,7 @@ xsg sdg hold_ptat_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd
 * CTAT release, 12 x 12 um (0.3 pF), 2 + 1 fingers
 * It must also outlast the dead detector at power-up. A 0.13 pF capacitor
 * charged past the trigger before k rose at ff_hot, 125 C, and the tie never
-* held. During a 0.9 V dip the fingers carry almost nothing, so the first delay
-* stays discharged until VDD is back, where the former pfet string recharged it
-* inside the dip and the chain then released the bank on unsettled loops.
+* held.
 xmdu1 delay ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2
 xmdu2 delay ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmdn delay k vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -211,45 +211,75 @@ Each row is one `signoff sim signoff/matte_bias.toml startup --corner tt,ss_cold
 | Slew pair, second stage, boost until the bank release | 12, 18, 18 | 19.8 us, ss_cold, 125 C | 23.4 us, ss_cold, 125 C | 114% ff_hot_high, 125 C |
 | Shorter chain | 10, 16, 15 | 17.9 us, ss_cold, 125 C | 22.3 us, ss_cold, 125 C | 127% ss_cold, 125 C |
 | 36 um replica stripe | 12, 18, 18 | 19.5 us, ss_cold, 125 C | 22.8 us, ss_cold, 125 C | 108% ff_hot_high, 125 C |
-| Kept: injection until the CTAT release | 12, 18, 18 | 19.4 us, ss_cold, 125 C | 22.9 us, ss_cold, 125 C | 106% ss_hot_low, 125 C |
+| Injection until the CTAT release | 12, 18, 18 | 19.4 us, ss_cold, 125 C | 22.9 us, ss_cold, 125 C | 106% ss_hot_low, 125 C |
+| Supply detector added, delays as before | 12, 18, 18 | 19.8 us, ss_cold, 125 C | 22.5 us, ss_cold, 125 C | 106% ss_hot_low, 125 C |
+| Late two delays charged by 2 + 1 gate-line fingers | 12, 18, 18 | 20.5 us, ss_cold, -40 C | 23.0 us, ss_cold, 125 C | 108% ss_hot_low, 125 C |
+| Late two delays charged by 4 + 2 fingers | 12, 18, 18 | 17.6 us, ss_cold, -40 C | 20.5 us, ss_cold, 125 C | 105% ss_hot_low, 27 C |
+| 4 + 2 fingers, shorter PTAT phase, longer bank phase | 12, 15, 20 | 17.5 us, ss_cold, -40 C | 18.0 us, ff_hot_high, 125 C | 104% ss_hot_low, 125 C |
+| Kept: first delay also charged by fingers, 2 + 1 | 12, 15, 20 | 17.7 us, ss_cold, -40 C | 18.8 us, ff_hot_high, 125 C | 104% ss_hot_low, 125 C |
 
-startup_settle stays unmet at ss_cold only (21.3 to 22.9 us). There the core comes up 11.5 us into the ramp, the string-charged delays run about 1.8 times longer than at tt, and the bank is released at 17.8 us with the outputs 1.3 us from their level (bank_g has to fall about 1.2 V). The loops are within about 7% then, the boost ends at the bank release, and the loops, back at their normal bandwidth, take another 3 to 4 us to come within 3%. A shorter chain lets the bank go before the loops have settled at 125 C (peak 127%), and t90 at ss_cold, 125 C is already at 19.4 us against the specification's 20.
+With the pfet strings, startup_settle missed at ss_cold only (21.3 to 22.9 us). There the core comes up 11.5 us into the ramp, the string-charged delays ran about 1.8 times longer than at tt, and the bank is released at 17.8 us with the outputs 1.3 us from their level (bank_g has to fall about 1.2 V). The loops are within about 7% then, the boost ends at the bank release, and the loops, back at their normal bandwidth, take another 3 to 4 us to come within 3%. A shorter chain lets the bank go before the loops have settled at 125 C (peak 127%), and t90 at ss_cold, 125 C was already at 19.4 us against the specification's 20. Charged by gate-line fingers, the chain spreads far less over the corners, and with the PTAT phase shorter (15 um) and the bank phase longer (20 um) the outputs settle within 18.8 us at every corner.
 
-The dip rows show that a re-arm is needed. After a 5 us dip to 0.9 V the core stays alive at ff_hot_high, -40 C, the OTAs wind their gate lines to the rails, and the outputs overshoot to 254% on the supply's return. After a dip to 1.2 V they overshoot to 220%. Both recover within 20 us. A supply detector tripping between 1.2 and 1.62 V at every corner would re-arm the chain, which from a 1 us supply edge then peaks at 135% (ramp_fast). It is not built yet. The same detector would serve the 1 ms ramp: at ff_hot_high, -40 C the holds are already low below 1 V, because the dead detector's pull-ups are too weak there to hold the first delay discharged, the core is overdriven until k rises at 1.35 V and sets the holds again, and the loops are then released at 1.4 V with the outputs at 146%.
+The dip rows showed that a re-arm was needed. After a 5 us dip to 0.9 V the core stayed alive at ff_hot_high, -40 C, the OTAs wound their gate lines to the rails, and the outputs overshot to 254% on the supply's return, and to 220% after a dip to 1.2 V. At ff_hot_high, -40 C during the 1 ms ramp the holds were already low below 1 V, because the dead detector's pull-ups are too weak there to hold the first delay discharged, and the loops were released at 1.4 V with the outputs at 146%.
+
+Letting the slew detector act on the supply's return did not help. With ptat_g wound to 0 V in the dip, its one-finger copy outweighs the MIM's current on the return edge, and the peak stayed at 257% at ff_hot_high, -40 C.
+
+The first supply detector took its output through an inverter and acted at all times. Its output swings only up to the pair's tail, about 0.95 V at 1.62 V, near the inverter's threshold, and under the holds the reference copy runs well above its settled value, so the chain cycled without end at ss_cold, 125 C and at ff_hot_high, -40 and 125 C. An nfet against a gate-line finger now gives a full swing, and the detector acts only after the PTAT release.
+
+With the late two delays charged by fingers and the first still by its pfet string, a 0.9 V dip at ss_hot_low, 125 C peaked at 141%. The core current there falls to almost nothing at 0.9 V, so the reference copy falls with VDD and the detector lets go inside the dip, and the chain ran out within the dip. On the return the bank was released on loops that had not settled, and the overshoot tripped the detector and ran the chain once more. With the first delay also charged by fingers the chain still runs out within the dip there, and the outputs peak at 111% on the return. We have not traced why the peak came down.
+
+Two rows broke on the numerics alone with the fingers and the detector together. loop_ptat at tt failed its transient operating point (timestep too small at isense), while each change alone passed at 62.6 to 62.9 degrees. With the detector's output load moved from a ptat_g finger to a ctat_g finger it passes at every corner. The 1 uA outputs swing by about 2% from one time step to the next under trapezoidal integration at the end of three startup_1ua runs (ff_hot, -40 C, the worst), and the ring's upper edge then reads as an output outside 3% at 80 us. The ring sets in well after the bank release with every node settled, and we have not found which node starts it.
 
 | Row | Attempt | Worst |
 |---|---|---|
 | ramp_fast_peak | boost by 4 tail fingers | 333% ff_hot_high, 27 C |
 | ramp_fast_peak | slew detector, slew pair, 36 um replica stripe | 274% ff_hot_high, 27 C |
-| ramp_fast_peak | kept, injection until the CTAT release | 135% ff_hot_high, 27 C |
+| ramp_fast_peak | injection until the CTAT release | 135% ff_hot_high, 27 C |
 | dip_deep_peak | boost by 4 tail fingers | 258% ff_hot_high, -40 C |
 | dip_deep_peak | slew detector, slew pair, 36 um replica stripe | 254% ff_hot_high, -40 C |
-| dip_deep_peak | kept | 254% ff_hot_high, -40 C |
+| dip_deep_peak | injection until the CTAT release | 254% ff_hot_high, -40 C |
 | dip_shallow_peak | boost by 4 tail fingers | 224% ff_hot_high, -40 C |
 | dip_shallow_peak | slew detector, slew pair, 36 um replica stripe | 221% ff_hot_high, -40 C |
-| dip_shallow_peak | kept | 220% ff_hot_high, -40 C |
+| dip_shallow_peak | injection until the CTAT release | 220% ff_hot_high, -40 C |
+| dip_deep_peak | slew detector also on the supply's return | 257% ff_hot_high, -40 C |
+| dip_deep_peak | supply detector, tap 0.27, inverter output, acting at all times | 1000% (chain cycling) ss_cold and ff_hot_high, 125 C |
+| dip_deep_peak | supply detector, tap 0.30, acting after the PTAT release | 110% ff_hot, 125 C |
+| dip_shallow_peak | the same | 112% ff_hot, 27 C |
+| dip_deep_peak | and the late two delays charged by fingers, 12, 15, 20 | 141% ss_hot_low, 125 C |
+| dip_deep_peak | and the slew detector also on the supply's return | 141% ss_hot_low, 125 C |
+| ramp_fast_peak | late two delays charged by fingers, 12, 15, 20 | 117% ff_hot, 125 C |
+| ramp_fast_peak | kept, first delay also charged by fingers | 116% ss_hot_low, 125 C |
+| ramp_slow_peak | kept | 127% ff_hot_high, 125 C |
+| dip_deep_peak | kept | 116% ss_hot_low, -40 C |
+| dip_shallow_peak | kept | 115% ss_cold, 27 C |
 
-The kept design at the five corners, each figure from `signoff sim signoff/matte_bias.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high -j 2`, at -40, 27 and 125 C where the row asks for them. The ramps count recovery from VDD crossing 1.62 V (or the top of the ramp at a 1.62 V corner), the dips from the end of a 1 us rise back to VDD, after a 1 us fall and 5 us at the dip level. One 1 ms ramp takes about 9 s at tt with a 0.2 us step.
+The kept design at the five corners, each figure from `signoff sim signoff/matte_bias.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high -j 3`, at -40, 27 and 125 C where the row asks for them. The ramps count recovery from VDD crossing 1.62 V (or the top of the ramp at a 1.62 V corner), the dips from the end of a 1 us rise back to VDD, after a 1 us fall and 5 us at the dip level. One 1 ms ramp takes about 9 s at tt with a 0.2 us step.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| startup_time | 20 us | 19.4 us | ss_cold, 125 C |
-| startup_settle | 20 us | 22.9 us | ss_cold, 125 C |
-| startup_peak | 120% | 106% | ss_hot_low, 125 C |
-| ramp_fast_recovery | 20 us | 13.5 us | ss_cold, 27 C |
-| ramp_fast_peak | 120% | 135% | ff_hot_high, 27 C |
+| startup_time | 20 us | 17.7 us | ss_cold, -40 C |
+| startup_settle | 20 us | 18.8 us | ff_hot_high, 125 C |
+| startup_peak | 120% | 104% | ss_hot_low, 125 C |
+| ramp_fast_recovery | 20 us | 11.7 us | ff_hot_high, -40 C |
+| ramp_fast_peak | 120% | 116% | ss_hot_low, 125 C |
 | ramp_slow_recovery | 20 us | 0 us | every run |
-| ramp_slow_peak | 120% | 146% | ff_hot_high, -40 C |
-| dip_deep_recovery | 20 us | 6.7 us | ss_hot_low, -40 C |
-| dip_deep_peak | 120% | 254% | ff_hot_high, -40 C |
-| dip_shallow_recovery | 20 us | 10.2 us | ss_cold, -40 C |
-| dip_shallow_peak | 120% | 220% | ff_hot_high, -40 C |
+| ramp_slow_peak | 120% | 127%, missed | ff_hot_high, 125 C |
+| dip_deep_recovery | 20 us | 9.0 us | ss_cold, 125 C |
+| dip_deep_peak | 120% | 116% | ss_hot_low, -40 C |
+| dip_shallow_recovery | 20 us | 10.0 us | tt, 27 C |
+| dip_shallow_peak | 120% | 115% | ss_cold, 27 C |
 | startup_release | 10 nA | 0.99 nA | ff_hot_high, 125 C |
-| pm_ptat_loop | 45 deg | 61.6 deg | ss_cold |
-| pm_ctat_loop | 45 deg | 68.2 deg | ss_cold |
-| line_regulation | 1% | 0.28% | tt |
-| supply_current | 80 uA | 56.4 uA at tt (73.6 at ff_hot) | tt |
+| pm_ptat_loop | 45 deg | 61.4 deg | ss_cold |
+| pm_ctat_loop | 45 deg | 68.0 deg | ss_cold |
+| line_regulation | 1% | 0.23% | ff_hot_high |
+| supply_current | 80 uA | 69.8 uA at tt (87.9 at ss_hot_low) | tt |
+| range_1ua_startup | 20 us | 80 us, ringing | ff_hot, -40 C |
+| range_change | 20 us | 2.0 us | ss_hot_low |
 
 ### Planted fault
 
-The first planted slip was the release order swapped, the PTAT side released before the CTAT side. With both OTAs boosted until the bank release it changed little: at tt, ss_cold and ff_hot_high the patched copy settled within 21.5 us (against 22.9 us) with a peak of 101%, so no row that the design meets could catch it. The planted slip is now the slew detector left out of the chain, which takes startup_peak from 106% to 152% at ff_hot_high, 125 C (`signoff sim signoff/matte_bias.toml startup --corner ff_hot,ff_hot_high,tt` on a patched copy). The remade kick fault still leaves the core dead: on a patched copy at tt, startup_time, startup_release, line_regulation, load_regulation and supply_current all print their failing values.
+The first planted slip was the release order swapped, the PTAT side released before the CTAT side. With both OTAs boosted until the bank release it changed little: at tt, ss_cold and ff_hot_high the patched copy settled within 21.5 us (against 22.9 us) with a peak of 101%, so no row that the design met could catch it. The planted slip became the slew detector left out of the chain, which took startup_peak from 106% to 152% at ff_hot_high, 125 C.
+
+With the supply detector that fault no longer fails startup_peak. The detector's reference is the output current's copy, so an overshoot after an early release re-arms the chain, and the patched copy peaks at 109% (ff_hot, 125 C) after the 10 us ramp. After a 1 us ramp it reaches 124% at ss_hot_low, 125 C against 116% for the design, so the fault now names ramp_fast_peak (`signoff sim signoff/matte_bias.toml startup --corner ff_hot_high,ff_hot` and `ramp_fast --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high` on a patched copy).
+
+A second slip is planted in the supply detector, its divider drawn upside down, so the tap sits at about 0.7 of VDD. The detector then trips only near 0.6 V, and dip_deep_peak reaches 287% at ff_hot_high, -40 C (`dip_deep --corner ff_hot_high,tt` on a patched copy). The remade kick fault still leaves the core dead: on a patched copy at tt, startup_time, startup_release, line_regulation, load_regulation and supply_current all print their failing values.

@@ -22,30 +22,58 @@ Each OTA has two more ports, hold and hold_n, driven by the start-up. While the 
 
 ## Start-up
 
-The start-up now hands the loops over one at a time, and the outputs stay off until both have settled. While the core is dead it holds everything as before: ptat_g on the replica, ctat_g tied to ptat_g with rc shorted to ec, and both OTAs with their first stage held. Once the core is up and the supply has stopped rising, three delays in a chain end three holds in turn. The CTAT side goes first, while ptat_g is still on the replica, because I_C = VEB(Q3)/R2 sees I_P only through Q3's bias (40% of I_P moves I_C by about 1.3%). The PTAT side goes next. The bank, held off with its gate line bank_g at VDD, goes last. Both OTAs run boosted from their release until the bank release, so that they can slew their gate lines in the time the chain allows.
+The start-up hands the loops over one at a time, and the outputs stay off until both have settled. While the core is dead it holds everything: ptat_g on the replica, ctat_g tied to ptat_g with rc shorted to ec, and both OTAs with their first stage held. Once the core is up and the supply has stopped rising, three delays in a chain end three holds in turn. The CTAT side goes first, while ptat_g is still on the replica, because I_C = VEB(Q3)/R2 sees I_P only through Q3's bias (40% of I_P moves I_C by about 1.3%). The PTAT side goes next. The bank, held off with its gate line bank_g at VDD, goes last. Both OTAs run boosted from their release until the bank release, so that they can slew their gate lines in the time the chain allows. After the release a supply detector watches VDD, and below about 1.4 V it sets the holds again, so the chain runs from the start once VDD is back.
 
 | Part | Operation |
 |---|---|
-| Dead detector | As before. Four times the cascoded sense copy against a string of four lvt pfets w=0.42 l=20, so k is high below about 15% of nominal |
+| Dead detector | Four times the cascoded sense copy against a string of four lvt pfets w=0.42 l=20, so k is high below about 15% of nominal |
 | Bias injection | About 2 uA into ibias until the CTAT release, so the bias lines are up before any loop is released, also after a 1 us ramp |
 | Slew detector | A 2 pF MIM from VDD into an nfet mirror, against a one-finger copy of ptat_g. While VDD rises faster than about 0.1 V/us it keeps the first delay discharged. It acts only until the CTAT release |
-| Delay chain | Three stages, each two lvt pfets w=0.42 l=20 in series with their gates at vss charging a MIM capacitor (12, 18 and 18 um square), and a Schmitt trigger. k high discharges the first capacitor and each hold discharges the next, so a dead core sets all three holds again in order |
+| Supply detector | A 0.30 tap of a res_high_po divider of VDD against a copy of I_P + I_C (4 + 4 gate-line fingers) through a 375 kOhm res_high_po stripe, compared by an lvt pfet pair. Below the trip, supply_low discharges the first delay. It acts only after the PTAT release |
+| Delay chain | Three stages, each a MIM capacitor (12, 15 and 20 um square) charged by gate-line fingers on ptat_g and ctat_g (2 + 1, 4 + 2 and 4 + 2), and a Schmitt trigger. k or supply_low discharges the first capacitor and each hold discharges the next, so all three holds are set again in order |
 | hold_ctat (first delay) | Ties ctat_g to ptat_g, shorts rc to ec, holds ota_ctat's first stage and keeps the bias injection on. Its end is the CTAT release |
-| hold_ptat (second delay) | Keeps ptat_g on the replica (a 36 um stripe now, for more current at 1.62 V) and holds ota_ptat's first stage. Its end is the PTAT release |
+| hold_ptat (second delay) | Keeps ptat_g on the replica (a 36 um stripe) and holds ota_ptat's first stage. Its end is the PTAT release |
 | hold (third delay) | Pulls bank_g to VDD through a pfet_01v8 w=4 l=0.5 in output_bank, and boosts both OTAs. Its end is the bank release |
 | OTA holds | x is tied to a replica of the OTA's own second stage (full size in ota_ctat, a quarter in ota_ptat), so the output stage sources what it sinks when the hold ends. The replicas stay on, about 3 uA together, so the open hold switches have no voltage across them |
 | ota_ctat boost | A second lvt pair with 1 uA tails and a 430 um stripe between its sources (up to 2 uA of slew current, little gm), a second 28/16 output stage, and the load resistors shorted |
 | ota_ptat boost | Sixteen more tail fingers (three times the tail), and a 28 um stripe across each load resistor |
 
-At tt and 27 C the core comes up (k falls) 8.5 us into the 10 us ramp, the CTAT release follows at 11.3 us, the PTAT release at 12.8 us and the bank release at 14.2 us, and every output is within 3% of its settled value at 16.2 us. At ss_cold and -40 C the core only comes up at 11.5 us, and the bank is released at 17.8 us (`signoff sim signoff/matte_bias.toml startup --corner tt,ss_cold`, with the holds probed by hand in the run's deck).
+### Delays charged by the core's current
 
-The boosted loops were measured by hand on the decks of `signoff sim signoff/matte_bias.toml loop_ctat loop_ptat` with the boost tied on. The CTAT loop keeps 54 degrees at 830 kHz at ss_cold and 76 to 81 degrees at the other corners, the PTAT loop 61 to 66 degrees at 150 to 190 kHz. In the normal state they measure 68 and 62 degrees at worst, as before.
+The delays were first charged by strings of two lvt pfets with their gates at vss. Their current follows the supply and the corner, and at ss_cold it is about 1.8 times weaker than at tt, so the chain that fitted the fast corners ran too long there. Gate-line fingers give a copy of I_P + I_C, which spreads far less. The loops' slew currents come from the same lines, so a chain timed by them also follows the loops' own speed. The bank phase is now the longer of the two late phases, because at ss_cold, 125 C the replica gives only 61% of I_P and ota_ptat has the most to slew there.
 
-After release the start-up reaches the loops and the bank only through open switches, the off injector and the switched-off boost devices. The release bench sums all of them.
+### Supply detector
 
-Only a dead core re-arms the start-up. After a 5 us dip to 1.2 V the outputs recover within 20 us, but at ff_hot_high, -40 C they overshoot to 220%, and a dip to 0.9 V leaves the core alive there and overshoots to 254%. A supply detector that re-arms the start-up is still needed and is not built.
+The reference is the output current's own copy through a res_high_po stripe. Since I_P R = dVEB R/R1 and I_C R = VEB R/R2, the reference depends only on resistor ratios and the pnp, and it rises by about 9% from -40 to 125 C. With the divider's tap at 0.30 of VDD, the settled trip lies between 1.27 V (ss, -40 C) and 1.45 V (ff, 125 C), 1.35 V at tt and 27 C, inside the window from the 1.2 V dip to the 1.62 V minimum, where one threshold voltage would have spread 0.26 V. An 8 um stripe at the divider's foot is shorted while supply_low is high, for about 2% of hysteresis.
 
-Three more of the start-up's own rows are not met yet. At ss_cold the outputs settle within 3% only at 21.3 to 22.9 us, because the core comes up late and the string-charged delays run long there. After a 1 us ramp the outputs peak at 135% at ff_hot_high, 27 C, and during a 1 ms ramp at 146% at ff_hot_high, -40 C, while VDD is still below 1.62 V. Every other start-up figure is within its limit at the five corners. The figures and the attempts are in the design failures, section "Start-up hand-over in two phases".
+The detector acts only once the PTAT loop is released. Under the holds the gate lines sit on the tie and the replica, and the copy then runs up to 1.8 times its settled value at ff, -40 C, which would hold the chain at 1.98 V. A dip below the trip sets hold_ctat, and hold_ctat sets the other two, so the bank is off within the dip and the chain runs again from the start when VDD returns. Where the core current nearly vanishes at 0.9 V, at ss_hot_low, 125 C, the reference falls with VDD, the detector lets go within the dip and the chain runs out at 0.9 V. The outputs then peak at 111% on the return. The copy also rises when the loops overshoot after a release, so the detector then re-arms the chain as well.
+
+supply_low is taken from an nfet against a ctat_g finger, because the pair's own output swings only up to its tail. The detector adds about 3.6 uA at tt, 69.7 uA in all where it was 66.1 uA.
+
+### Figures
+
+Each figure is the worst of `signoff sim signoff/matte_bias.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high -j 3`, at -40, 27 and 125 C where the row asks for them.
+
+| Row | Limit | Worst | Where | Before |
+|---|---|---|---|---|
+| startup_time | 20 us | 17.7 us | ss_cold, -40 C | 19.4 us |
+| startup_settle | 20 us | 18.8 us | ff_hot_high, 125 C | 22.9 us, missed |
+| startup_peak | 120% | 104% | ss_hot_low, 125 C | 106% |
+| ramp_fast_peak | 120% | 116% | ss_hot_low, 125 C | 135%, missed |
+| ramp_slow_peak | 120% | 127%, missed | ff_hot_high, 125 C | 146%, missed |
+| dip_deep_peak | 120% | 116% | ss_hot_low, -40 C | 254%, missed |
+| dip_shallow_peak | 120% | 115% | ss_cold, 27 C | 220%, missed |
+| ramp_fast, dip_deep, dip_shallow recovery | 20 us | 11.7, 9.0 and 10.0 us | ff_hot_high, ss_cold, tt | |
+| startup_release | 10 nA | 0.99 nA | ff_hot_high, 125 C | 0.99 nA |
+| pm_ptat_loop, pm_ctat_loop | 45 deg | 61.4 and 68.0 deg | ss_cold | 61.6 and 68.2 deg |
+| line_regulation | 1% | 0.23% | ff_hot_high | |
+| supply_current | 80 uA at tt | 69.8 uA | tt | 66.1 uA |
+| range_1ua_startup | 20 us | 80 us, missed | ff_hot, -40 C | 23.4 us at ss_cold, missed |
+| range_change | 20 us | 2.0 us | ss_hot_low | 2.0 us |
+
+Two rows still miss. During the 1 ms ramp the outputs peak at 116 to 127% over the corners, where the detector holds the bank off below its trip. In the 1 uA range the outputs of three startup_1ua runs end more than 3% off, the worst at ff_hot, -40 C where they swing by about 2% from one time step to the next under trapezoidal integration. The attempts are in the design failures, section "Start-up hand-over in two phases".
+
+The dead detector, the holds, the boost and the loop margins are as before. After release the start-up reaches the loops and the bank only through open switches, the off injector, the switched-off boost devices and the gate-line fingers of the delays and the detector. The release bench sums all of them.
 
 ## Loop bandwidths
 
