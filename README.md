@@ -30,7 +30,7 @@ Each block is one hand-written subcircuit in circuits/, and circuits/matte_bias.
 | ota_ctat | CTAT loop amplifier: the same topology at a quarter of the tail and 2.4 times the Miller capacitor, 14/14 pair |
 | ctat_branch | Cascoded converter device into R2 |
 | bias | OTA tail reference with a current limit and a filtered vbn, cascode lines |
-| startup | Power-up hold set only by a dead core: replica pre-bias of ptat_g, tie of ctat_g with rc shorted to ec, bias injection, released by a delay and a Schmitt trigger |
+| startup | Power-up holds set by a dead core or by a supply below about 1.4 V: replica pre-bias of ptat_g, tie of ctat_g with rc shorted to ec, bias injection, bank held off, released in turn by a chain of three delays charged by gate-line fingers |
 | output_bank | PTAT and CTAT sum copies with steered trim segments, cascoded NMOS turnaround, eight-output cascoded PMOS bank |
 | test_mux | Gated 1:1 PTAT and CTAT copies and transmission gates to ITEST |
 | test_ctrl | rtl/test_ctrl.sv, the serial test code |
