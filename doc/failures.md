@@ -228,6 +228,8 @@ The first supply detector took its output through an inverter and acted at all t
 
 With the late two delays charged by fingers and the first still by its pfet string, a 0.9 V dip at ss_hot_low, 125 C peaked at 141%. The core current there falls to almost nothing at 0.9 V, so the reference copy falls with VDD and the detector lets go inside the dip, and the chain ran out within the dip. On the return the bank was released on loops that had not settled, and the overshoot tripped the detector and ran the chain once more. With the first delay also charged by fingers the chain still runs out within the dip there, and the outputs peak at 111% on the return. We have not traced why the peak came down.
 
+The 1 ms ramp still misses, now at 116 to 127% over the corners, where it was 100% at tt, 27 and 125 C and 136% at tt, -40 C before the detector (`ramp_slow --corner tt` on the earlier design). Probed by hand at tt, 27 C, the chain cycles from about 0.8 V to 1.41 V. It runs out, the bank comes on, and only then does the detector trip and set the holds again, because its reference copy rises only once ota_ptat has taken ptat_g off the replica, and the detector acts only after the PTAT release. The outputs come on in pulses, the last of them 116% at 1.41 V. A discharge of the bank delay by supply_low itself would keep the bank off below the trip, and is the next thing to try.
+
 Two rows broke on the numerics alone with the fingers and the detector together. loop_ptat at tt failed its transient operating point (timestep too small at isense), while each change alone passed at 62.6 to 62.9 degrees. With the detector's output load moved from a ptat_g finger to a ctat_g finger it passes at every corner. The 1 uA outputs swing by about 2% from one time step to the next under trapezoidal integration at the end of three startup_1ua runs (ff_hot, -40 C, the worst), and the ring's upper edge then reads as an output outside 3% at 80 us. The ring sets in well after the bank release with every node settled, and we have not found which node starts it.
 
 | Row | Attempt | Worst |
