@@ -30,7 +30,7 @@ Each block is one hand-written subcircuit in circuits/, and circuits/matte_bias.
 | ota_ctat | CTAT loop amplifier: the same topology at a quarter of the tail and 2.4 times the Miller capacitor, 14/14 pair |
 | ctat_branch | Cascoded converter device into R2 |
 | bias | OTA tail reference with a current limit and a filtered vbn, cascode lines |
-| startup | Power-up holds set by a dead core: replica pre-bias of ptat_g, tie of ctat_g with rc shorted to ec, bias injection, the bank held off. A slew detector and a chain of three delays release the CTAT loop (boosted), the PTAT loop and the bank in turn |
+| startup | Power-up holds set by a dead core or by a supply below about 1.4 V: replica pre-bias of ptat_g, tie of ctat_g with rc shorted to ec, bias injection, bank held off. A slew detector and a chain of three delays charged by gate-line fingers release the CTAT loop (boosted), the PTAT loop and the bank in turn |
 | output_bank | PTAT and CTAT sum copies with steered trim segments, the tester's 1:1 test copies, cascoded NMOS turnaround, eight-output cascoded PMOS bank, nine reference units switched in by RANGE, the start-up's bank hold |
 | test_mux | Transmission gates from the test copies to ITEST, dump switches that take an unselected copy to vss, their drivers |
 | test_ctrl | rtl/test_ctrl.sv, the serial test code |
