@@ -291,3 +291,7 @@ The first planted slip was the release order swapped, the PTAT side released bef
 With the supply detector that fault no longer fails startup_peak. The detector's reference is the output current's copy, so an overshoot after an early release re-arms the chain, and the patched copy peaks at 109% (ff_hot, 125 C) after the 10 us ramp. After a 1 us ramp it reaches 124% at ss_hot_low, 125 C against 116% for the design, so the fault now names ramp_fast_peak (`signoff sim signoff/matte_bias.toml startup --corner ff_hot_high,ff_hot` and `ramp_fast --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high` on a patched copy).
 
 A second slip is planted in the supply detector, its divider drawn upside down, so the tap sits at about 0.7 of VDD. The detector then trips only near 0.6 V, and dip_deep_peak reaches 287% at ff_hot_high, -40 C (`dip_deep --corner ff_hot_high,tt` on a patched copy). The remade kick fault still leaves the core dead: on a patched copy at tt, startup_time, startup_release, line_regulation, load_regulation and supply_current all print their failing values.
+
+## Start-up in the 1 uA range read a ringing output
+
+range_1ua_startup read 80 us at ff_hot, -40 C, because the 1 uA outputs swung by about 2% from one time step to the next at the end of the run under trapezoidal integration, so the last exit from the 3% band fell late in the run. The deck now uses gear, as the loop decks do, and the row reads 14.9 to 18.9 us at the five corners (`signoff sim signoff/matte_bias.toml startup_1ua --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high`).
