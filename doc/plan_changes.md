@@ -68,10 +68,10 @@ Each figure is the worst of `signoff sim signoff/matte_bias.toml BENCH --corner 
 | pm_ptat_loop, pm_ctat_loop | 45 deg | 61.4 and 68.0 deg | ss_cold | 61.6 and 68.2 deg |
 | line_regulation | 1% | 0.23% | ff_hot_high | |
 | supply_current | 80 uA at tt | 69.8 uA | tt | 66.1 uA |
-| range_1ua_startup | 20 us | 80 us, missed | ff_hot, -40 C | 23.4 us at ss_cold, missed |
+| range_1ua_startup | 20 us | 18.9 us, with the deck on gear | ss_cold, 125 C | 23.4 us at ss_cold, missed |
 | range_change | 20 us | 2.0 us | ss_hot_low | 2.0 us |
 
-Two rows still miss. During the 1 ms ramp the chain cycles below the trip, from about 0.8 V up to 1.41 V at tt, 27 C. The detector acts only after the PTAT release, and its reference rises only as ota_ptat takes ptat_g off the replica, so it trips after the bank has been released, and the outputs come on in pulses of up to 116% (tt, 27 C) to 127% (ff_hot_high, 125 C) until VDD passes the trip. The bank has to be held off directly by supply_low, which is not tried yet. In the 1 uA range the outputs of three startup_1ua runs end more than 3% off, the worst at ff_hot, -40 C where they swing by about 2% from one time step to the next under trapezoidal integration. The attempts are in the design failures, section "Start-up hand-over in two phases".
+One row still misses. During the 1 ms ramp the chain cycles below the trip, from about 0.8 V up to 1.41 V at tt, 27 C. The detector acts only after the PTAT release, and its reference rises only as ota_ptat takes ptat_g off the replica, so it trips after the bank has been released, and the outputs come on in pulses of up to 116% (tt, 27 C) to 127% (ff_hot_high, 125 C) until VDD passes the trip. The bank has to be held off directly by supply_low, which is not tried yet. In the 1 uA range three startup_1ua runs first ended more than 3% off, the worst at ff_hot, -40 C, where the outputs swung by about 2% from one time step to the next under trapezoidal integration. With the deck on gear the row is met at the five corners. The attempts are in the design failures, section "Start-up hand-over in two phases".
 
 The dead detector, the holds, the boost and the loop margins are as before. After release the start-up reaches the loops and the bank only through open switches, the off injector, the switched-off boost devices and the gate-line fingers of the delays and the detector. The release bench sums all of them.
 
