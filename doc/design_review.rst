@@ -410,3 +410,70 @@ as first written. Each finding changed the plan before any of it was built.
      - 0.06 mm2, MIM over arrays where the kit's rules allow, a floorplan before
        any leaf is drawn
      - doc/floorplan.md, 0.057 mm2
+
+Review of the changed plan after the release
+--------------------------------------------
+
+The two-phase start-up, the 1 uA range and the moved test copies change the plan, so
+a reviewer who read only the specification, the plan and doc/plan_changes.md worked
+cases through them, with the start-up as it stood before its supply detector. Rows 43
+to 48 are the findings. The runs in the last column decided them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 43
+     - Nothing sets the holds again while the supply is low. A 1 ms ramp is far
+       slower than the slew detector's 0.1 V/us, so the chain runs out at 1.0 to
+       1.3 V, and a dip to 0.9 or 1.2 V leaves the core above the dead detector's
+       15%, so nothing re-arms (peaks 146%, 254% and 220%).
+     - blocks the ramp and dip peak rows
+     - A supply detector that compares a divider of VDD with a copy of I_P + I_C
+       through a res_high_po stripe, nearly free of process, trips between 1.27
+       and 1.45 V and sets the holds again after the PTAT release
+     - dip_deep_peak and dip_shallow_peak met at the five corners (116% and
+       115%); ramp_slow_peak still misses, the chain cycling below the trip, and
+       stands in signoff/pending
+   * - 44
+     - At ss_cold the chain runs 1.5 times longer than at tt, the core comes up at
+       11.5 us and the outputs settle only at 21.3 to 22.9 us. Shorter delays alone
+       cannot fit the PTAT phase.
+     - blocks startup_settle
+     - The delays are charged by gate-line fingers, a copy of the core current that
+       spreads far less than the lvt strings, and the bank phase is the longer one
+     - startup_settle, 18.8 us at worst (ff_hot_high, 125 C); startup_time 17.7 us
+   * - 45
+     - In the 1 uA range the bank release has to pull 18 units off VDD instead of
+       9, 1.4 to 3.1 us with the turnaround's 10 uA (estimate).
+     - risks range_1ua_startup
+     - None needed beyond the shorter chain. The deck first read a ringing output
+       under trapezoidal integration and now uses gear
+     - range_1ua_startup, 14.9 to 18.9 us at the five corners
+   * - 46
+     - The 1 uA mismatch rows may predate the move of the test copies, whose new
+       draws take the lowest 10 uA seed to 9.767 uA, and one output's ratio sigma
+       (0.42%) exceeds the 0.40% left in the 27 C budget.
+     - risks range_1ua_trimmed_mean_mismatch
+     - Rerun on the present netlist
+     - range_1ua_trimmed_mean_mismatch and range_1ua_box_mismatch over 20 seeds
+       in the CI run
+   * - 47
+     - The area budget leaves out the nine range units (2,880 um2 of gate) and the
+       hand-over's capacitors and boost devices, which take the block to about
+       0.055 mm2 and eat most of the margin.
+     - minor
+     - The floorplan is recounted with them
+     - doc/floorplan.md, section "Additions since the first count"
+   * - 48
+     - There is no off-state leakage row for the 1 uA range at 125 C.
+     - minor
+     - A bench that summed the idle units' device currents disagreed with the
+       outputs and was withdrawn
+     - open in signoff/pending (range_leakage_row); by hand, removing the nine
+       units moves the output by 0.074% at ff_hot_high, 125 C
