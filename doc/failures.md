@@ -295,3 +295,7 @@ A second slip is planted in the supply detector, its divider drawn upside down, 
 ## Start-up in the 1 uA range read a ringing output
 
 range_1ua_startup read 80 us at ff_hot, -40 C, because the 1 uA outputs swung by about 2% from one time step to the next at the end of the run under trapezoidal integration, so the last exit from the 3% band fell late in the run. The deck now uses gear, as the loop decks do, and the row reads 14.9 to 18.9 us at the five corners (`signoff sim signoff/matte_bias.toml startup_1ua --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high`).
+
+## Load in the 1 uA range read a ringing output
+
+The first whole run read range_1ua_load at 2.15% (ff_hot) and 2.19% (ff_hot_high). The outputs are held at 0.3 V by an ideal source through 0.1 Ohm, and under trapezoidal integration the 1 uA output current swung between 1.131 and 1.211 uA from step to step at 125 C until the held voltage began to move, so the reading at 49 us caught one side of the swing. The true level was about 1.171 uA. The deck now uses gear and reads 0.12 to 0.47% at the five corners (`signoff sim signoff/matte_bias.toml load_1ua --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high`).
