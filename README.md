@@ -51,38 +51,66 @@ A frame is four bits, MSB first on rising TEST_SCK while TEST_CS_N is low. 1001 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/matte_bias.toml` inside `.ci/run` on a clean clone, from the report table that it leaves in build/signoff/matte_bias/spec/table.md. bjt_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their schematics, with wire estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 125 C, low), and two crossings of our own, ss_hot_low (ss, 1.62 V, 125 C, low) and ff_hot_high (ff, 1.98 V, 125 C, high). The benches are in benches/ and tools/tester.py.
+Every figure below comes from one run of `signoff run signoff/matte_bias.toml` inside `.ci/run` on a clean clone of main at 9d044fe, from the report table that it leaves in build/signoff/matte_bias/spec/table.md. bjt_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their schematics, with wire estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 125 C, low), and two crossings of our own, ss_hot_low (ss, 1.62 V, 125 C, low) and ff_hot_high (ff, 1.98 V, 125 C, high). Mismatch rows use 20 fixed seeds. The benches are in benches/ and tools/tester.py.
+
+The specification's rows:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Output after trim at 27 C, tt | 9.7 to 10.3 uA | 9.901 uA | tt |
+| Output after trim at 27 C, tt | 9.7 to 10.3 uA | 9.900 uA | tt |
 | Output after trim at 27 C, every corner | 9.7 to 10.3 uA | 9.888 uA (greatest 10.040) | ss_cold |
-| Error before trim at 27 C (reported) | none | -11.5 to +19.9% | ff_hot_high, ss_hot_low |
-| Box variation after trim, -40 to 125 C | 2.5% (stretch 1.5%) | 1.098% | ss_hot_low |
-| Line, 1.62 to 1.98 V | 1% | 0.194% | ss_cold |
-| Mismatch sigma between outputs, 20 samples | 1% | 0.252% (mean) | tt |
-| Load, 0.3 V to VDD - 0.5 V | 1% | 0.184% | ff_hot |
-| Start-up, output at 90% after a 10 us ramp | 20 us | 15.6 us | ss_cold, -40 C |
-| Start-up injection after release | 10 nA | 0.44 nA | ff_hot_high, 125 C |
-| Supply current less the outputs | 80 uA | 52.8 uA | tt |
-| PTAT loop phase margin | 45 deg | 58.4 deg | ss_cold |
-| CTAT loop phase margin | 45 deg | 68.9 deg | ss_cold |
-| Offset sigma of ota_ptat, 20 samples | 1 mV | 0.477 mV | tt |
-| Offset sigma of ota_ctat, 20 samples | 1 mV | 0.800 mV | tt |
-| Chip model against transistors, -40 to 125 C | 0.5% of 10 uA | 0.149% | ss_hot_low |
+| Error before trim at 27 C (reported) | none | -11.45 to +19.92% | ff_hot_high, ss_hot_low |
+| Box variation after trim, -40 to 125 C, worst single output | 2.5% (stretch 1.5%) | 1.100% | ss_hot_low |
+| Line, 1.62 to 1.98 V | 1% | 0.225% | ff_hot_high |
+| Mismatch sigma between outputs | 1% | 0.308% (mean) | tt |
+| Load, 0.3 V to VDD - 0.5 V | 1% | 0.303% | ss_hot_low |
+| Start-up, output at 90% after a 10 us ramp | 20 us | 17.7 us | ss_cold, -40 C |
+| Start-up injection after release | 10 nA | 0.99 nA | ff_hot_high, 125 C |
+| Supply current less the outputs | 80 uA | 69.8 uA | tt |
+| PTAT loop phase margin | 45 deg | 61.4 deg | ss_cold |
+| CTAT loop phase margin | 45 deg | 68.1 deg | ss_cold |
+| Offset sigma of ota_ptat | 1 mV | 0.486 mV | tt |
+| Offset sigma of ota_ctat | 1 mV | 0.437 mV | tt |
+| Chip model against transistors, -40 to 125 C, both ranges | 0.5% of each range | 0.132% | ss_hot_low |
 | Logic bench failures (model and test_ctrl in Icarus) | 0 | 0 | no corner |
 | Unknown outputs after reset (Icarus) | 0 | 0 | no corner |
 | Route violations of test_ctrl (OpenROAD) | 0 | 0 | once |
 | Setup slack of test_ctrl, slow and fast, 5% derate | 0 ns | 44.61 ns | slow |
 | Hold slack of test_ctrl, slow and fast, 5% derate | 0 ns | 0.105 ns | fast |
-| Trim step error over 16 codes (own row) | 0.5% | 0.027% | ss_cold |
-| Peak output during start-up (own row, reported) | none | 347% | ff_hot_high, -40 C |
-| Mean output after trim, 20 samples (own row) | 9.7 to 10.3 uA | 9.834 uA (greatest 10.143) | tt |
-| Box after trim, 20 samples (own row) | 2.5% | 1.279% | tt |
 
-signoff/bjt_core.toml judges the drawn core alone: DRC clean in the kit's KLayout deck and in Magic, LVS matched, and its one row, each output after trim at 27 C with the extracted core, met at tt, ss_cold and ff_hot. The core is 87.1 by 35.6 um (3,101 um2), drawn by `make layout` ([picture](doc/bjt_core_layout.png)), and a planted slip in its layout (a dummy strap moved onto an R2 stripe) is caught by LVS. That run ends SIGNOFF PASS.
+The project's own rows, at every corner unless a corner is named:
 
-The datasheet for an SoC integrator, with the ports, pin timing, test protocol, trim procedure, noise, main curves and integration notes, is [doc/datasheet.md](doc/datasheet.md). signoff/matte_bias.toml also plants three faults: R2's long stripe entered as 8.5 um, which only the chip model sees, the start-up's replica and injection tied off, which leaves the core dead and must fail every row gated on liveness, and the key compared one bit late in test_ctrl. signoff catches each of them, and the run ends SIGNOFF PASS with signoff/pending empty. The start-up still overshoots at the fast corners, because the CTAT loop has to correct I_C after release, which the peak row reports. The design failures met so far are in doc/failures.md. The review of the plan and of the first cut, with the run that covers each finding, is in doc/design_review.rst, the changes to the plan since the first cut in doc/plan_changes.md, and the runs at the crossings of the specification's ranges in doc/crossings.md.
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Trim step error over 16 codes | 0.5% | 0.026% | ss_cold |
+| Mean output after trim, 20 seeds at tt, ss_hot_low and ff_hot_high | 9.7 to 10.3 uA | 9.803 to 10.201 uA | tt |
+| Box after trim, 20 seeds at tt, ss_hot_low and ff_hot_high | 2.5% | 1.390% | ss_hot_low |
+| Settling within 3% after a 10 us ramp, -40, 27 and 125 C | 20 us | 18.75 us | ff_hot_high, 125 C |
+| Peak output during start-up | 120% | 104.5% | ss_hot_low, 125 C |
+| Settling after a 1 us ramp, from VDD crossing 1.62 V | 20 us | 11.7 us | ff_hot_high, -40 C |
+| Peak after a 1 us ramp | 120% | 116.0% | ss_hot_low, 125 C |
+| Settling after a 1 ms ramp, from VDD crossing 1.62 V | 20 us | 0 us | every run |
+| Peak during a 1 ms ramp | 120% | 126.6%, missed (pending) | ff_hot_high, 125 C |
+| Settling after a 5 us dip to 0.9 V | 20 us | 9.0 us | ss_cold, 125 C |
+| Peak after a dip to 0.9 V | 120% | 116.5% | ss_hot_low, -40 C |
+| Settling after a 5 us dip to 1.2 V | 20 us | 10.0 us | tt, 27 C |
+| Peak after a dip to 1.2 V | 120% | 114.8% | ss_cold, 27 C |
+| 1 uA range: each output after the 10 uA trim code, 27 C | 0.97 to 1.03 uA | 0.9899 uA (greatest 1.0048) | ss_cold |
+| 1 uA range: box, worst single output | 2.5% | 1.082% | ss_hot_low |
+| 1 uA range: line | 1% | 0.592% | ss_cold |
+| 1 uA range: load | 1% | see below | |
+| 1 uA range: mismatch sigma between outputs | 1% | 0.645% (mean) | tt |
+| Settling after RANGE changes, both ways | 20 us | 2.01 us | ss_hot_low |
+| 1 uA range: settling after a 10 us ramp | 20 us | 18.9 us | ss_cold, 125 C |
+| 1 uA range: supply current less the outputs (reported) | none | 57.0 to 88.0 uA | ss_cold, ss_hot_low |
+| 1 uA range: mean output after trim, 20 seeds at tt | 0.97 to 1.03 uA | 0.983 to 1.019 uA | tt |
+| 1 uA range: box after trim, 20 seeds at tt | 2.5% | 1.638% | tt |
+
+signoff/bjt_core.toml judges the drawn core alone: DRC clean in the kit's KLayout deck and in Magic, LVS matched, and its one row, each output after trim at 27 C with the extracted core, met at tt, ss_cold and ff_hot. The core is 90.9 by 35.6 um (3,235 um2), drawn by `make layout` ([picture](doc/bjt_core_layout.png)), with R1 and R2 on one centroid. A planted slip in its layout (a dummy strap moved onto an R2 stripe) is caught by LVS. That run ends SIGNOFF PASS.
+
+The other eight leaves (core_mirror, ctat_branch, ota_ptat, ota_ctat, bias, startup, output_bank and test_mux) each have a configuration of kind analog with its one locked row. None is drawn yet, so each row runs on the schematic and stands in signoff/pending, and those runs end SIGNOFF OPEN. signoff/matte_bias.toml ends SIGNOFF OPEN too, because the peak during a 1 ms ramp still misses and the off-state leakage of the 1 uA range has no row yet. Both stand in signoff/pending with their reasons.
+
+The datasheet for an SoC integrator, with the ports, pin timing, test protocol, trim procedure, noise, main curves and integration notes, is [doc/datasheet.md](doc/datasheet.md). signoff/matte_bias.toml also plants five slips as faults: R2's long stripe entered as 8.5 um, which only the chip model sees, the start-up's replica and injection tied off, which leaves the core dead and must fail every row gated on liveness, the slew detector left out of the start-up's chain, the supply detector's divider upside down, and the key compared one bit late in test_ctrl. The design failures met so far are in doc/failures.md. The reviews of the plan, of the first cut and of the release, with the run that covers each finding, are in doc/design_review.rst, the changes to the plan in doc/plan_changes.md, the floorplan in doc/floorplan.md, and the runs at the crossings of the specification's ranges in doc/crossings.md.
 
 ## Tools
 
