@@ -85,7 +85,7 @@ The project's own rows, at every corner unless a corner is named:
 | 1 uA range: each output after the 10 uA trim code, 27 C | 0.97 to 1.03 uA | 0.9899 uA (greatest 1.0048) | ss_cold |
 | 1 uA range: box, worst single output | 2.5% | 1.082% | ss_hot_low |
 | 1 uA range: line | 1% | 0.592% | ss_cold |
-| 1 uA range: load | 1% | see below | |
+| 1 uA range: load | 1% | 0.468% | ff_hot |
 | 1 uA range: mismatch sigma between outputs | 1% | 0.645% (mean) | tt |
 | Settling after RANGE changes, both ways | 20 us | 2.01 us | ss_hot_low |
 | 1 uA range: settling after a 10 us ramp | 20 us | 18.9 us | ss_cold, 125 C |
