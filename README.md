@@ -51,7 +51,7 @@ A frame is four bits, MSB first on rising TEST_SCK while TEST_CS_N is low. 1001 
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/matte_bias.toml` inside `.ci/run` on a clean clone of main at 9d044fe, from the report table that it leaves in build/signoff/matte_bias/spec/table.md. bjt_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their schematics, with wire estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 125 C, low), and two crossings of our own, ss_hot_low (ss, 1.62 V, 125 C, low) and ff_hot_high (ff, 1.98 V, 125 C, high). Mismatch rows use 20 fixed seeds. The benches are in benches/ and tools/tester.py.
+Every figure below comes from one run of `signoff run signoff/matte_bias.toml` inside `.ci/run` on a clean clone of main at 529adda, from the report table that it leaves in build/signoff/matte_bias/spec/table.md. bjt_core is simulated from its extraction (Magic, capacitance only) and the other blocks from their schematics, with wire estimates. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 125 C, low), and two crossings of our own, ss_hot_low (ss, 1.62 V, 125 C, low) and ff_hot_high (ff, 1.98 V, 125 C, high). Mismatch rows use 20 fixed seeds. The benches are in benches/ and tools/tester.py.
 
 The specification's rows:
 

@@ -38,7 +38,7 @@ The PTAT loop forces ea = eb, so the core carries I_P = dVEB/R1. The CTAT loop f
 
 ## Performance
 
-Every figure below comes from one run of `signoff run signoff/matte_bias.toml` inside `.ci/run` on a clean clone of main at 9d044fe, from the table that it leaves in build/signoff/matte_bias/spec/table.md and the benches' logs beside it. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 125 C, low), and two crossings of the ranges, ss_hot_low (ss, 1.62 V, 125 C, low) and ff_hot_high (ff, 1.98 V, 125 C, high). Every transistor-level figure comes from bjt_core's drawn layout (Magic extraction, capacitance only) with every other block as its schematic with junction areas and wire estimates. The model row is rtl/matte_bias_model.sv in Icarus against those transistors, the logic rows are test_ctrl in Icarus, and the flow rows the routed output of the OpenROAD flow. The benches are those of signoff/matte_bias.toml.
+Every figure below comes from one run of `signoff run signoff/matte_bias.toml` inside `.ci/run` on a clean clone of main at 529adda, from the table that it leaves in build/signoff/matte_bias/spec/table.md and the benches' logs beside it. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 125 C, low), and two crossings of the ranges, ss_hot_low (ss, 1.62 V, 125 C, low) and ff_hot_high (ff, 1.98 V, 125 C, high). Every transistor-level figure comes from bjt_core's drawn layout (Magic extraction, capacitance only) with every other block as its schematic with junction areas and wire estimates. The model row is rtl/matte_bias_model.sv in Icarus against those transistors, the logic rows are test_ctrl in Icarus, and the flow rows the routed output of the OpenROAD flow. The benches are those of signoff/matte_bias.toml.
 
 The specification's rows:
 
