@@ -19,9 +19,6 @@ vhold hold 0 pwl(0 0.3 50u 0.3 130u {vdd-0.5} 160u {vdd-0.5})
 .save v(iout0)
 
 .control
-* gear, because under trapezoidal integration the held 1 uA outputs swung by
-* about 7% from step to step at ff_hot, 125 C and a single reading caught it
-option method=gear
 tran 0.2u 160u
 wrdata load_1ua_output.dat v(iout0) i(vprobe0)
 meas tran low_out0 find i(vprobe0) at=49u

@@ -42,12 +42,9 @@ iprobe 0 drive dc 0 ac 0
 * transient op it falls back on stops before the loops settle. So every
 * analysis here starts from a transient op with a 10 us supply ramp, which
 * powers up through the start-up as the chip does. It is taken at 200 and at
-* 250 us, and the two states must agree. Gear integration, because the
-* trapezoidal rule leaves the source currents ringing from step to step in
-* that state (i(vpa) read 0.9 uA off at ss_cold).
+* 250 us, and the two states must agree.
 set valid = 1
 set reason = "none"
-option method=gear
 optran 0 0 0 0.1u 200u 10u
 op
 if $sim_status = 0

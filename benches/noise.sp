@@ -57,12 +57,11 @@ option sparse
 
 * operating point
 * ngspice's own op fails at some corners, so every analysis starts from a
-* transient op with a 10 us supply ramp, gear, as in the loop-gain decks. It is
+* transient op with a 10 us supply ramp, as in the loop-gain decks. It is
 * taken at 200 and at 250 us and the two states must agree. The noise analysis
 * repeats the 250 us transient op, which gives the same state.
 set valid = 1
 set reason = "none"
-option method=gear
 save all @m.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
 optran 0 0 0 0.1u 200u 10u
 op

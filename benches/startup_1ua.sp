@@ -16,9 +16,6 @@ vitest itest 0 0.6
 .save v(vdd) v(temperature) i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7) i(vdd) i(vitest) v(xdut.rc) v(xdut.ec) v(xdut.hold) @m.xdut.xctat.xmr.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
-* gear, because under trapezoidal integration the 1 uA outputs swung by about
-* 2% from step to step at the end of the run and read as unsettled
-option method=gear
 tran 0.05u 80u
 meas tran end_out0 find i(vprobe0) at=79u
 meas tran end_out1 find i(vprobe1) at=79u
