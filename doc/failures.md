@@ -280,17 +280,15 @@ The kept design at the five corners, each figure from `signoff sim signoff/matte
 
 ### Planted fault
 
-The first planted slip was the release order swapped, the PTAT side released before the CTAT side. With both OTAs boosted until the bank release it changed little: at tt, ss_cold and ff_hot_high the patched copy settled within 21.5 us (against 22.9 us) with a peak of 101%, so no row that the design meets could catch it. The planted slip is now the slew detector left out of the chain, which takes startup_peak from 106% to 152% at ff_hot_high, 125 C (`signoff sim signoff/matte_bias.toml startup --corner ff_hot,ff_hot_high,tt` on a patched copy). The remade kick fault still leaves the core dead: on a patched copy at tt, startup_time, startup_release, line_regulation, load_regulation and supply_current all print their failing values.
-
-## Range leakage read from device currents
-
-We tried a leakage bench that summed the drain and junction currents of the nine idle range units and the open range switches in the 10 uA range at 125 C. It read 3.7 nA at ss_hot_low, 13.6 nA at tt, 35.5 nA at ff_hot and 49.4 nA at ff_hot_high, which would lower the outputs by up to 0.5%. A by-hand run with the nine units commented out of output_bank moved the 10 uA output at ff_hot_high, 125 C by only 0.074% (8.7586 against 8.7521 uA), and at ss_hot_low by 0.05% the other way. The device sum does not stand for what reaches bank_g, so the bench was withdrawn and the leakage row stays open in signoff/pending.
-
 The first planted slip was the release order swapped, the PTAT side released before the CTAT side. With both OTAs boosted until the bank release it changed little: at tt, ss_cold and ff_hot_high the patched copy settled within 21.5 us (against 22.9 us) with a peak of 101%, so no row that the design met could catch it. The planted slip became the slew detector left out of the chain, which took startup_peak from 106% to 152% at ff_hot_high, 125 C.
 
 With the supply detector that fault no longer fails startup_peak. The detector's reference is the output current's copy, so an overshoot after an early release re-arms the chain, and the patched copy peaks at 109% (ff_hot, 125 C) after the 10 us ramp. After a 1 us ramp it reaches 124% at ss_hot_low, 125 C against 116% for the design, so the fault now names ramp_fast_peak (`signoff sim signoff/matte_bias.toml startup --corner ff_hot_high,ff_hot` and `ramp_fast --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high` on a patched copy).
 
 A second slip is planted in the supply detector, its divider drawn upside down, so the tap sits at about 0.7 of VDD. The detector then trips only near 0.6 V, and dip_deep_peak reaches 287% at ff_hot_high, -40 C (`dip_deep --corner ff_hot_high,tt` on a patched copy). The remade kick fault still leaves the core dead: on a patched copy at tt, startup_time, startup_release, line_regulation, load_regulation and supply_current all print their failing values.
+
+## Range leakage read from device currents
+
+We tried a leakage bench that summed the drain and junction currents of the nine idle range units and the open range switches in the 10 uA range at 125 C. It read 3.7 nA at ss_hot_low, 13.6 nA at tt, 35.5 nA at ff_hot and 49.4 nA at ff_hot_high, which would lower the outputs by up to 0.5%. A by-hand run with the nine units commented out of output_bank moved the 10 uA output at ff_hot_high, 125 C by only 0.074% (8.7586 against 8.7521 uA), and at ss_hot_low by 0.05% the other way. The device sum does not stand for what reaches bank_g, so the bench was withdrawn and the leakage row stays open in signoff/pending.
 
 ## Start-up in the 1 uA range read a ringing output
 
@@ -299,3 +297,9 @@ range_1ua_startup read 80 us at ff_hot, -40 C, because the 1 uA outputs swung by
 ## Load in the 1 uA range read a ringing output
 
 The first whole run read range_1ua_load at 2.15% (ff_hot) and 2.19% (ff_hot_high). The outputs are held at 0.3 V by an ideal source through 0.1 Ohm, and under trapezoidal integration the 1 uA output current swung between 1.131 and 1.211 uA from step to step at 125 C until the held voltage began to move, so the reading at 49 us caught one side of the swing. The true level was about 1.171 uA. The deck now uses gear and reads 0.12 to 0.47% at the five corners (`signoff sim signoff/matte_bias.toml load_1ua --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high`).
+
+## ota_ctat offset moved with the netlist, not the circuit
+
+offset_ctat_ota read 0.800 mV up to b0e96f0 and 0.437 mV from the hold change on, with no change to the input pair or the load. We ran ota_offset at tt on earlier commits and probed each sample's drawn delvto on the pair and the load. The figure fell to 0.491 mV at the commit that split the loop amplifier into ota_ptat and ota_ctat, where ota_ctat's devices kept their sizes but moved in the netlist, and to 0.437 mV when the slew pair and the boosted stage were added ahead of the hold. The kit draws mismatch in instance order, so both changes gave ota_ctat's pair and load new draws from the same 20 seeds. The offset is about -1.0 times the pair's delvto difference and -0.29 times the load's in both netlists, so the circuit's sensitivity did not move.
+
+Over 100 seeds the two netlists agree. The amplifier before the split gives 0.676 mV and the split one 0.692 mV, and today's ota_ctat gives 0.700 mV (`signoff sim signoff/matte_bias.toml ota_offset --corner tt --samples 100`, and the same deck with seeds 21 to 100 on the earlier commits by hand). A sigma from 20 samples lands within 0.69 to 1.31 times the true one 95% of the time, so 0.437 mV is a low draw and 0.800 mV a high one. The row's 20 seeds stay as the specification asks, and we quote 0.70 mV as the amplifier's offset sigma.
