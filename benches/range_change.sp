@@ -2,7 +2,8 @@ Settling of the outputs after RANGE changes, both ways
 * The part starts in the 10 uA range. RANGE rises at 60 us and falls at
 * 110 us, each with a 10 ns edge through the pad. Each figure is the last time
 * step at which any output is outside 3% of its value at the end of that
-* range, counted from the edge.
+* range, counted from the edge. The spike and return of each change are taken
+* from range_change.dat by `python3 -m tools.measure range_change`.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vtrim3 drive_trim3 0 pwl(0 0 10u {vdd})
 vtrim2 drive_trim2 0 0
@@ -19,6 +20,19 @@ vitest itest 0 0.6
 
 .control
 tran 0.05u 160u
+set wr_singlescale
+wrdata range_change.dat i(vprobe0) i(vprobe1) i(vprobe2) i(vprobe3) i(vprobe4) i(vprobe5) i(vprobe6) i(vprobe7)
+echo "edge_to_small_us = 60"
+echo "edge_to_large_us = 110"
+* 10 uA range just before the first edge
+meas tran first_out0 find i(vprobe0) at=59u
+meas tran first_out1 find i(vprobe1) at=59u
+meas tran first_out2 find i(vprobe2) at=59u
+meas tran first_out3 find i(vprobe3) at=59u
+meas tran first_out4 find i(vprobe4) at=59u
+meas tran first_out5 find i(vprobe5) at=59u
+meas tran first_out6 find i(vprobe6) at=59u
+meas tran first_out7 find i(vprobe7) at=59u
 * each range 10 us before its end, to check that it has settled
 meas tran small_early_out0 find i(vprobe0) at=99u
 meas tran small_early_out1 find i(vprobe1) at=99u
@@ -123,7 +137,9 @@ end
 let small_ua = 1e6*mean(small_outs)
 let large_ua = 1e6*mean(large_outs)
 let ratio = mean(large_outs)/mean(small_outs)
-if (small_alive eq 0) or (large_alive eq 0) or (settled eq 0)
+let live = small_alive and large_alive and settled
+echo "live = $&live"
+if live eq 0
   echo "dead or unsettled in one of the ranges"
   let settle_us = 1000
 end

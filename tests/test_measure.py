@@ -3,9 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from tools.measure import (MeasurementError, box_variation_pct, c4, drift, liveness,
-                           read_log_file, read_log_values, read_wrdata, spread_pct, trim_band,
-                           worst_box_pct, worst_of)
+from tools.measure import (MeasurementError, box_variation_pct, c4, drift, liveness, main,
+                           range_change_figures, range_change_pct, read_log_file,
+                           read_log_values, read_wrdata, spread_pct, trim_band, worst_box_pct,
+                           worst_of, worst_range_change)
 
 CASES = Path(__file__).parent / "cases"
 TEMPERATURES = [-40.0, 27.0, 125.0]
@@ -304,3 +305,181 @@ def test_log_garbled_value_fails(text, message):
 def test_log_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError, match="file not found"):
         read_log_file(tmp_path / "absent.log", ["iout0"])
+
+
+# Range change
+
+def trace(points):
+    """Time and current arrays from (time in us, current in uA) corners."""
+    time = [t * 1e-6 for t, _ in points]
+    current = [i * 1e-6 for _, i in points]
+    return time, current
+
+
+# 10 to 1 uA at 2 us: spike to 15 uA, dip to 0.5 uA, into the band at 0.85 uA,
+# then a ring to 1.5 uA
+TO_SMALL = [(0, 10), (2, 10), (2.1, 15), (3, 0.5), (4, 0.85), (5, 1.5), (6, 1), (10, 1)]
+# 1 to 10 uA at 2 us: into the band at 8 uA, overshoot to 11 uA
+TO_LARGE = [(0, 1), (2, 1), (3, 8), (4, 11), (5, 10), (10, 10)]
+
+
+def test_range_change_by_hand():
+    time, current = trace(TO_SMALL)
+    spike, returned = range_change_pct(time, current, 2e-6, 10e-6, 1e-6)
+    assert spike == pytest.approx(150.0)
+    assert returned == pytest.approx(150.0)
+    time, current = trace(TO_LARGE)
+    spike, returned = range_change_pct(time, current, 2e-6, 1e-6, 10e-6)
+    assert spike == pytest.approx(110.0)
+    assert returned == pytest.approx(110.0)
+
+
+def test_range_change_return_starts_in_the_band():
+    # The 12 uA spike lies before the band and is the spike only
+    time, current = trace([(0, 10), (2, 10), (2.1, 12), (3, 1.1), (4, 1.15), (5, 1), (10, 1)])
+    spike, returned = range_change_pct(time, current, 2e-6, 10e-6, 1e-6)
+    assert spike == pytest.approx(120.0)
+    assert returned == pytest.approx(115.0)
+
+
+def test_range_change_dip_is_no_peak():
+    # A dip below the new value, deeper than any rise, must not read as a peak
+    time, current = trace([(0, 1), (2, 1), (3, 10.5), (4, 2), (5, 10), (10, 10)])
+    spike, returned = range_change_pct(time, current, 2e-6, 1e-6, 10e-6)
+    assert spike == pytest.approx(105.0)
+    assert returned == pytest.approx(105.0)
+
+
+def test_range_change_window():
+    # A rise before the edge or after the end is not counted
+    time, current = trace([(0, 1), (1, 3), (2, 1), (3, 10), (8, 10), (9, 14), (10, 10)])
+    spike, returned = range_change_pct(time, current, 2e-6, 1e-6, 10e-6, end=8e-6)
+    assert (spike, returned) == (pytest.approx(100.0), pytest.approx(100.0))
+
+
+def test_worst_range_change_in_both_orders():
+    # Output a has the worse spike and output b the worse return
+    time, a = trace([(0, 10), (2, 10), (2.1, 16), (3, 1), (4, 1), (5, 1), (10, 1)])
+    _, b = trace([(0, 10), (2, 10), (2.1, 11), (3, 1), (4, 1.3), (5, 1), (10, 1)])
+    change = [(2e-6, None, [10e-6, 10e-6], [1e-6, 1e-6])]
+    shape = worst_range_change(time, [a, b], change)
+    assert shape.spike_pct == pytest.approx(160.0)
+    assert shape.spike_at == (0, 0)
+    assert shape.return_pct == pytest.approx(130.0)
+    assert shape.return_at == (0, 1)
+    shape = worst_range_change(time, [b, a], change)
+    assert shape.spike_at == (0, 1)
+    assert shape.return_at == (0, 0)
+    assert (shape.spike_pct, shape.return_pct) == (pytest.approx(160.0), pytest.approx(130.0))
+
+
+def test_worst_range_change_over_both_changes():
+    small = trace(TO_SMALL)
+    large = trace([(t + 10, i) for t, i in TO_LARGE[1:]])
+    time = small[0] + large[0]
+    current = small[1] + large[1]
+    changes = [(2e-6, 12e-6, [10e-6], [1e-6]), (12e-6, None, [1e-6], [10e-6])]
+    shape = worst_range_change(time, [current], changes)
+    assert shape.spike_pct == pytest.approx(150.0)
+    assert shape.spike_at == (0, 0)
+    assert shape.return_pct == pytest.approx(150.0)
+    shape = worst_range_change(time, [current], changes[1:])
+    assert (shape.spike_pct, shape.return_pct) == (pytest.approx(110.0), pytest.approx(110.0))
+
+
+@pytest.mark.parametrize("time, current, edge, before, after, message", [
+    ([0, 1e-6, 2e-6], [1e-6, 1e-6], 0.5e-6, 1e-6, 1e-6, "3 times against 2 currents"),
+    ([0, 2e-6, 1e-6], [1e-6] * 3, 0.5e-6, 1e-6, 1e-6, "does not rise"),
+    ([0, 1e-6, 2e-6], [1e-6] * 3, 3e-6, 1e-6, 1e-6, "do not lie in order"),
+    ([0, 1e-6, 2e-6], [1e-6] * 3, 0.5e-6, -1e-6, 1e-6, "not positive"),
+    ([0, 1e-6, 2e-6], [1e-6] * 3, 0.5e-6, 1e-6, 0.0, "not positive"),
+    ([0, 1e-6, 2e-6], [1e-6, float("nan"), 1e-6], 0.5e-6, 1e-6, 1e-6, "not a finite number"),
+    ([0, 1e-6, 2e-6], [10e-6, 5e-6, 5e-6], 0.5e-6, 10e-6, 1e-6, "never comes within 20%"),
+    ([0, 1e-6, 2e-6], None, 0.5e-6, 1e-6, 1e-6, "current is missing"),
+    ([0, 1e-6, 2e-6], [1e-6] * 3, None, 1e-6, 1e-6, "edge is missing"),
+])
+def test_range_change_bad_input_fails(time, current, edge, before, after, message):
+    with pytest.raises(MeasurementError, match=message):
+        range_change_pct(time, current, edge, before, after)
+
+
+def test_worst_range_change_count_mismatch_fails():
+    time, current = trace(TO_SMALL)
+    with pytest.raises(MeasurementError, match="2 and 1 settled values for 1 outputs"):
+        worst_range_change(time, [current], [(2e-6, None, [10e-6, 10e-6], [1e-6])])
+
+
+RANGE_TIMES = [0, 59, 60, 60.01, 60.5, 62, 109, 110, 110.5, 112, 159, 160]
+
+
+def range_run(directory, live=1, small_peak=1.5, rows=None):
+    """A run folder as the range_change deck leaves it, eight equal outputs but output 5."""
+    log = [f"edge_to_small_us = 60", "edge_to_large_us = 110", f"live = {live}"]
+    for k in range(8):
+        log += [f"first_out{k} = 1.0e-05", f"small_out{k} = 1.0e-06", f"large_out{k} = 1.0e-05"]
+    (directory / "run.log").write_text("\n".join(log) + "\n")
+    if rows is None:
+        rows = []
+        for t in RANGE_TIMES:
+            levels = {0: 10, 59: 10, 60: 10, 60.01: 13, 60.5: 0.9, 62: 1.2, 109: 1, 110: 1,
+                      110.5: 9, 112: 10.4, 159: 10, 160: 10}
+            outputs = [levels[t]] * 8
+            if t == 62:
+                outputs[5] = small_peak
+            rows.append(" ".join(f"{v:.9e}" for v in [t * 1e-6] + [i * 1e-6 for i in outputs]))
+    (directory / "range_change.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_range_figures_from_a_run(tmp_path):
+    range_run(tmp_path)
+    figures = dict(range_change_figures(tmp_path))
+    assert figures["to_small_spike_pct"] == pytest.approx(130.0)
+    assert figures["to_small_return_pct"] == pytest.approx(150.0)
+    assert figures["to_large_spike_pct"] == pytest.approx(104.0)
+    assert figures["to_large_return_pct"] == pytest.approx(104.0)
+    assert figures["spike_pct"] == pytest.approx(130.0)
+    assert figures["return_pct"] == pytest.approx(150.0)
+
+
+def test_range_dead_run_fails(tmp_path):
+    range_run(tmp_path, live=0)
+    with pytest.raises(MeasurementError, match="dead or unsettled"):
+        range_change_figures(tmp_path)
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["0 1e-5 1e-5", "1e-6 x 1e-5"], "not a line of numbers"),
+    (["0 1e-5 1e-5", "1e-6 1e-5 1e-5"], "3 columns, expected time and 8 outputs"),
+    ([], "no data"),
+])
+def test_range_garbled_data_fails(tmp_path, rows, message):
+    range_run(tmp_path, rows=rows)
+    with pytest.raises(MeasurementError, match=message):
+        range_change_figures(tmp_path)
+
+
+def test_range_missing_files_fail(tmp_path):
+    range_run(tmp_path)
+    (tmp_path / "range_change.dat").unlink()
+    with pytest.raises(MeasurementError, match="file not found"):
+        range_change_figures(tmp_path)
+    range_run(tmp_path)
+    (tmp_path / "run.log").write_text("live = 1\n")
+    with pytest.raises(MeasurementError, match="missing from the log"):
+        range_change_figures(tmp_path)
+
+
+def test_range_command_prints_failing_figures(tmp_path, capsys):
+    assert main(["range_change", "--dir", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "file not found" in out
+    assert "spike_pct = 1000" in out
+    assert "return_pct = 1000" in out
+
+
+def test_range_command_prints_figures(tmp_path, capsys):
+    range_run(tmp_path, small_peak=1.1)
+    assert main(["range_change", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "spike_pct = 130.0000" in out
+    assert "return_pct = 120.0000" in out

@@ -1,8 +1,12 @@
 """Measurements on bench results, and readers for ngspice output."""
 
+import argparse
 import math
+import os
 import re
+import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -12,6 +16,8 @@ TARGET_CURRENT = 10e-6
 LIVE_BAND = 0.2
 KICK_RELEASE = 10e-9
 TEMPERATURE_MATCH = 1e-6
+RETURN_BAND = 0.2
+FAILING_PCT = 1000.0
 
 
 class MeasurementError(ValueError):
@@ -187,6 +193,158 @@ def spread_pct(values):
     return float(values.std(ddof=1) / c4(values.size) / mean * 100.0)
 
 
+# Range change
+
+class RangeShape(NamedTuple):
+    """Worst spike and return over the outputs and changes of a range bench.
+
+    Each place is (change, output), both counted from 0.
+    """
+    spike_pct: float
+    spike_at: tuple
+    return_pct: float
+    return_at: tuple
+
+
+def range_change_pct(time, current, edge, before, after, end=None):
+    """Spike and return of one output after RANGE changes, both in percent.
+
+    The spike is the peak from the edge on, over the larger of the settled
+    values before and after the change. The return is the peak from the first
+    point within 20% of the new settled value on, over that value. A peak
+    taken against the new value from the edge itself would read near 1000%
+    for any change from 10 to 1 uA, which is why the two are split.
+    """
+    time = _finite_array(time, "time")
+    current = _finite_array(current, "current")
+    if time.size != current.size:
+        raise MeasurementError(f"{time.size} times against {current.size} currents")
+    if time.size < 2:
+        raise MeasurementError(f"need at least 2 points, got {time.size}")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time does not rise from point to point")
+    edge = _finite_number(edge, "edge")
+    before = _finite_number(before, "before")
+    after = _finite_number(after, "after")
+    end = time[-1] if end is None else _finite_number(end, "end")
+    if before <= 0 or after <= 0:
+        raise MeasurementError(
+            f"settled values are not positive: {before:g} before, {after:g} after")
+    if not time[0] <= edge < end <= time[-1]:
+        raise MeasurementError(
+            f"edge at {edge:g} s and end at {end:g} s do not lie in order within "
+            f"{time[0]:g} to {time[-1]:g} s")
+
+    window = (time >= edge) & (time <= end)
+    if not np.any(window):
+        raise MeasurementError(f"no point between {edge:g} and {end:g} s")
+    spike = current[window].max() / max(before, after) * 100.0
+
+    # Peak from the first point within the band on
+    inside = window & (np.abs(current - after) <= RETURN_BAND * after)
+    if not np.any(inside):
+        raise MeasurementError(
+            f"the output never comes within {RETURN_BAND:.0%} of {after:g} A "
+            f"between {edge:g} and {end:g} s")
+    first = int(np.argmax(inside))
+    returned = current[first:][window[first:]].max() / after * 100.0
+    return float(spike), float(returned)
+
+
+def worst_range_change(time, outputs, changes):
+    """Worst spike and worst return over every output and every change.
+
+    outputs holds one current trace for each output, on the points of time.
+    changes holds (edge, end, befores, afters) for each change, with one
+    settled value for each output before and after it; end None runs to the
+    last point.
+    """
+    if outputs is None:
+        raise MeasurementError("outputs is missing")
+    traces = [_finite_array(trace, f"output {k}") for k, trace in enumerate(outputs)]
+    if not traces:
+        raise MeasurementError("outputs is empty")
+    if not changes:
+        raise MeasurementError("changes is empty")
+    spike = returned = -math.inf
+    spike_at = return_at = None
+    for change, (edge, end, befores, afters) in enumerate(changes):
+        befores = _finite_array(befores, f"settled values before change {change}")
+        afters = _finite_array(afters, f"settled values after change {change}")
+        if befores.size != len(traces) or afters.size != len(traces):
+            raise MeasurementError(
+                f"change {change} has {befores.size} and {afters.size} settled values "
+                f"for {len(traces)} outputs")
+        for output, trace in enumerate(traces):
+            figures = range_change_pct(time, trace, edge, befores[output], afters[output], end)
+            if figures[0] > spike:
+                spike, spike_at = figures[0], (change, output)
+            if figures[1] > returned:
+                returned, return_at = figures[1], (change, output)
+    return RangeShape(spike, spike_at, returned, return_at)
+
+
+RANGE_OUTPUTS = 8
+RANGE_DATA = "range_change.dat"
+
+
+def range_change_figures(directory):
+    """Figures of benches/range_change.sp from its run folder, as name and value pairs.
+
+    The deck writes the time and the eight output currents into range_change.dat
+    and prints the edges, its settled values and whether both ranges were live
+    and settled into run.log.
+    """
+    directory = Path(directory)
+    names = (["live", "edge_to_small_us", "edge_to_large_us"]
+             + [f"{tag}_out{k}" for tag in ("first", "small", "large")
+                for k in range(RANGE_OUTPUTS)])
+    values = read_log_file(directory / "run.log", names)
+    if values["live"] != 1:
+        raise MeasurementError("dead or unsettled in one of the ranges")
+    columns = read_wrdata(directory / RANGE_DATA)
+    if len(columns) != RANGE_OUTPUTS + 1:
+        raise MeasurementError(
+            f"{RANGE_DATA}: {len(columns)} columns, expected time and {RANGE_OUTPUTS} outputs")
+
+    def settled(tag):
+        return [values[f"{tag}_out{k}"] for k in range(RANGE_OUTPUTS)]
+
+    to_small = values["edge_to_small_us"] * 1e-6
+    to_large = values["edge_to_large_us"] * 1e-6
+    time, outputs = columns[0], columns[1:]
+    changes = [(to_small, to_large, settled("first"), settled("small")),
+               (to_large, None, settled("small"), settled("large"))]
+    both = worst_range_change(time, outputs, changes)
+    small = worst_range_change(time, outputs, changes[:1])
+    large = worst_range_change(time, outputs, changes[1:])
+    return [("to_small_spike_pct", small.spike_pct),
+            ("to_small_return_pct", small.return_pct),
+            ("to_large_spike_pct", large.spike_pct),
+            ("to_large_return_pct", large.return_pct),
+            ("spike_pct", both.spike_pct),
+            ("return_pct", both.return_pct)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tools.measure")
+    parser.add_argument("figures", choices=["range_change"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="run folder (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    try:
+        figures = range_change_figures(arguments.dir)
+    except MeasurementError as error:
+        # Failing figures with the reason, never a silent skip
+        print(f"range change: {error}")
+        print(f"spike_pct = {FAILING_PCT:g}")
+        print(f"return_pct = {FAILING_PCT:g}")
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
 # ngspice output
 
 def read_wrdata(path):
@@ -260,3 +418,7 @@ def read_log_file(path, names):
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")
     return read_log_values(path.read_text(errors="replace"), names)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
