@@ -320,7 +320,7 @@ def trace(points):
 # then a ring to 1.5 uA
 TO_SMALL = [(0, 10), (2, 10), (2.1, 15), (3, 0.5), (4, 0.85), (5, 1.5), (6, 1), (10, 1)]
 # 1 to 10 uA at 2 us: into the band at 8 uA, overshoot to 11 uA
-TO_LARGE = [(0, 1), (2, 1), (3, 8), (4, 11), (5, 10), (10, 10)]
+TO_LARGE = [(0, 1), (2, 1), (3, 8.5), (4, 11), (5, 10), (10, 10)]
 
 
 def test_range_change_by_hand():
@@ -340,6 +340,21 @@ def test_range_change_return_starts_in_the_band():
     spike, returned = range_change_pct(time, current, 2e-6, 10e-6, 1e-6)
     assert spike == pytest.approx(120.0)
     assert returned == pytest.approx(115.0)
+
+
+def test_range_change_fall_into_the_band_is_no_return():
+    # Falling through the band from above, the entry at 119% is no peak, and
+    # the overshoot after the dip is
+    time, current = trace([(0, 10), (2, 10), (2.1, 1.19), (2.2, 1.05), (2.3, 0.6),
+                           (3, 1.1), (4, 1), (10, 1)])
+    spike, returned = range_change_pct(time, current, 2e-6, 10e-6, 1e-6)
+    assert spike == pytest.approx(100.0)
+    assert returned == pytest.approx(110.0)
+    time, current = trace([(0, 10), (2, 10), (2.1, 1.19), (2.2, 1.05), (2.3, 1), (10, 1)])
+    assert range_change_pct(time, current, 2e-6, 10e-6, 1e-6)[1] == pytest.approx(100.0)
+    # Risen into the band from below, the entry itself can be the peak
+    time, current = trace([(0, 1), (2, 1), (3, 11.5), (4, 10), (10, 10)])
+    assert range_change_pct(time, current, 2e-6, 1e-6, 10e-6)[1] == pytest.approx(115.0)
 
 
 def test_range_change_dip_is_no_peak():

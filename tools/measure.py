@@ -210,10 +210,16 @@ def range_change_pct(time, current, edge, before, after, end=None):
     """Spike and return of one output after RANGE changes, both in percent.
 
     The spike is the peak from the edge on, over the larger of the settled
-    values before and after the change. The return is the peak from the first
-    point within 20% of the new settled value on, over that value. A peak
-    taken against the new value from the edge itself would read near 1000%
-    for any change from 10 to 1 uA, which is why the two are split.
+    values before and after the change. The return is the peak once the
+    output has come within 20% of its new settled value, over that value. A
+    peak taken against the new value from the edge itself would read near
+    1000% for any change from 10 to 1 uA, which is why the two are split.
+
+    An output that falls into the band from above would read its own entry
+    point, anything up to 120%, whatever it does afterwards. After such an
+    entry the return is taken from the first point at which the output has
+    stopped falling. The points skipped all lie inside the band, so this never
+    turns a failing figure into a passing one.
     """
     time = _finite_array(time, "time")
     current = _finite_array(current, "current")
@@ -247,6 +253,10 @@ def range_change_pct(time, current, edge, before, after, end=None):
             f"the output never comes within {RETURN_BAND:.0%} of {after:g} A "
             f"between {edge:g} and {end:g} s")
     first = int(np.argmax(inside))
+    if first > 0 and current[first - 1] > (1 + RETURN_BAND) * after:
+        while (first + 1 < current.size and window[first + 1]
+               and current[first + 1] < current[first]):
+            first += 1
     returned = current[first:][window[first:]].max() / after * 100.0
     return float(spike), float(returned)
 
