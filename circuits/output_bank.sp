@@ -205,44 +205,53 @@ xrange_buffer_p range_high range_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.
 * 10 uA range and an nfet joins to bank_g in the 1 uA range. We switch them at
 * their standard-VT gates, never at their lvt cascodes, which would leak about
 * 16 nA a unit at ff_hot.
-* Their cascodes sit on bank_c with the outputs' cascodes. A line of their own,
-* held at vss in the 10 uA range, took its 3 pF of charge from bank_c at each
-* change to 1 uA and threw every output to 1.5 to 1.9 times its 10 uA value.
-* An idle unit's drain now rests where its leakage and its cut-off cascode's
-* balance, which gear integration handles (Design failures, "Second range: off
-* units left a floating node").
+* Their cascodes share range_c, on bank_c in the 1 uA range and at vss in the
+* 10 uA range. An off unit's cascode is then fully on and holds the unit's
+* drain at bank_g. Left on bank_c it cut off and left that node floating, and
+* trapezoidal integration rang on it by 0.3% on every output.
 xbank_range1 bank_range1_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range1_cascode bank_g bank_c bank_range1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range1_cascode bank_g range_c bank_range1_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range2 bank_range2_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range2_cascode bank_g bank_c bank_range2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range2_cascode bank_g range_c bank_range2_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range3 bank_range3_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range3_cascode bank_g bank_c bank_range3_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range3_cascode bank_g range_c bank_range3_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range4 bank_range4_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range4_cascode bank_g bank_c bank_range4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range4_cascode bank_g range_c bank_range4_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range5 bank_range5_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range5_cascode bank_g bank_c bank_range5_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range5_cascode bank_g range_c bank_range5_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range6 bank_range6_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range6_cascode bank_g bank_c bank_range6_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range6_cascode bank_g range_c bank_range6_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range7 bank_range7_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range7_cascode bank_g bank_c bank_range7_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range7_cascode bank_g range_c bank_range7_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range8 bank_range8_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range8_cascode bank_g bank_c bank_range8_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range8_cascode bank_g range_c bank_range8_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xbank_range9 bank_range9_drain range_g vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=7 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbank_range9_cascode bank_g bank_c bank_range9_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbank_range9_cascode bank_g range_c bank_range9_drain vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Range switch
-* Its resistance sits inside the reference's diode loop in series with range_g,
-* about 20 pF. At tens of kOhm that RC came near 1 us and the change to 1 uA
-* rang to 2.7 times the new value, so the switch is a 10/0.5 nfet, under a kOhm
-* at every corner and well below the nine units' 1/gm.
+* Its resistance sits inside the reference's diode loop, in series with the
+* 20 pF of range_g. At tens of kOhm that RC came near 1 us and the change to
+* 1 uA rang to 2.7 times the new value, so the switch is a 10/0.5 nfet, under a
+* kOhm at every corner and well below the nine units' 1/gm.
 * Closed at once it lifted bank_g by 0.4 V within a few ns, and the outputs'
-* channel charge went out through their cascodes as a spike of six times the
-* output. Its gate rises instead on one ptat_g finger, a few V/us, so the switch
-* turns on as a follower and bank_g rises no faster than its gate.
-xrange_join_charge range_join ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* channel charge left through their cascodes as a spike of six times the
+* output. Its gate rises instead on one ptat_g finger, at a few V/us, so the
+* switch turns on as a follower and bank_g rises no faster than its gate.
+xrange_join_charge range_join_supply ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrange_join_enable range_join range_low range_join_supply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrange_join_reset range_join range_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrange_pass bank_g range_join range_g vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrange_off range_g range_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Cascode line switch
+* 0.42/16: range_c takes about 3 pF from bank_c at the change to 1 uA. Through
+* a 0.42/0.5 gate it pulled bank_c, the cascode line of every output, down by
+* 0.37 V within a few ns and threw the outputs up to 1.7 times their
+* 10 uA value. The long switch takes about a microsecond and bank_c follows
+* slowly enough. It carries no DC current, so its length costs nothing else.
+xrange_cascode_pass_n range_c range_high bank_c vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrange_cascode_pass_p range_c range_low bank_c vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrange_cascode_off range_c range_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire estimates
 * Gate and cascode lines across the sum copies
@@ -260,7 +269,8 @@ cwire_ctat_c_test ctat_c vss 20f
 * Bank lines along the eight outputs
 cwire_bank_g bank_g vss 100f
 cwire_bank_c bank_c vss 100f
-* Range line along the nine range units, and the switch's gate
+* Range lines along the nine range units, and the range switch's gate
 cwire_range_g range_g vss 100f
+cwire_range_c range_c vss 100f
 cwire_range_join range_join vss 10f
 .ends output_bank
