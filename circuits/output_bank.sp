@@ -231,14 +231,14 @@ xbank_range9_cascode bank_g range_c bank_range9_drain vdd sky130_fd_pr__pfet_01v
 * Range switch
 * Its resistance sits inside the reference's diode loop, in series with the
 * 20 pF of range_g. At tens of kOhm that RC came near 1 us and the change to
-* 1 uA rang to 2.7 times the new value, so the switch is a 10/0.5 nfet, under a
-* kOhm at every corner and well below the nine units' 1/gm.
+* 1 uA rang to 2.7 times the new value, so the switch is a 10/0.5 nfet, 0.3 to
+* 2 kOhm over the corners, a fifth or less of the nine units' 1/gm.
 * Closed at once it lifted bank_g by 0.4 V within a few ns, and the outputs'
 * channel charge left through their cascodes as a spike of six times the
-* output. Its gate rises instead on one ptat_g finger, at a few V/us, so the
-* switch turns on as a follower and bank_g rises no faster than its gate.
-xrange_join_charge range_join_supply ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrange_join_enable range_join range_low range_join_supply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* output. Its gate rises instead through a 0.42/20 pfet, at 9 to 32 V/us, so
+* the switch turns on as a follower and bank_g rises no faster than its gate.
+* A ptat_g finger in place of that pfet loaded the PTAT loop for nothing.
+xrange_join_charge range_join range_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrange_join_reset range_join range_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrange_pass bank_g range_join range_g vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrange_off range_g range_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
