@@ -266,8 +266,8 @@ def worst_range_change(time, outputs, changes):
 
     outputs holds one current trace for each output, on the points of time.
     changes holds (edge, end, befores, afters) for each change, with one
-    settled value for each output before and after it; end None runs to the
-    last point.
+    settled value for each output before and after it. An end of None runs
+    to the last point.
     """
     if outputs is None:
         raise MeasurementError("outputs is missing")
@@ -334,25 +334,6 @@ def range_change_figures(directory):
             ("to_large_return_pct", large.return_pct),
             ("spike_pct", both.spike_pct),
             ("return_pct", both.return_pct)]
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tools.measure")
-    parser.add_argument("figures", choices=["range_change"])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
-                        help="run folder (default $SIGNOFF_DIR)")
-    arguments = parser.parse_args(argv)
-    try:
-        figures = range_change_figures(arguments.dir)
-    except MeasurementError as error:
-        # Failing figures with the reason, never a silent skip
-        print(f"range change: {error}")
-        print(f"spike_pct = {FAILING_PCT:g}")
-        print(f"return_pct = {FAILING_PCT:g}")
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
-    return 0
 
 
 # ngspice output
@@ -428,6 +409,25 @@ def read_log_file(path, names):
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")
     return read_log_values(path.read_text(errors="replace"), names)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tools.measure")
+    parser.add_argument("figures", choices=["range_change"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="run folder (default $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    try:
+        figures = range_change_figures(arguments.dir)
+    except MeasurementError as error:
+        # Failing figures with the reason, never a silent skip
+        print(f"range change: {error}")
+        print(f"spike_pct = {FAILING_PCT:g}")
+        print(f"return_pct = {FAILING_PCT:g}")
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+    return 0
 
 
 if __name__ == "__main__":
