@@ -288,7 +288,42 @@ A second slip is planted in the supply detector, its divider drawn upside down, 
 
 ## Range leakage read from device currents
 
-We tried a leakage bench that summed the drain and junction currents of the nine idle range units and the open range switches in the 10 uA range at 125 C. It read 3.7 nA at ss_hot_low, 13.6 nA at tt, 35.5 nA at ff_hot and 49.4 nA at ff_hot_high, which would lower the outputs by up to 0.5%. A by-hand run with the nine units commented out of output_bank moved the 10 uA output at ff_hot_high, 125 C by only 0.074% (8.7586 against 8.7521 uA), and at ss_hot_low by 0.05% the other way. The device sum does not stand for what reaches bank_g, so the bench was withdrawn and the leakage row stays open in signoff/pending.
+A first leakage bench summed the drain and junction currents of the nine idle range units and the open range switches in the 10 uA range at 125 C, and read 3.7 to 49.4 nA over the corners. A by-hand run with the nine units commented out moved the output at ff_hot_high, 125 C by 0.074%, and at ss_hot_low by 0.05% the other way, so that bench was withdrawn.
+
+Both readings were off. ngspice's id of a kit MOSFET is its channel current alone, and its drain junction's current is a separate ibd. An idle unit's own drain junction leaks 0.30 nA into the unit's drain node at ff_hot_high, 125 C, and that current leaves through the cascode, so a sum that adds it to the cascode's current counts it twice. We could not rebuild that bench's exact list, but no current that reaches bank_g comes near 49 nA. The by-hand run read one time step under trapezoidal integration, where the outputs alternate by 0.24%. Run with gear on the circuit as it then was, the removal moves the output at ff_hot_high, 125 C from 8.758592 to 8.762287 uA, that is 3.70 nA or 0.042%. The nine cascodes' drain terminal currents, id less ibd, add up to 3.69 nA, and removing the switches as well moves nothing more.
+
+range_leakage now reads the net current into bank_g at the drains of the nine cascodes and of the range switch, id and ibd of each, averaged over two windows that must agree, after the usual liveness gate. A 0 V source in series with one cascode and with the switch agreed with those sums. It is junction leakage and the same at every process corner: 3.59 nA at 125 C, 3.70 nA from the cascodes and -0.11 nA from the switch's n+ drain (`signoff sim signoff/matte_bias.toml range_leakage --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high -j 2`). Removing the nine units and every range switch by hand moves the output by 3.59 nA at ff_hot_high and at ss_hot_low alike.
+
+## Range change threw the outputs past their new value
+
+range_change counts only the last time any output is outside 3%, and it read 1.2 to 2.0 us, so no row saw what a change from 10 to 1 uA did to the outputs on the way. Two rows now hold the shape of a change on every output in both directions. range_change_spike is the peak from the edge on, in % of the larger of the output's settled values before and after the change. range_change_return is the peak once the output has come within 20% of its new value, in % of that value. The deck writes the eight outputs with wrdata, and `python3 -m tools.measure range_change` takes both figures from that file as the bench's post script. On the circuit as it was they read 148.1% and 270.2% at tt.
+
+There were two causes. range_c, the cascode line of the nine range units, sits at vss in the 10 uA range and joined bank_c through a 0.42/0.5 transmission gate. Its 3 pF pulled bank_c from 0.83 to 0.46 V within a few ns, and the outputs' cascodes passed that on as a 15 uA spike. range_g, about 20 pF at VDD, joined bank_g through another 0.42/0.5 gate of tens of kOhm, in series inside the reference's diode loop. While range_g came down through it, the reference unit alone took most of the turnaround's current, and the outputs rang to 2.7 uA about 0.6 us after the edge.
+
+A fast switch alone moved the trouble from the return to the spike. Closed at once, range_g's charge lifts bank_g by 0.4 V within a few ns, and the outputs' own channel charge leaves through their cascodes. A switch ramped by a weak driver with a capacitor either came too fast or left tens of kOhm in the loop while it settled.
+
+| Attempt, at tt | Spike | Return |
+|---|---|---|
+| Circuit as it was | 148% | 270% |
+| 20/0.15 transmission gate on range_g | 626% | 100% |
+| Range units' cascodes on bank_c, gates as before | 113% | 255% |
+| 4/0.5 gate on range_g, range units' cascodes on bank_c | 209% | 100% |
+| The same, gate ramped by a 0.42/10 pfet against a 10 um MIM | 106% | 280% |
+| 10/0.5 nfet ramped by a ptat_g finger, range_c joined through 0.42/0.5 | 134% | 100% |
+
+The range switch is now one 10/0.5 nfet, 0.3 to 2 kOhm over the corners, a fifth or less of the nine units' 1/gm. Its gate rises through a 0.42/20 pfet at 9 to 32 V/us. The switch then turns on as a follower, so bank_g rises no faster than the gate, and once range_g has met bank_g the two fall together as one node. range_c keeps its line and joins bank_c through a 0.42/16 gate, so bank_c sags over about a microsecond and the outputs do not see it. Without range_c, with the range units' cascodes on bank_c, the spike was 100% at every corner. But an idle unit's drain then rested on leakage alone, and it moved line_regulation at tt from 0.1509 to 0.1526%. A ptat_g finger in place of the 0.42/20 pfet worked as well but loaded the PTAT loop (pm_ptat_loop 0.1 deg lower at tt).
+
+The return first read the first time step inside the band when an output fell into it from above, up to 120% whatever came after (119.0% at ss_cold on the fixed circuit). After such an entry it is now taken from where the output stops falling. The points skipped lie inside the band, so no verdict changes.
+
+| Corner | Spike, before and after | Return, before and after | range_change, before and after |
+|---|---|---|---|
+| tt | 148.1%, 102.2% | 270.2%, 100.0% | 1.20, 0.78 us |
+| ss_cold | 150.5%, 102.3% | 210.8%, 100.0% | 1.23, 0.88 us |
+| ff_hot | 165.0%, 101.1% | 103.4%, 100.0% | 1.51, 0.88 us |
+| ss_hot_low | 119.1%, 100.7% | 110.4%, 100.0% | 2.04, 0.83 us |
+| ff_hot_high | 188.6%, 101.9% | 201.2%, 100.0% | 1.44, 0.99 us |
+
+Each figure is from `signoff sim signoff/matte_bias.toml range_change --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high -j 2`. From 1 to 10 uA the outputs still dip to 0.6 to 0.85 of their old value and rise without overshoot.
 
 ## Start-up in the 1 uA range read a ringing output
 
