@@ -1,5 +1,6 @@
 Supply current at idle, less the delivered outputs
-* ITEST is held at 0.6 V with no copy selected, as in mission mode.
+* TEST_RST_N is low, as in mission mode, so the test copies carry nothing and
+* ITEST, held at 0.6 V, only the open switches' leakage.
 vdd vdd 0 pwl(0 0 10u {vdd})
 vtrim3 drive_trim3 0 pwl(0 0 10u {vdd})
 vtrim2 drive_trim2 0 0

@@ -12,11 +12,11 @@ xbias ibias vbn ptat_c ctat_c vdd 0 bias
 xop eb ea ptat_g vbn hold_ptat hold_ptat_n hold hold_n vdd 0 ota_ptat
 xst isense ptat_g ctat_g rc ec ibias hold_ctat hold_ctat_n hold_ptat hold_ptat_n hold hold_n vdd 0 startup
 
-* the gate lines' real load: bank at code 8, test copies dumped, wires
+* the gate lines' real load: bank at code 8, test copies off (mission mode), wires
 xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd o0 o1 o2 o3 o4 o5 o6 o7 vdd 0
 + ptat_test ctat_test 0 hold_n
 + output_bank
-xmux ptat_test ctat_test 0 0 itest vdd 0 test_mux
+xmux ptat_test ctat_test 0 0 itest 0 vdd 0 test_mux
 vitest itest 0 0.6
 cwire_ptat_g ptat_g vdd 100f
 cwire_ctat_g ctat_g vdd 100f

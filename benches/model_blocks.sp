@@ -21,7 +21,7 @@ vsense isense 0 0.6
 bptat ptat_g 0 v = {vdd/2} * (1 + tanh(1e5 * (v(eb) - v(ea))))
 bctat ctat_g 0 v = {vdd/2} * (1 + tanh(1e5 * (v(rc) - v(ec))))
 
-* bank at code 8 and the test copies
+* bank at code 8 and the test copies, in test mode
 xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + vdd 0
 + ptat_test ctat_test 0 vdd
@@ -33,7 +33,7 @@ xbank_1ua ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd small0 small1 small2 small3 smal
 + small6 small7 vdd 0
 + 0 0 vdd vdd
 + output_bank
-xmux ptat_test ctat_test sel_ptat sel_ctat itest vdd 0 test_mux
+xmux ptat_test ctat_test sel_ptat sel_ctat itest vdd vdd 0 test_mux
 vsel_ptat sel_ptat 0 {vdd}
 vsel_ctat sel_ctat 0 0
 vitest itest 0 0.6

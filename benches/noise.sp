@@ -2,9 +2,10 @@ Output noise current of IOUT0 into its next stage
 .include benches/leaves.inc
 * The blocks are wired here as in matte_bias, without test_ctrl. Its Icarus
 * design runs once in an ngspice process and is dead for every analysis after
-* the first, and this deck needs three. In mission mode test_ctrl holds both
-* selects low, so they are tied to VSS. Each output drives the next stage of
-* benches/harness.inc, a diode-connected nfet_01v8 through a 0 V probe.
+* the first, and this deck needs three. In mission mode TEST_RST_N is low and
+* test_ctrl holds both selects low, so all three are tied to VSS. Each output
+* drives the next stage of benches/harness.inc, a diode-connected nfet_01v8
+* through a 0 V probe.
 vdd vdd 0 {vdd} ac 1
 
 * core and loops
@@ -16,12 +17,12 @@ xota_ctat rc ec ctat_g vbn hold_ctat hold_ctat_n hold hold_n vdd 0 ota_ctat
 xbias ibias vbn ptat_c ctat_c vdd 0 bias
 xstartup isense ptat_g ctat_g rc ec ibias hold_ctat hold_ctat_n hold_ptat hold_ptat_n hold hold_n vdd 0 startup
 
-* output bank at code 8, test path idle
+* output bank at code 8, test copies off
 xbank ptat_g ptat_c ctat_g ctat_c 0 0 0 vdd
 + iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 vdd 0
 + ptat_test ctat_test 0 hold_n
 + output_bank
-xmux ptat_test ctat_test 0 0 itest vdd 0 test_mux
+xmux ptat_test ctat_test 0 0 itest 0 vdd 0 test_mux
 vitest itest 0 0.6
 cwire_ptat_g ptat_g vdd 100f
 cwire_ctat_g ctat_g vdd 100f

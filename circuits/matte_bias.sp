@@ -26,7 +26,7 @@ xbank ptat_g ptat_c ctat_g ctat_c trim0 trim1 trim2 trim3
 + output_bank
 
 * test path
-xmux ptat_test ctat_test sel_ptat sel_ctat itest vdd vss test_mux
+xmux ptat_test ctat_test sel_ptat sel_ctat itest test_rst_n vdd vss test_mux
 .include circuits/test_ctrl_cosim.inc
 
 * gate-line wire estimates across the floorplan

@@ -127,9 +127,13 @@ xctat_dump_off8 ctat_c_dump8 trim3_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=
 * Test copies for the tester
 * 40 fingers on each line, the core branch's own device and count, so each copy reads its branch
 * 1:1. They sit in the sum copies' array because the tester trims by them.
-* Each copy conducts at every select, into test_mux, which passes it to ITEST or dumps it to vss.
-* Switched at its cascode gate instead, a copy's 40 fingers leave triode when selected and put
-* about 0.27 pC on ptat_g, which moved every output by 2.6 to 3.1%.
+* In test mode each copy conducts at every select, into test_mux, which passes it to ITEST or
+* dumps it to vss. Switched at its cascode gate on each select instead, a copy's 40 fingers left
+* triode and put about 0.27 pC on ptat_g, which moved every output by 2.6 to 3.1%.
+* In mission mode test_mux gives the drain no path, so the copy pulls it up to vdd and carries
+* only leakage. The cascode stays on its line, because an idle cascode with its gate at vdd
+* leaks about 0.5 uA a copy at ff_hot_high. Entering and leaving test mode still moves the
+* copies' channel charge once, and the outputs settle within 6 us of the TEST_RST_N edge.
 xptat_test ptat_test_drain ptat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 mult=40
 xptat_test_cascode ptat_test ptat_c ptat_test_drain vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40 mult=40
 xctat_test ctat_test_drain ctat_g vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=40 mult=40

@@ -1,5 +1,22 @@
 * ITEST multiplexer: transmission gates from the test copies to ITEST, and their dump switches
-.subckt test_mux ptat_test ctat_test sel_ptat sel_ctat itest vdd vss
+.subckt test_mux ptat_test ctat_test sel_ptat sel_ctat itest test_rst_n vdd vss
+
+* Test mode driver
+* TEST_RST_N is an analog-domain pin here, as TRIM0..3 and RANGE are, so it
+* gets the same inverter and buffer. Every channel is 0.5 um long, which cuts
+* their leakage at 125 C.
+* Inverter nfet: the narrowest device, since it drives only the buffer
+xtest_invert_n test_low test_rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Inverter pfet: twice the nfet's width, for a threshold near mid-supply
+xtest_invert_p test_low test_rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Buffer nfet and pfet: the same pair, since it drives only the two dump
+* enables' gates, about 10 fF, and the edge may take nanoseconds
+xtest_buffer_n test_high test_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtest_buffer_p test_high test_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PTAT transmission gate to ITEST
 * At 5 uA and ITEST = 0.6 V the NMOS carries the current. L = 0.5 costs a
@@ -11,12 +28,18 @@ xptat_tg_p ptat_test ptat_en_n itest vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PTAT dump switch
-* The copy in output_bank conducts at every select, and this switch takes its
-* current to vss while it is not selected. Its gate is the first inverter's
-* output, so on a select it opens one gate delay before the transmission
-* gate closes, and the copy's drain floats only for that delay. On a release
-* both conduct for a moment, which draws a little current from the ITEST pad.
-xptat_dump ptat_test ptat_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+* While the copy is not selected in test mode, the dump takes its current to
+* vss. The dump and the gate's pfet share ptat_en_n, so on a select the pfet
+* turns on as the dump turns off and the copy's drain always has a path, and
+* the nfet joins a gate delay later. On a release both conduct for a moment,
+* which draws a little current from the ITEST pad.
+* In mission mode the enable opens the dump as well. The copy then has no
+* path, pulls its drain up to vdd and carries only the switches' leakage.
+xptat_dump ptat_test ptat_en_n ptat_dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Dump enable: the dump's own size, so the two in series drop about 15 mV at
+* 5 uA and the copy's cascode stays saturated
+xptat_dump_enable ptat_dump test_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PTAT drivers
@@ -38,7 +61,9 @@ xctat_tg_p ctat_test ctat_en_n itest vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CTAT dump switch
-xctat_dump ctat_test ctat_en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+xctat_dump ctat_test ctat_en_n ctat_dump vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xctat_dump_enable ctat_dump test_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * CTAT drivers
