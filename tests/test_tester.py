@@ -183,9 +183,72 @@ def pin_sources(text):
 
 @pytest.mark.parametrize("small_range, level", [(False, "0"), (True, "1.8")])
 def test_range_pin_follows_the_ramp(small_range, level):
-    sources = pin_sources(tester.pins_deck(1.8, 8, [], 12e-6, small_range))
+    sources = pin_sources(tester.pins_deck(1.8, 8, [], 40e-6, small_range))
     assert sources["vrange"] == f"vrange drive_range 0 pwl(0 0 1e-05 {level})"
     assert sources["vtrim3"] == "vtrim3 drive_trim3 0 pwl(0 0 1e-05 1.8)"
+
+
+# Test mode
+
+HEADER = "* tt\n.temp 27\n.param vdd=1.8\n"
+
+
+def reset_points(text):
+    """TEST_RST_N's source as (time, level) points, from a deck's vrst line."""
+    line = next(line for line in text.splitlines() if line.startswith("vrst "))
+    if line == "vrst drive_rst 0 0":
+        return [(0.0, 0.0)]
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(values[::2], values[1::2]))
+
+
+def measure_windows(text):
+    """(name, from, to) of every meas line in a deck."""
+    windows = []
+    for line in text.splitlines():
+        if line.startswith("meas tran"):
+            fields = dict(field.split("=") for field in line.split() if "=" in field)
+            windows.append((line.split()[2], float(fields["from"]), float(fields["to"])))
+    return windows
+
+
+def test_tester_raises_test_rst_n_and_waits_before_reading():
+    text = tester.tester_deck((HEADER, "", 1.8))
+    points = reset_points(text)
+    rises = rising_edges(points, 0.9)
+    assert rises == [pytest.approx(40e-6, abs=1e-8)]
+    assert level_at(points, 39e-6) == 0
+    assert level_at(points, 100e-6) == pytest.approx(1.8)
+    windows = measure_windows(text)
+    assert windows
+    assert min(start for _, start, _ in windows) == pytest.approx(52e-6)
+    line = next(line for line in text.splitlines() if line.startswith("vcs "))
+    cs = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    first_frame = next(time for time, level in zip(cs[::2], cs[1::2]) if time > 10e-6 and level < 0.9)
+    assert first_frame >= 52e-6
+    # The readings follow in order: the code-8 state, then PTAT, CTAT and IDDQ
+    starts = {name: start for name, start, _ in windows}
+    assert (starts["before_out0_early"] < starts["ptat_test_early"] < starts["ctat_test_early"]
+            < starts["iddq_test_early"])
+
+
+@pytest.mark.parametrize("small_range", [False, True])
+def test_trimmed_outputs_are_read_in_mission_mode(small_range):
+    text = tester.trimmed_deck((HEADER, "", 1.8), 7, 27.0, small_range)
+    assert reset_points(text) == [(0.0, 0.0)]
+    windows = measure_windows(text)
+    assert {(start, stop) for _, start, stop in windows} == {(56e-6, 58e-6), (58e-6, 60e-6)}
+
+
+def test_frames_too_soon_after_test_entry_are_refused():
+    with pytest.raises(tester.TesterError, match="after TEST_RST_N rises"):
+        tester.pins_deck(1.8, 8, [("1001", 45e-6)], 40e-6)
+    assert "1.8)" in pin_sources(tester.pins_deck(1.8, 8, [("1001", 52e-6)], 40e-6))["vrst"]
+
+
+def test_test_entry_inside_the_ramp_is_refused():
+    with pytest.raises(tester.TesterError, match="inside the supply ramp"):
+        tester.pins_deck(1.8, 8, [], 5e-6)
 
 
 def state(outputs, ictat=4.94e-6, kick=1e-10):

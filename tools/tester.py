@@ -24,6 +24,7 @@ TOP = ROOT / "circuits" / "matte_bias.sp"
 
 SCK_PERIOD = 100e-9
 PIN_EDGE = 3e-9
+SUPPLY_RAMP = 10e-6
 PTAT_FRAME = "1001"
 CTAT_FRAME = "1010"
 IDDQ_FRAME = "1000"
@@ -53,6 +54,24 @@ IDDQ_FLOOR = 0.01 * measure.TARGET_CURRENT
 # the outputs. ITEST with nothing selected carries only the open gates' leakage.
 COPY_AGREEMENT = 0.025
 IDDQ_SHARE = 0.01
+
+# Test mode timing
+# TEST_RST_N rises once the start-up has settled within 0.1% at every corner.
+# Its edge moves the test copies' channel charge onto the gate lines, and the
+# outputs come back within 0.1% in under 6 us (test_frames at tt, ss_cold and
+# ff_hot_high), so the first reading starts 12 us after it. The frames then
+# follow 2 us after the code-8 reading and 14 us apart, each read from 8 us
+# after it starts.
+TEST_ENTRY = 40e-6
+ENTRY_WAIT = 12e-6
+READING = 4e-6
+FRAME_GAP = 2e-6
+FRAME_SPACING = 14e-6
+FRAME_READ_DELAY = 8e-6
+IDDQ_READING = 2e-6
+
+# Trimmed outputs are read in mission mode, with TEST_RST_N low from power-up
+TRIMMED_READ = 56e-6
 
 COSIM_WARNING = "co-simulator"
 
@@ -152,17 +171,28 @@ def header_at(header, celsius):
     return text
 
 
-def pins_deck(vdd, code, frames, reset_release, small_range=False):
-    ramp = 10e-6
+def pins_deck(vdd, code, frames, test_entry=None, small_range=False):
+    """Pin sources from power-up. TEST_RST_N rises at test_entry, or stays low when it is None."""
+    ramp = SUPPLY_RAMP
     lines = [f"vdd vdd 0 pwl(0 0 {ramp:g} {vdd:g})"]
     for bit, level in enumerate(code_bits(code)):
         lines.append(f"vtrim{bit} drive_trim{bit} 0 pwl(0 0 {ramp:g} {level * vdd:g})")
     lines.append(f"vrange drive_range 0 pwl(0 0 {ramp:g} {vdd if small_range else 0:g})")
     sck, sdi, cs = merge_frames(frames, vdd, ramp)
+    if test_entry is None:
+        reset = "vrst drive_rst 0 0"
+    else:
+        if test_entry <= ramp:
+            raise TesterError(f"TEST_RST_N would rise at {test_entry:g} s, inside the supply ramp")
+        if frames and frames[0][1] < test_entry + ENTRY_WAIT - PIN_EDGE:
+            raise TesterError(f"the first frame at {frames[0][1]:g} s comes less than "
+                              f"{ENTRY_WAIT:g} s after TEST_RST_N rises")
+        reset = (f"vrst drive_rst 0 pwl(0 0 {test_entry:g} 0 "
+                 f"{test_entry + PIN_EDGE:g} {vdd:g})")
     lines += [f"vsck drive_sck 0 {pwl(sck)}",
               f"vsdi drive_sdi 0 {pwl(sdi)}",
               f"vcs drive_cs 0 {pwl(cs)}",
-              f"vrst drive_rst 0 pwl(0 0 {reset_release:g} 0 {reset_release + PIN_EDGE:g} {vdd:g})",
+              reset,
               "vitest itest 0 0.6"]
     return "\n".join(lines)
 
@@ -328,26 +358,44 @@ def copy_reason(readings, before):
 TESTER_NAMES = state_names("before") + ["ptat_test", "ctat_test", "iddq_test"]
 
 
-def tester_run(context, directory):
-    """Half windows of the code-8 state, then of PTAT, CTAT and IDDQ at ITEST."""
+def tester_deck(context):
+    """The tester's deck at 27 C and code 8.
+
+    TEST_RST_N rises at TEST_ENTRY, and every reading and frame waits
+    ENTRY_WAIT after it. The code-8 state is read first, then PTAT, CTAT and
+    IDDQ at ITEST.
+    """
     header, netlist, vdd = context
-    frames = [(PTAT_FRAME, 46e-6), (CTAT_FRAME, 60e-6), (IDDQ_FRAME, 74e-6)]
-    measures = (state_measures("before", 40e-6, 44e-6)
-                + window_measures("ptat_test", "i(vitest)", 54e-6, 58e-6)
-                + window_measures("ctat_test", "i(vitest)", 68e-6, 72e-6)
-                + window_measures("iddq_test", "i(vitest)", 80e-6, 82e-6))
-    text = write_deck("Tester readings at ITEST", header_at(header, ROOM), netlist,
-                      pins_deck(vdd, CODE_BEFORE_TRIM, frames, 12e-6), measures, 82e-6)
-    log = run_deck(text, directory, "tester")
+    first = TEST_ENTRY + ENTRY_WAIT
+    starts = [first + READING + FRAME_GAP + FRAME_SPACING * k for k in range(3)]
+    frames = list(zip((PTAT_FRAME, CTAT_FRAME, IDDQ_FRAME), starts))
+    reads = [start + FRAME_READ_DELAY for start in starts]
+    stop = reads[2] + IDDQ_READING
+    measures = (state_measures("before", first, first + READING)
+                + window_measures("ptat_test", "i(vitest)", reads[0], reads[0] + READING)
+                + window_measures("ctat_test", "i(vitest)", reads[1], reads[1] + READING)
+                + window_measures("iddq_test", "i(vitest)", reads[2], stop))
+    return write_deck("Tester readings at ITEST", header_at(header, ROOM), netlist,
+                      pins_deck(vdd, CODE_BEFORE_TRIM, frames, TEST_ENTRY), measures, stop)
+
+
+def tester_run(context, directory):
+    """Half windows of the tester's readings."""
+    log = run_deck(tester_deck(context), directory, "tester")
     return measure.read_log_values(log, window_names(TESTER_NAMES))
 
 
-def trimmed_run(context, directory, code, celsius, name, small_range=False):
+def trimmed_deck(context, code, celsius, small_range=False):
+    """Outputs at a code and temperature in mission mode, TEST_RST_N low throughout."""
     header, netlist, vdd = context
-    text = write_deck(f"Trimmed outputs at {celsius:g} C", header_at(header, celsius), netlist,
-                      pins_deck(vdd, code, [], 12e-6, small_range),
-                      state_measures("after", 56e-6, 60e-6), 60e-6)
-    log = run_deck(text, directory, name)
+    stop = TRIMMED_READ + READING
+    return write_deck(f"Trimmed outputs at {celsius:g} C", header_at(header, celsius), netlist,
+                      pins_deck(vdd, code, [], None, small_range),
+                      state_measures("after", TRIMMED_READ, stop), stop)
+
+
+def trimmed_run(context, directory, code, celsius, name, small_range=False):
+    log = run_deck(trimmed_deck(context, code, celsius, small_range), directory, name)
     return measure.read_log_values(log, window_names(state_names("after")))
 
 
