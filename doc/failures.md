@@ -338,3 +338,21 @@ The first whole run read range_1ua_load at 2.15% (ff_hot) and 2.19% (ff_hot_high
 offset_ctat_ota read 0.800 mV up to b0e96f0 and 0.437 mV from the hold change on, with no change to the input pair or the load. We ran ota_offset at tt on earlier commits and probed each sample's drawn delvto on the pair and the load. The figure fell to 0.491 mV at the commit that split the loop amplifier into ota_ptat and ota_ctat, where ota_ctat's devices kept their sizes but moved in the netlist, and to 0.437 mV when the slew pair and the boosted stage were added ahead of the hold. The kit draws mismatch in instance order, so both changes gave ota_ctat's pair and load new draws from the same 20 seeds. The offset is about -1.0 times the pair's delvto difference and -0.29 times the load's in both netlists, so the circuit's sensitivity did not move.
 
 Over 100 seeds the two netlists agree. The amplifier before the split gives 0.676 mV and the split one 0.692 mV, and today's ota_ctat gives 0.700 mV (`signoff sim signoff/matte_bias.toml ota_offset --corner tt --samples 100`, and the same deck with seeds 21 to 100 on the earlier commits by hand). A sigma from 20 samples lands within 0.69 to 1.31 times the true one 95% of the time, so 0.437 mV is a low draw and 0.800 mV a high one. The row's 20 seeds stay as the specification asks, and we quote 0.70 mV as the amplifier's offset sigma.
+
+## Test copies in mission mode
+
+The two 40-finger test copies drew 10.2 uA at tt and 11.9 uA at ss_hot_low at all times, into test_mux's dump switches. They now conduct only while TEST_RST_N is high. We compared two places to switch them, with `signoff sim signoff/matte_bias.toml test_frames --corner tt,ss_cold,ff_hot_high` on each. With the cascode gates switched to vdd, as the trim segments' idle cascodes are, every output stepped by 2.8 to 4.1% at the edge and came back within 0.1% in 4.3 to 5.5 us, but the idle lvt cascodes leaked 1.04 uA into the dumps at ff_hot_high. With the dump switches opened instead, each copy pulls its drain up to vdd and carries only leakage. The step is 3.9 to 5.0% and settles in 4.2 to 5.8 us, at every select the copy is exactly as before, and no switch enters the bank array. We kept the second. Either way the copies' fingers go between triode and saturation at the edge, so test mode's entry and exit each move the outputs once, and the tester waits 12 us after the edge.
+
+The copies now sit in triode in mission mode, which adds gate capacitance to ptat_g and ctat_g. The loop margins, now taken in mission mode, fell by 0.2 to 0.4 degrees (PTAT) and 0.6 to 0.9 degrees (CTAT) at the five corners.
+
+## Hold replicas cut after release
+
+The OTAs' hold replicas draw 3.2 uA at tt after release. We tried to keep only a small part of each on after release (1/1 fingers in ota_ptat, 7/4 in ota_ctat), with the rest switched in their drains (sinks) and sources (diodes) so that xb keeps its level. Each attempt below is `signoff sim signoff/matte_bias.toml startup --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high -j 2` and `iq --corner tt,ss_hot_low`.
+
+| Attempt | startup_settle, worst | iq at tt |
+|---|---|---|
+| Test copies off alone (kept) | 18.65 us, ff_hot_high, 125 C | 59.6 uA |
+| Replicas cut at the bank release | 20.47 us, ss_cold, 125 C, missed | not run (same devices after release as the next attempt) |
+| Replicas cut at each OTA's own release | 19.98 us, ss_cold, 125 C (17.34 us before) | 57.1 uA |
+
+Switching 19 sink fingers drains charge from vbn, and its filter holds vbn 2 to 4 mV low through the bank phase at ss_cold, 125 C. The outputs then overshoot to 103.0% at 20 us, where they were at 102.5%. The replicas stay as they were, and the 55 uA aim at tt (a stretch row) stays missed at 59.6 uA.
