@@ -181,11 +181,24 @@ def pin_sources(text):
     return {line.split()[0]: line for line in text.splitlines()}
 
 
-@pytest.mark.parametrize("small_range, level", [(False, "0"), (True, "1.8")])
-def test_range_pin_follows_the_ramp(small_range, level):
-    sources = pin_sources(tester.pins_deck(1.8, 8, [], 40e-6, small_range))
-    assert sources["vrange"] == f"vrange drive_range 0 pwl(0 0 1e-05 {level})"
+def test_range_pin_stays_low_without_a_rise():
+    sources = pin_sources(tester.pins_deck(1.8, 8, [], 40e-6))
+    assert sources["vrange"] == "vrange drive_range 0 0"
     assert sources["vtrim3"] == "vtrim3 drive_trim3 0 pwl(0 0 1e-05 1.8)"
+
+
+def test_range_pin_rises_at_its_time():
+    line = pin_sources(tester.pins_deck(1.8, 8, [], None, 60e-6))["vrange"]
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    points = list(zip(values[::2], values[1::2]))
+    assert rising_edges(points, 0.9) == [pytest.approx(60e-6, abs=1e-8)]
+    assert level_at(points, 59e-6) == 0
+    assert level_at(points, 61e-6) == pytest.approx(1.8)
+
+
+def test_range_rise_inside_the_ramp_is_refused():
+    with pytest.raises(tester.TesterError, match="RANGE would rise"):
+        tester.pins_deck(1.8, 8, [], None, 5e-6)
 
 
 # Test mode
@@ -232,12 +245,19 @@ def test_tester_raises_test_rst_n_and_waits_before_reading():
             < starts["iddq_test_early"])
 
 
-@pytest.mark.parametrize("small_range", [False, True])
-def test_trimmed_outputs_are_read_in_mission_mode(small_range):
-    text = tester.trimmed_deck((HEADER, "", 1.8), 7, 27.0, small_range)
+def test_trimmed_outputs_are_read_in_mission_mode_in_both_ranges():
+    text = tester.trimmed_deck((HEADER, "", 1.8), 7, 27.0)
     assert reset_points(text) == [(0.0, 0.0)]
     windows = measure_windows(text)
-    assert {(start, stop) for _, start, stop in windows} == {(56e-6, 58e-6), (58e-6, 60e-6)}
+    large = {(start, stop) for name, start, stop in windows if name.startswith("after_")}
+    small = {(start, stop) for name, start, stop in windows if name.startswith("small_")}
+    assert large == {(56e-6, 58e-6), (58e-6, 60e-6)}
+    assert small == {(70e-6, 72e-6), (72e-6, 74e-6)}
+    # RANGE rises after the 10 uA reading and well before the 1 uA one
+    line = next(line for line in text.splitlines() if line.startswith("vrange "))
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    rise = rising_edges(list(zip(values[::2], values[1::2])), 0.9)
+    assert len(rise) == 1 and 60e-6 <= rise[0] < 70e-6 - 5e-6
 
 
 def test_frames_too_soon_after_test_entry_are_refused():

@@ -327,22 +327,23 @@ def model_bench():
     code = trim_code(readings["itest_ptat"], readings["itest_ctat"]).code
     room = TEMPERATURES.index(int(ROOM))
     print(f"code = {code}")
+    # Both ranges come from the same transistor runs
+    transistors, reason = tester.box_means(context, directory, code, "transistors")
+    if reason:
+        print(reason)
+        print("max_err_pct = 100")
+        return
     errors = []
-    for name, small_range in (("10ua", False), ("1ua", True)):
+    for name, field, ratio in (("10ua", "large", 1), ("1ua", "small", tester.RANGE_RATIO)):
         model = curves[name][code]
-        nominal = TARGET_CURRENT / (tester.RANGE_RATIO if small_range else 1)
+        curve = getattr(transistors, field)
+        nominal = TARGET_CURRENT / ratio
         print(f"model_iout_{name}_ua = {model[room] * 1e6:.5f}")
         print(f"model_box_{name}_pct = {measure.box_variation_pct(list(TEMPERATURES), model):.4f}")
-        transistors, reason = tester.box_means(context, directory, code,
-                                               f"transistors_{name}", small_range)
-        if reason:
-            print(f"{name} range: {reason}")
-            print("max_err_pct = 100")
-            return
-        for celsius, model_current, transistor_current in zip(TEMPERATURES, model, transistors):
+        for celsius, model_current, transistor_current in zip(TEMPERATURES, model, curve):
             print(f"{name} range at {celsius:+d} C: the model gives {model_current * 1e6:.5f} uA "
                   f"and the transistors {transistor_current * 1e6:.5f} uA")
-        error = max_error_pct(model, transistors, nominal)
+        error = max_error_pct(model, curve, nominal)
         print(f"err_{name}_pct = {error:.4f}")
         errors.append(error)
     # The worse of the two ranges, each in % of its own nominal output
