@@ -1,5 +1,7 @@
 * Block runs for the chip model, wired as in matte_bias with ideal loop amplifiers
-* tools.model puts the corner's header and netlist in front of this body.
+* tools.model puts the corner's header and netlist in front of this body, and
+* one of the three analyses of model_blocks_*.inc after it. The three run at
+* once, each in its own ngspice.
 vsupply vdd 0 {vdd}
 
 * core, its mirror, the converter and the bias lines
@@ -78,56 +80,3 @@ xsmall_load7 small_load7 small_load7 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58
 * one unit stripe alone, for the fitter
 xstripe stripe 0 0 sky130_fd_pr__res_high_po_1p41 l=21.5
 istripe 0 stripe 1u
-
-.control
-set num_threads=1
-set wr_singlescale
-
-* Operating point at the corner
-op
-let supply = v(vdd)
-set supply = "$&supply"
-let top = supply - 0.5
-set top = "$&top"
-let vload = v(load0)
-echo "load_voltage = $&vload"
-let iptat = i(vpa)
-let itest_ptat = i(vitest)
-echo "ptat_branch = $&iptat"
-echo "ptat_copy = $&itest_ptat"
-
-* Temperature, PTAT copy on ITEST
-* Every point needs gmin stepping, about 2 s at each, so the grid is coarse.
-dc temp -40 125 15
-let dveb = v(ea) - v(xcore.e8)
-let veb = v(ec)
-let iptat = i(vpa)
-let ictat = i(vpr)
-let iout = (i(vprobe0) + i(vprobe1) + i(vprobe2) + i(vprobe3) + i(vprobe4) + i(vprobe5) + i(vprobe6)) / 7
-let stripe = v(stripe) / 1u
-let loop_error = abs(v(eb) - v(ea)) + abs(v(rc) - v(ec))
-let iout_1ua = (i(vsmall_probe0) + i(vsmall_probe1) + i(vsmall_probe2) + i(vsmall_probe3) + i(vsmall_probe4) + i(vsmall_probe5) + i(vsmall_probe6) + i(vsmall_probe7)) / 8
-wrdata model_temperature.dat dveb veb iptat ictat iout stripe loop_error iout_1ua
-
-* CTAT copy on ITEST at the corner
-alter vsel_ptat dc = 0
-alter vsel_ctat dc = $supply
-op
-let ictat = i(vpr)
-let itest_ctat = i(vitest)
-echo "ctat_branch = $&ictat"
-echo "ctat_copy = $&itest_ctat"
-
-* Supply at the corner's temperature
-alter vsel_ctat dc = 0
-dc vsupply 1.62 1.98 0.09
-let iout = (i(vprobe0) + i(vprobe1) + i(vprobe2) + i(vprobe3) + i(vprobe4) + i(vprobe5) + i(vprobe6)) / 7
-wrdata model_supply.dat iout
-
-* Output voltage of IOUT7 at the corner's supply and temperature
-let step = ($top - 0.3) / 4
-set step = "$&step"
-dc vforce7 0.3 $top $step
-let iout7 = i(vprobe7)
-wrdata model_output.dat iout7
-.endc

@@ -5,6 +5,7 @@ Run from the project root as a signoff command bench: `python3 -m tools.model`.
 
 import argparse
 import math
+from concurrent.futures import ThreadPoolExecutor
 import shutil
 import subprocess
 import sys
@@ -19,6 +20,8 @@ from tools.trim import CODE_MAX, trim_code
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ROOT / "benches" / "model_blocks.sp"
+BLOCK_ANALYSES = [ROOT / "benches" / f"model_blocks_{part}.inc"
+                  for part in ("temperature", "supply", "output")]
 MODEL_BENCH = ROOT / "benches" / "model_tb.sv"
 MODEL_SOURCES = [ROOT / "rtl" / "test_ctrl.sv", ROOT / "rtl" / "matte_bias_model.sv"]
 
@@ -215,12 +218,21 @@ def block_parameters(directory, vdd):
 
 
 def run_blocks(context, directory):
+    """The three block analyses at once, each in its own ngspice, then their parameters.
+
+    Their logs are joined in blocks.log, in the order of BLOCK_ANALYSES.
+    """
     header, netlist, vdd = context
-    if not BLOCKS.is_file():
-        raise ModelError(f"{BLOCKS}: file not found")
-    text = "\n".join(["Block runs for the chip model", tester.header_at(header, ROOM), netlist,
-                      BLOCKS.read_text(), ".end", ""])
-    tester.run_deck(text, directory, "blocks")
+    for path in [BLOCKS, *BLOCK_ANALYSES]:
+        if not path.is_file():
+            raise ModelError(f"{path}: file not found")
+    room = tester.header_at(header, ROOM)
+    decks = [("\n".join(["Block runs for the chip model", room, netlist, BLOCKS.read_text(),
+                          analysis.read_text(), ".end", ""]), analysis.stem)
+             for analysis in BLOCK_ANALYSES]
+    with ThreadPoolExecutor(len(decks)) as pool:
+        logs = list(pool.map(lambda deck: tester.run_deck(deck[0], directory, deck[1]), decks))
+    (Path(directory) / "blocks.log").write_text("".join(logs))
     return block_parameters(directory, vdd)
 
 
@@ -328,7 +340,8 @@ def model_bench():
     room = TEMPERATURES.index(int(ROOM))
     print(f"code = {code}")
     # Both ranges come from the same transistor runs
-    transistors, reason = tester.box_means(context, directory, code, "transistors")
+    transistors, reason = tester.box_means(context, directory, code, "transistors",
+                                           workers=len(TEMPERATURES))
     if reason:
         print(reason)
         print("max_err_pct = 100")

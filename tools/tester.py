@@ -10,6 +10,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
@@ -535,17 +536,24 @@ def trimmed_outputs(context, directory, code, celsius, name):
     return RangeOutputs(large, small), ""
 
 
-def box_outputs(context, directory, code, prefix):
+def box_outputs(context, directory, code, prefix, workers=1):
     """The eight outputs in both ranges at each box temperature at one code.
 
     Returns the outputs read before the first temperature that fails, as
     RangeOutputs of lists by temperature, and the reason for that failure, or
-    '' when every temperature was read.
+    '' when every temperature was read. With workers above 1 the temperatures
+    run at once, one ngspice each.
     """
+    def run(celsius):
+        return trimmed_outputs(context, directory, code, celsius, f"{prefix}_{celsius:+d}")
+
+    if workers > 1:
+        with ThreadPoolExecutor(workers) as pool:
+            results = list(pool.map(run, BOX_TEMPERATURES))
+    else:
+        results = map(run, BOX_TEMPERATURES)
     points = RangeOutputs([], [])
-    for celsius in BOX_TEMPERATURES:
-        outputs, reason = trimmed_outputs(context, directory, code, celsius,
-                                          f"{prefix}_{celsius:+d}")
+    for outputs, reason in results:
         if outputs is None:
             return points, reason
         points.large.append(outputs.large)
@@ -557,9 +565,9 @@ def mean(values):
     return sum(values) / len(values)
 
 
-def box_means(context, directory, code, prefix):
+def box_means(context, directory, code, prefix, workers=1):
     """Mean of the eight outputs at each box temperature in both ranges, as box_outputs."""
-    points, reason = box_outputs(context, directory, code, prefix)
+    points, reason = box_outputs(context, directory, code, prefix, workers)
     return RangeOutputs([mean(outputs) for outputs in points.large],
                         [mean(outputs) for outputs in points.small]), reason
 
