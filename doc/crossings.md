@@ -46,3 +46,50 @@ The first cut failed at four of these crossings. Its tie latched on at ss_hot_lo
 - match, with its 20 seeds, which runs at tt only.
 - bank_line, bank_load and bank_match. bank_line and bank_load stop with 'timestep too small' at the end of the supply ramp at tt, ss_cold and ff_hot since the gate-line finger became w=0.5 l=16 in their ideal emulation of the gate lines. No row reads them, and the transistor-level line and load benches cover the bank.
 - The start-up peak is high at the fast crossings (up to 347%), because the CTAT loop overshoots after release. See doc/failures.md.
+
+## Split process: start-up, ramps and dips
+
+The start-up's supply detector is a bandgap comparator fed from VDD, and its trip should move with temperature only, so we ran the start-up, ramp and dip benches once at the split process corners as well, on the design with that detector. The eight crossings are sf and fs, each at both supply ends and both resistor corners, in design/crossings_split.toml, which includes the project's configuration. Each bench runs at -40, 27 and 125 C as its rows ask, and capacitors follow the resistors.
+
+| Crossing | Process | VDD (V) | Resistors and capacitors |
+|---|---|---|---|
+| sf_low_vdd_res_low | sf | 1.62 | low |
+| sf_low_vdd_res_high | sf | 1.62 | high |
+| sf_high_vdd_res_low | sf | 1.98 | low |
+| sf_high_vdd_res_high | sf | 1.98 | high |
+| fs_low_vdd_res_low | fs | 1.62 | low |
+| fs_low_vdd_res_high | fs | 1.62 | high |
+| fs_high_vdd_res_low | fs | 1.98 | low |
+| fs_high_vdd_res_high | fs | 1.98 | high |
+
+The figures come from one run of
+
+    signoff sim design/crossings_split.toml startup ramp_fast ramp_slow dip_deep dip_shallow --corner sf_low_vdd_res_low,sf_low_vdd_res_high,sf_high_vdd_res_low,sf_high_vdd_res_high,fs_low_vdd_res_low,fs_low_vdd_res_high,fs_high_vdd_res_low,fs_high_vdd_res_high -j 2
+
+which took 9.5 minutes on two cores. Each entry is the worst of the three temperatures, with the temperature in brackets. The limits are the rows' own, 20 us and 120%.
+
+| Crossing | startup_time (us) | startup_settle (us) | startup_peak (%) | ramp_fast_recovery (us) | ramp_fast_peak (%) |
+|---|---|---|---|---|---|
+| sf_low_vdd_res_low | 15.0 (-40) | 16.7 (-40) | 104.3 (-40) | 8.6 (-40) | 107.2 (125) |
+| sf_low_vdd_res_high | 17.9 (-40) | 18.2 (-40) | 102.1 (125) | 10.7 (125) | 108.2 (125) |
+| sf_high_vdd_res_low | 15.0 (-40) | 15.5 (-40) | 100.9 (125) | 6.9 (125) | 104.2 (125) |
+| sf_high_vdd_res_high | 17.3 (-40) | 18.0 (-40) | 100.6 (27) | 9.8 (-40) | 104.2 (125) |
+| fs_low_vdd_res_low | 14.3 (-40) | 15.0 (125) | 101.1 (125) | 5.7 (125) | 102.5 (125) |
+| fs_low_vdd_res_high | 16.1 (125) | 16.9 (125) | 100.5 (125) | 9.9 (125) | 112.3 (27) |
+| fs_high_vdd_res_low | 14.9 (125) | 16.1 (125) | 100.8 (125) | 5.7 (-40) | 102.8 (125) |
+| fs_high_vdd_res_high | 17.1 (-40) | 18.9 (125) | 100.4 (-40) | 9.1 (125) | 107.0 (125) |
+
+| Crossing | ramp_slow_peak (%) | dip_deep_recovery (us) | dip_deep_peak (%) | dip_shallow_recovery (us) | dip_shallow_peak (%) |
+|---|---|---|---|---|---|
+| sf_low_vdd_res_low | 123.2 (-40), missed | 7.5 (125) | 104.3 (-40) | 7.2 (-40) | 104.3 (-40) |
+| sf_low_vdd_res_high | 110.8 (-40) | 8.0 (-40) | 102.0 (-40) | 8.2 (-40) | 101.9 (-40) |
+| sf_high_vdd_res_low | 121.3 (-40), missed | 5.3 (125) | 101.0 (125) | 5.0 (-40) | 101.1 (125) |
+| sf_high_vdd_res_high | 109.9 (-40) | 8.2 (125) | 100.7 (27) | 7.6 (-40) | 100.7 (27) |
+| fs_low_vdd_res_low | 101.4 (125) | 6.2 (125) | 101.2 (125) | 5.9 (125) | 101.1 (125) |
+| fs_low_vdd_res_high | 100.6 (125) | 8.5 (-40) | 100.5 (125) | 8.5 (-40) | 100.5 (125) |
+| fs_high_vdd_res_low | 101.3 (125) | 6.1 (125) | 100.7 (125) | 5.6 (125) | 100.7 (125) |
+| fs_high_vdd_res_high | 100.4 (125) | 9.3 (125) | 100.4 (-40) | 8.3 (125) | 101.0 (125) |
+
+ramp_slow_recovery is 0 us at every crossing, since the outputs are settled before VDD reaches 1.62 V. Every other figure is within its limit. The dip to 1.2 V at sf, 1.62 V, resistors high, 27 C, which peaked at 150% with the first supply detector, now peaks at 101.1%: the detector re-arms the start-up 0.3 us after VDD reaches 1.2 V and holds it until the supply is back.
+
+The 1 ms ramp misses at sf with resistors low at -40 C, at both supply ends (123.2% and 121.3%). The chain runs once, as the detector lets it go at 1.52 V, and the bank is released at 1.53 V. The untrimmed output there is 11.7 uA, bank_g falls to 0.11 V after the release, and the outputs overshoot to 14.4 uA for about 4 us before they settle. At 1.62 V the same corner peaks at 104.3% after the 10 us ramp, so the bank needs more headroom than the trip leaves at this crossing. The trip cannot rise much further at -40 C, since its rising edge is already 1.53 V with a mismatch sigma of 15 mV against the 1.62 V minimum. None of the project's corners runs this crossing, and no row covers it.
