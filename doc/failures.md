@@ -356,3 +356,63 @@ The OTAs' hold replicas draw 3.2 uA at tt after release. We tried to keep only a
 | Replicas cut at each OTA's own release | 19.98 us, ss_cold, 125 C (17.34 us before) | 57.1 uA |
 
 Switching 19 sink fingers drains charge from vbn, and its filter holds vbn 2 to 4 mV low through the bank phase at ss_cold, 125 C. The outputs then overshoot to 103.0% at 20 us, where they were at 102.5%. The replicas stay as they were, and the 55 uA aim at tt (a stretch row) stays missed at 59.6 uA.
+
+## Brown-out below the supply detector's trip
+
+The first supply detector compared a 0.30 tap of VDD with the output current's copy through a poly stripe, and acted only after the PTAT release. Under the holds the gate lines sit on the tie and the replica, so that reference was wrong there, and in a dip it also fell with the core current. Below the trip the chain re-armed, let go and ran out. On the 1 ms ramp the bank came on in pulses up to 127.9% (ff_hot_high, 125 C), and at sf, 1.62 V, resistors high, 27 C, a 1.2 V dip released both loops at 1.2 V. On the supply's return the outputs reached 121%, the detector tripped on that overshoot, and the bank hold, set last of the three, let 150% through for about 5 ns before bank_g rose (`signoff sim design/crossings_split.toml dip_shallow --corner sf_low_vdd_res_high`, with the holds and gate lines probed by hand in the run's deck).
+
+The detector is now a bandgap comparator of its own, fed from VDD alone. A divider of VDD (2 + 11 stripes over 44) feeds two chains of eight stripes, one into a single small pnp and one through a 146 um stripe into eight. The two emitters cross where the pnps carry VT ln 8 over that stripe, so the trip is a multiple of VEB plus a PTAT share, set by resistor ratios and the pnp. It acts at all times. Its comparator is an lvt nfet pair (16/4) with a long lvt pfet mirror (2/16), biased by a string of six lvt pfets like the dead detector's pull-up, so it still works with the core dead. A low supply or a dead core raises one node, rearm, which discharges all three delays at once and pulls the bank hold's gate down directly, so the bank is cut before the replica and the tie move the gate lines.
+
+| Trip, DC sweep of the detector alone | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| Rising, tt, ss, ff, sf and fs | 1.525 to 1.535 V | 1.51 to 1.52 V | 1.465 to 1.515 V |
+| Falling | 1.44 to 1.45 V | 1.415 to 1.425 V | 1.355 to 1.42 V |
+| Sigma over 40 mismatch seeds, rising, tt | 14.7 mV | | 18.0 mV |
+
+We met four failures on the way.
+
+A trip taken from VDD with no divider is VEB plus a PTAT share, and above 1.2 V it must rise with temperature, 1.36 V at -40 C to 1.45 V at 125 C. At -40 C the core's mirror and the bank lack headroom near 1.4 V, and loops released at 1.40 V rang up to 146% as VDD rose (ramp_slow at ff_hot_high, -40 C). A larger hysteresis showed what the cold end needs: a rising trip of 1.44 V gave 116 to 121%, and 1.475 V gave 106 to 108%. The divider makes VEB's share larger than one, so the trip now falls slightly with temperature.
+
+A comparator biased from vbn or the gate lines is unbiased while the core starts and when it collapses, and it then read a good supply at 1.2 V. The string bias keeps the comparator alive, and its output stage is arranged so that an unbiased or starved comparator reads a low supply, down to 0.5 V at every corner.
+
+With a 4/4 pair and a 1/4 mirror the trip spread by 48 mV sigma over 40 seeds (tt, 125 C), which would put some parts' rising trip above 1.62 V. Each mV of offset moves the trip by about 14 mV. The 16/4 pair and the 2/16 mirror bring it to 18 mV; the divider and the pnps alone give 11 mV.
+
+A weak comparator saw a fast dip late. With a tail of twice the string current and a 1/4 output pfet, the 1.2 V dip at sf, 27 C was seen 1.0 us after VDD reached 1.2 V. A 0.5/2 output pfet and a tail of three times the current of a longer string see it after 0.3 us, at less supply current than the first detector.
+
+### Attempts on ramp_slow_peak
+
+| Attempt | Run | Worst |
+|---|---|---|
+| Bandgap detector from VDD, no divider, trip 1.36 to 1.45 V rising with temperature, bank hold set by rearm | `ramp_slow --corner ff_hot_high,tt -j 2` | 145.1% ff_hot_high, -40 C (132.6% tt, -40 C) |
+| The same with a wider hysteresis, rising trip 1.44 V and 1.475 V at -40 C | `ramp_slow --corner ff_hot_high,tt --at temp=-40 -j 2` | 121.0% and 108.4%, tt, -40 C |
+| Divider-fed detector, trip falling with temperature, kept | `ramp_slow --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high -j 2` | 105.6% ss_hot_low, -40 C |
+
+### Rows before and after
+
+Each figure is the worst of `signoff sim signoff/matte_bias.toml BENCH --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high -j 2`, at -40, 27 and 125 C where the row asks for them, before on 1d48c7e and after on this change.
+
+| Row | Limit | Before | After |
+|---|---|---|---|
+| ramp_slow_peak | 120% | 127.9%, missed (ff_hot_high, 125 C) | 105.6% (ss_hot_low, -40 C) |
+| ramp_fast_peak | 120% | 116.0% (ss_hot_low, 125 C) | 109.8% (ff_hot_high, 27 C) |
+| dip_deep_peak | 120% | 117.1% (ss_hot_low, -40 C) | 104.0% (ss_hot_low, 125 C) |
+| dip_shallow_peak | 120% | 114.2% (ss_cold, 27 C) | 103.9% (ss_hot_low, 125 C) |
+| startup_peak | 120% | 104.4% (ss_hot_low, 125 C) | 104.4% (ss_hot_low, 125 C) |
+| startup_time | 20 us | 17.81 us (ss_cold, -40 C) | 17.79 us (ss_cold, -40 C) |
+| startup_settle | 20 us | 18.60 us (ff_hot_high, 125 C) | 18.58 us (ff_hot_high, 125 C) |
+| ramp_fast_recovery | 20 us | 11.14 us (ss_cold, 125 C) | 11.34 us (ss_cold, 125 C), worse |
+| dip_deep_recovery | 20 us | 8.95 us (ss_cold, 125 C) | 8.87 us (ff_hot_high, 125 C) |
+| dip_shallow_recovery | 20 us | 10.02 us (tt, 27 C) | 8.22 us (ss_cold, -40 C) |
+| range_1ua_startup | 20 us | 18.89 us (ss_cold, 125 C) | 18.80 us (ss_cold, 125 C) |
+| startup_release | 10 nA | 0.985 nA (ff_hot_high, 125 C) | 0.985 nA |
+| supply_current, tt | 80 uA | 69.77 uA | 68.89 uA |
+
+ramp_fast_recovery is 0.20 us later at ss_cold, 125 C. After a 1 us ramp to 1.62 V, VDD sits only about 150 mV above the rising trip there, and the comparator, starting from its unbiased state, lets the chain go 0.22 us after the slew detector does. The supply current is lower at every corner (55.83 to 87.14 uA against 57.03 to 87.95 uA).
+
+### Planted faults
+
+The divider fault is remade on the new divider, drawn upside down: its top stripe ends on vss and its foot stripe on vdd. dip_deep_peak then reads 189% at tt, -40 C and a part that never lets go (1000) at the other runs of `dip_deep --corner ff_hot_high,tt` on a patched copy. The slew detector left out of the chain still fails ramp_fast_peak, at 122.5% at ff_hot_high, 27 C against 109.8% for the design (`ramp_fast --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high` on a patched copy), a thin margin. The kick fault, remade on the moved lines, still leaves the core dead, and startup_time, line_regulation, load_regulation, supply_current and startup_release print their failing values at tt.
+
+At the split crossings the 1 ms ramp still misses at one: sf, resistors low, -40 C, at 123.2% (1.62 V) and 121.3% (1.98 V), `signoff sim design/crossings_split.toml ramp_slow` (doc/crossings.md). The bank is released at 1.53 V with bank_g at 0.11 V, and the outputs overshoot to 14.4 uA. No corner of the configuration runs it. The rising trip cannot go much higher at -40 C without crowding the 1.62 V minimum once its mismatch (15 to 18 mV sigma) is counted, so it stays listed there.
+
+The new devices sit ahead of the bank and test_mux in the netlist, so the kit draws new mismatch for everything after them. trimmed_mean_mismatch moved from 9.8026 to 10.2014 uA to 9.7776 to 10.1900 uA and box_trimmed_mismatch from 1.390% to 1.495%, while output_matching went from 0.299% to 0.279%, all from the same 20 seeds and the same bank.
