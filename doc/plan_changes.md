@@ -170,3 +170,32 @@ Each row runs at every corner of the configuration. The function and box rows co
 The start-up row misses at ss_cold and ff_hot_high in the 1 uA range as it would in the 10 uA range, because the outputs overshoot after the start-up's release (Design failures, "Second range: start-up within 3%"). It waits on the start-up hand-over.
 
 The chip model takes RANGE and divides its outputs by RANGE_RATIO (1 + RANGE_TC1 dT + RANGE_TC2 dT^2), fitted from a second bank in the 1 uA range in the model's block runs. model_agreement is the worse of the two ranges, each in % of its own nominal output.
+
+## Before the leaves are drawn
+
+These changes come before any more leaves are drawn, because a drawn leaf is expensive to change. Where they replace a part described above, this section is the current one.
+
+### Range switch
+
+The nine range units now join bank_g through one 10/0.5 nfet_01v8, 0.3 to 2 kOhm over the corners, in place of the 0.42/0.5 transmission gate. That resistance sits inside the reference's diode loop, in series with the 20 pF of range_g, and the small gate made a ring of about 1 us that threw the outputs to 2.7 times their new value after a change to 1 uA. The switch's gate rises through a 0.42/20 pfet at 9 to 32 V/us, so the switch turns on as a follower and bank_g rises no faster than its gate, where a switch closed at once lifted bank_g by 0.4 V in a few ns. range_c joins bank_c through a 0.42/16 transmission gate, which takes about a microsecond, so bank_c no longer drops by 0.37 V at the edge. Two rows hold the shape of a change (range_change_spike and range_change_return), and range_leakage holds the current into bank_g from the idle units in the 10 uA range at 125 C, 3.59 nA at every corner.
+
+| Line | 10 uA range | 1 uA range |
+|---|---|---|
+| range_g, gates of the nine units | held at vdd by a pfet_01v8 pull-up | joined to bank_g by a 10/0.5 nfet whose gate is ramped |
+| range_c, cascode gates of the nine units | held at vss by an nfet_01v8 pull-down | joined to bank_c by a 0.42/16 transmission gate |
+
+### Test copies in mission mode
+
+The test copies conduct only while TEST_RST_N is high. test_mux takes the pin through an inverter and buffer, and while it is low both the transmission gate and the dump of each copy are open, so the copy pulls its drain up to vdd and carries only leakage. In test mode the copies are steered exactly as before. The tester raises TEST_RST_N at 40 us, once the part has settled, waits 12 us, and reads the trimmed outputs with TEST_RST_N low. Entering and leaving test mode each move the outputs once, by up to 5%, for under 6 us.
+
+| Cell | Ports |
+|---|---|
+| test_mux | ptat_test ctat_test sel_ptat sel_ctat itest test_rst_n vdd vss |
+
+### Supply detector
+
+The supply detector of the start-up section is replaced. The new one is a bandgap comparator of its own, fed from VDD through a divider, and it acts at all times, because its reference no longer comes from the gate lines, which sit on the tie and the replica under the holds and collapse with the core in a dip. It trips at 1.53 V rising at -40 C and 1.47 to 1.51 V at 125 C, and falls back at 1.36 to 1.45 V. A low supply or a dead core raises one node, rearm, which discharges all three delays at once and pulls the bank hold on directly, so a re-arm cuts the bank before the replica and the tie move the gate lines. The slew detector is unchanged. The start-up draws less than before, and the supply current less the outputs is 58.7 uA at tt in both ranges.
+
+### Tester and benches
+
+The tester reads both ranges from one power-up: the trimmed outputs in the 10 uA range, then RANGE rises at 60 us and the 1 uA range is read from 70 us. The 1 uA rows that read function_1ua and box_1ua now read the function and box benches, and the mismatch rows on the mean output after trim read the box's own 27 C point, so the function bench runs no mismatch samples. Every run uses gear integration and KLU, set once in each configuration. The chip model's three block analyses and its eight transistor temperatures run at once, each in its own ngspice.
