@@ -53,7 +53,7 @@ The table above was counted before the 1 uA range and the start-up hand-over wer
 
 At 40% density the gate alone adds about 9,200 um2, and the start-up's stripes about 1,200 um2. That takes the block to about 0.063 mm2 if none of it fits the 4,500 um2 left free in the middle band, over the 0.06 mm2 budget. The range units are large devices (w=40 l=7) that draw nearer 60% density than 40%, which saves about 2,400 um2, and the start-up's growth fits the free middle band, so we expect about 0.056 mm2. That holds only if the start-up's MIMs sit over its devices as the other MIMs do. The floorplan above keeps its bands, and output_bank grows to about 256 by 85 um.
 
-The new supply detector, which acts at all times (plan changes, "Before the leaves are drawn"), takes the start-up further, from 828 to 988 um2 of gate and from 435 to 1,086 um2 of 0.35 um stripe, and adds nine pnp_05v5_W0p68L0p68 cells of 3.98 um square, about 140 um2 with their spacing. At 40% density that is about 2,000 um2 more for the start-up, which the middle band's free 4,500 um2 still takes, with less room left for power-down. test_mux gains the test mode's inverter, buffer and two dump enables, six small devices that fit its cell.
+The new supply detector, which acts at all times (plan changes, "Before the leaves are drawn"), takes the start-up further, from 828 to 988 um2 of gate and from 435 to 1,086 um2 of 0.35 um stripe, and adds nine pnp_05v5_W0p68L0p68 cells of 3.98 um square, 143 um2 before spacing. At 40% density that is about 2,000 um2 more for the start-up, which the middle band's free 4,500 um2 still takes, with less room left for power-down. test_mux gains the test mode's inverter, buffer and two dump enables, six small devices that fit its cell.
 
 ## MIM capacitors
 
