@@ -45,7 +45,7 @@ The first cut failed at four of these crossings. Its tie latched on at ss_hot_lo
 
 - match, with its 20 seeds, which runs at tt only.
 - bank_line, bank_load and bank_match. bank_line and bank_load stop with 'timestep too small' at the end of the supply ramp at tt, ss_cold and ff_hot since the gate-line finger became w=0.5 l=16 in their ideal emulation of the gate lines. No row reads them, and the transistor-level line and load benches cover the bank.
-- The start-up peak is high at the fast crossings (up to 347%), because the CTAT loop overshoots after release. See doc/failures.md.
+- The start-up peak in the table above (up to 347% at the fast crossings) is that of the first cut's start-up, whose CTAT loop overshot after release. The start-up has been rebuilt since (doc/failures.md, "Start-up hand-over in two phases" and "Brown-out below the supply detector's trip"), and the table above has not been rerun on it. The split-process section below ran the start-up, ramp and dip benches on the present design.
 
 ## Split process: start-up, ramps and dips
 
