@@ -4,6 +4,7 @@ import os
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -424,3 +425,45 @@ def test_function_bench_from_a_path_with_capitals_and_a_space(tmp_path):
     assert 9.7 <= values["iout_mean_ua"][0] <= 10.3
     assert (run / "test_ctrl.vvp").is_file()
     assert "co-simulator" not in (run / "tester.log").read_text()
+
+
+# Files shared by runs at once
+
+def test_shared_file_is_written_and_replaced_whole(tmp_path):
+    path = tmp_path / ".spiceinit"
+    tester.write_shared(path, b"set ngbehavior=hsa\n")
+    assert path.read_bytes() == b"set ngbehavior=hsa\n"
+    tester.write_shared(path, b"set num_threads=1\n")
+    assert path.read_bytes() == b"set num_threads=1\n"
+    assert [entry.name for entry in tmp_path.iterdir()] == [".spiceinit"]
+
+
+def test_shared_file_with_the_same_data_is_left_alone(tmp_path):
+    path = tmp_path / "test_ctrl.vvp"
+    tester.write_shared(path, b"compiled")
+    before = path.stat().st_ino
+    tester.write_shared(path, b"compiled")
+    assert path.stat().st_ino == before
+
+
+def test_shared_file_is_never_read_half_written(tmp_path):
+    path = tmp_path / "test_ctrl.vvp"
+    blocks = [bytes([value]) * 200_000 for value in (1, 2)]
+    tester.write_shared(path, blocks[0])
+    seen = []
+
+    def writer(index):
+        for _ in range(20):
+            tester.write_shared(path, blocks[index % 2])
+
+    def reader():
+        for _ in range(200):
+            seen.append(path.read_bytes())
+
+    threads = [threading.Thread(target=writer, args=(k,)) for k in range(4)]
+    threads.append(threading.Thread(target=reader))
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert seen and all(data in blocks for data in seen)

@@ -6,6 +6,7 @@ Run from the project root as a signoff command bench:
 
 import argparse
 import os
+import threading
 import re
 import shutil
 import subprocess
@@ -286,6 +287,21 @@ def write_deck(title, header, netlist, pins, measures, stop, max_step):
         ".control", f"tran 0.1u {stop:g} 0 {max_step:g}", *measures, ".endc", ".end", ""])
 
 
+def write_shared(path, data):
+    """Write a file that runs going on at once in the same folder also read.
+
+    A file that already holds the data is left alone. Otherwise the data goes
+    to a name of this thread's own and is renamed over the file, so a reader
+    sees the old file or the new one whole, never one half written.
+    """
+    path = Path(path)
+    if path.is_file() and path.read_bytes() == data:
+        return
+    partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    partial.write_bytes(data)
+    os.replace(partial, path)
+
+
 def stage_cosim(text, directory):
     """Copy each compiled design that d_cosim loads into the run folder.
 
@@ -302,7 +318,7 @@ def stage_cosim(text, directory):
         name = re.sub(r"[^a-z0-9_.]", "_", source.name.lower())
         if staged.setdefault(name, source) != source:
             raise TesterError(f"two compiled designs would share the name {name}")
-        shutil.copyfile(source, Path(directory) / name)
+        write_shared(Path(directory) / name, source.read_bytes())
         return f'sim_args=["./{name}"]'
 
     return re.sub(r'sim_args\s*=\s*\[\s*"([^"]+)"\s*\]', replace, text)
@@ -321,7 +337,7 @@ def run_deck(text, directory, name):
         raise TesterError("ngspice is not on the PATH")
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    (directory / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    write_shared(directory / ".spiceinit", SPICEINIT.format(root=ROOT).encode())
     deck = directory / f"{name}.sp"
     deck.write_text(stage_cosim(text, directory))
     # One transient a process, because a second one in the same run loses Icarus.
