@@ -475,5 +475,116 @@ to 48 are the findings. The runs in the last column decided them.
      - minor
      - A bench that summed the idle units' device currents disagreed with the
        outputs and was withdrawn
-     - open in signoff/pending (range_leakage_row); by hand, removing the nine
-       units moves the output by 0.074% at ff_hot_high, 125 C
+     - range_leakage at the five corners, 125 C, 3.59 nA against 10 nA; removing
+       the units and switches by hand moves the output by the same 3.59 nA (row 54)
+
+Review before the leaves are drawn
+----------------------------------
+
+Stage 4 was reviewed before any more leaves are drawn, by a clean-clone CI run, start-up
+shapes and corners that the project does not run, and the range change with its lines
+probed. Rows 49 to 58 are its findings on the present circuits and benches, with the
+run that now covers each. Its findings on power-down and READY wait for those pins.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 49
+     - A change from 10 to 1 uA throws every output to 1.2 to 1.9 times its 10 uA
+       value at the edge, and to 2.1 to 2.7 times its new value 0.6 us later (tt,
+       ss_cold, ff_hot_high). range_g joins bank_g through tens of kOhm inside the
+       diode loop, and the idle range_c takes its charge from bank_c. range_change
+       counts only the last time outside 3%, so no row saw it.
+     - blocks a clean range change
+     - The range switch is a 10/0.5 nfet whose gate rises through a 0.42/20 pfet,
+       so it turns on as a follower. range_c joins bank_c through a 0.42/16 gate
+     - range_change_spike and range_change_return at the five corners, both ways,
+       on every output: 102.3% and 100.0% at worst (148.1% and 270.2% before, at tt)
+   * - 50
+     - The test copies draw about 10 uA at all times into the dump switches, so the
+       supply current less the outputs reaches 88 uA at ff_hot and ss_hot_low.
+     - blocks 80 uA at every corner
+     - test_mux opens both paths of each copy while TEST_RST_N is low, so the copy
+       carries only leakage. The tester raises TEST_RST_N after start-up and waits
+       12 us before its first read
+     - supply_current_corners and supply_current_corners_1ua at the five corners;
+       the function, box and mismatch rows through the tester; test_frames for the
+       entry and exit steps
+   * - 51
+     - The supply detector acts only after the PTAT release, because its reference,
+       the output current's copy, is wrong under the holds. Below its trip the
+       chain re-arms, lets go and runs out, and a re-arm sets the bank hold last.
+       The 1 ms ramp reaches 127.9% (ff_hot_high, 125 C), and a 1.2 V dip at sf,
+       1.62 V, resistors high, 27 C reaches 150%.
+     - blocks ramp_slow_peak
+     - A bandgap comparator of its own, fed from VDD through a divider and acting
+       at all times, trips at 1.47 to 1.53 V rising and 1.36 to 1.45 V falling. One
+       rearm node discharges every delay and sets the bank hold directly
+     - ramp_slow_peak, dip_deep_peak and dip_shallow_peak at the five corners; the
+       split-process crossings in doc/crossings.md, where one case still misses
+       (row 52)
+   * - 52
+     - At sf, resistors low, -40 C the 1 ms ramp releases the bank at 1.53 V with
+       bank_g at 0.11 V, and the outputs reach 123.2% (1.62 V) and 121.3% (1.98 V).
+     - a crossing that no corner of the configuration runs
+     - None yet. A higher rising trip at -40 C would crowd the 1.62 V minimum once
+       the trip's mismatch (15 to 18 mV sigma) is counted
+     - listed in doc/crossings.md and doc/failures.md; not a row
+   * - 53
+     - Under trapezoidal integration the 10 uA outputs alternate by 0.24% from one
+       time step to the next at tt, 40 to 59 us into range_change.sp, and the 1 uA
+       decks by 2%, so a reading at one time picks one side.
+     - false figures
+     - Gear integration for every run, set once in each configuration's spice
+       options, with KLU. The decks that set gear themselves no longer do
+     - every transient row; the CI run of this change
+   * - 54
+     - The range leakage row had no bench, because a sum of device currents
+       disagreed with a removal of the nine units by hand.
+     - minor
+     - The sum had counted each unit's drain junction twice and the removal read
+       one side of the trapezoidal ring. The bench sums the net drain currents
+       into bank_g of the nine cascodes and the range switch
+     - range_leakage, 3.59 nA at every corner, within 0.01 nA of the removal
+   * - 55
+     - CI takes 32.5 minutes on 8 cores, 12 of them the model fault's five corners
+       in series, 1,700 core-seconds the 1 ms ramp, and the function bench's
+       mismatch rows repeat the box's 27 C point. Drawn leaves will add parasitics.
+     - leaves no room for the drawn leaves
+     - Both ranges from one power-up, the mismatch rows on the box's 27 C point,
+       a 1 us step ceiling in the tester's trimmed runs, KLU, the model's runs at
+       once, and a 1 ms ramp that no longer cycles. No row, corner, temperature or
+       sample is dropped
+     - the clean-clone CI run of this change, CI_MINUTES minutes on 8 cores
+   * - 56
+     - test_mux said that a copy's drain floats for one gate delay on a select. The
+       gate's pfet shares ptat_en_n with the dump switch, so it turns on as the
+       dump turns off.
+     - false comment
+     - The comment says what the circuit does
+     - reading
+   * - 57
+     - doc/failures.md told the planted start-up fault's story twice, once under the
+       range leakage.
+     - minor
+     - One copy, under the start-up hand-over
+     - reading
+   * - 58
+     - ota_ctat's offset sigma fell from 0.80 to 0.44 mV with no change to its pair
+       or load.
+     - unexplained figure
+     - The kit draws mismatch in instance order, and the split of the amplifier and
+       the devices added ahead of its pair gave it new draws from the same 20
+       seeds. Over 100 seeds it is 0.68 to 0.70 mV before and after
+     - offset_ctat_ota; doc/failures.md, "ota_ctat offset moved with the netlist"
+
+Also seen: at 1.2 V the bank hold's w=4 pfet raises bank_g by only about 0.04 V in
+100 ns, so the bank is slow to cut at low supply even though the hold now comes
+first. The slew-detector fault now fails ramp_fast_peak by a thin margin (122.5%
+against 120%). Both are left for the power-down change, which reworks the holds.

@@ -82,8 +82,8 @@ SMALL_READ = 70e-6
 
 # Largest time steps. ngspice's avg runs on to the first time step past the
 # end of its window, so a step may be at most half the shortest half window
-# (1 us at ITEST for IDDQ, 2 us elsewhere). The trimmed runs then take about
-# 40% fewer steps than at 0.1 us, with readings within 0.005%.
+# (1 us at ITEST for IDDQ, 2 us elsewhere). The trimmed runs then take about a
+# third fewer steps than at 0.1 us, with readings within 0.005%.
 TESTER_STEP = 0.5e-6
 TRIMMED_STEP = 1e-6
 
