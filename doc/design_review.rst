@@ -561,7 +561,8 @@ run that now covers each. Its findings on power-down and READY wait for those pi
        a 1 us step ceiling in the tester's trimmed runs, KLU, the model's runs at
        once, and a 1 ms ramp that no longer cycles. No row, corner, temperature or
        sample is dropped
-     - the clean-clone CI run of this change, CI_MINUTES minutes on 8 cores
+     - the clean-clone CI run of this change on 7b9e816, 16.3 minutes on 8 cores
+       (rows 618 s, faults 229 s)
    * - 56
      - test_mux said that a copy's drain floats for one gate delay on a select. The
        gate's pfet shares ptat_en_n with the dump switch, so it turns on as the
@@ -582,7 +583,7 @@ run that now covers each. Its findings on power-down and READY wait for those pi
      - The kit draws mismatch in instance order, and the split of the amplifier and
        the devices added ahead of its pair gave it new draws from the same 20
        seeds. Over 100 seeds it is 0.68 to 0.70 mV before and after
-     - offset_ctat_ota; doc/failures.md, "ota_ctat offset moved with the netlist"
+     - offset_ctat_ota; doc/failures.md, "ota_ctat offset moved with the netlist, not the circuit"
 
 Also seen: at 1.2 V the bank hold's w=4 pfet raises bank_g by only about 0.04 V in
 100 ns, so the bank is slow to cut at low supply even though the hold now comes

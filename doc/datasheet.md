@@ -1,6 +1,6 @@
 # matte-bias datasheet
 
-matte-bias is a 10 uA temperature-compensated current reference with eight matched current-source outputs, for SKY130 mixed-signal microcontrollers. A static RANGE pin switches every output to 1 uA. It runs from 1.62 to 1.98 V over -40 to 125 C. Each output is the sum of a PTAT current, dVEB/R1 from a 1:8 pnp pair, and a CTAT current, VEB/R2, both made with res_high_po, weighted so that the sum cancels the resistors' drift. A 4-bit trim, found by the production tester at 27 C through a serial test port, scales the sum in 2.5% steps from -20% to +17.5%, and the same code serves both ranges. After trim every output is within 3% of its nominal at 27 C, and the worst single output moves by at most 1.10% over temperature at the five corners that we simulate, 1.39% over 20 mismatch seeds (10 uA range), and 1.08% and 1.64% in the 1 uA range.
+matte-bias is a 10 uA temperature-compensated current reference with eight matched current-source outputs, for SKY130 mixed-signal microcontrollers. A static RANGE pin switches every output to 1 uA. It runs from 1.62 to 1.98 V over -40 to 125 C. Each output is the sum of a PTAT current, dVEB/R1 from a 1:8 pnp pair, and a CTAT current, VEB/R2, both made with res_high_po, weighted so that the sum cancels the resistors' drift. A 4-bit trim, found by the production tester at 27 C through a serial test port, scales the sum in 2.5% steps from -20% to +17.5%, and the same code serves both ranges. After trim every output is within 3% of its nominal at 27 C, and the worst single output moves by at most 1.10% over temperature at the five corners that we simulate, 1.50% over 20 mismatch seeds (10 uA range), and 1.08% and 1.64% in the 1 uA range.
 
 The IP is hand-written SPICE on the kit's devices. The test logic is SystemVerilog (rtl/test_ctrl.sv), and a real-number SystemVerilog model of the whole IP (rtl/matte_bias_model.sv) is supplied for SoC simulation.
 
@@ -30,7 +30,7 @@ The PTAT loop forces ea = eb, so the core carries I_P = dVEB/R1. The CTAT loop f
 | IOUT0..IOUT7 | output | 10 uA (or 1 uA) current sources, compliance 0.3 V to VDD - 0.5 V |
 | TRIM0..TRIM3 | input | Static trim code, CMOS levels, TRIM3 the MSB. Code 8 is the untrimmed nominal |
 | RANGE | input | Static output range, CMOS levels. Low gives 10 uA, high 1 uA on every output, at the same trim code |
-| TEST_RST_N | input | Test logic reset, active low. Tie low in mission mode |
+| TEST_RST_N | input | Test logic reset, active low. High also turns the tester's copies on. Tie low in mission mode |
 | TEST_SCK | input | Test clock, up to 10 MHz. The only clock of the test logic |
 | TEST_SDI | input | Test data, MSB first |
 | TEST_CS_N | input | Test frame select, active low. Tie high in mission mode |
@@ -38,7 +38,7 @@ The PTAT loop forces ea = eb, so the core carries I_P = dVEB/R1. The CTAT loop f
 
 ## Performance
 
-Every figure below comes from one run of `signoff run signoff/matte_bias.toml` inside `.ci/run` on a clean clone of main at 529adda, from the table that it leaves in build/signoff/matte_bias/spec/table.md and the benches' logs beside it. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 125 C, low), and two crossings of the ranges, ss_hot_low (ss, 1.62 V, 125 C, low) and ff_hot_high (ff, 1.98 V, 125 C, high). Every transistor-level figure comes from bjt_core's drawn layout (Magic extraction, capacitance only) with every other block as its schematic with junction areas and wire estimates. The model row is rtl/matte_bias_model.sv in Icarus against those transistors, the logic rows are test_ctrl in Icarus, and the flow rows the routed output of the OpenROAD flow. The benches are those of signoff/matte_bias.toml.
+Every figure below comes from one run of `signoff run signoff/matte_bias.toml` inside `.ci/run` on a clean clone of main at 7b9e816, from the table that it leaves in build/signoff/matte_bias/spec/table.md and the benches' logs beside it. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 125 C, low), and two crossings of the ranges, ss_hot_low (ss, 1.62 V, 125 C, low) and ff_hot_high (ff, 1.98 V, 125 C, high). Every transistor-level figure comes from bjt_core's drawn layout (Magic extraction, capacitance only) with every other block as its schematic with junction areas and wire estimates. Every run uses gear integration. The model row is rtl/matte_bias_model.sv in Icarus against those transistors, the logic rows are test_ctrl in Icarus, and the flow rows the routed output of the OpenROAD flow. The benches are those of signoff/matte_bias.toml.
 
 The specification's rows:
 
@@ -48,16 +48,16 @@ The specification's rows:
 | Output after trim at 27 C, every corner | 9.7 to 10.3 uA | 9.888 uA (greatest 10.040) | ss_cold |
 | Error before trim at 27 C (reported) | none | -11.45 to +19.92% | ff_hot_high, ss_hot_low |
 | Box variation after trim, -40 to 125 C, worst single output | 2.5% (stretch 1.5%) | 1.100% | ss_hot_low |
-| Line, 1.62 to 1.98 V | 1% | 0.225% | ff_hot_high |
-| Mismatch sigma between outputs | 1% | 0.308% (mean) | tt |
-| Load, 0.3 V to VDD - 0.5 V | 1% | 0.303% | ss_hot_low |
-| Start-up, output at 90% after a 10 us ramp | 20 us | 17.7 us | ss_cold, -40 C |
+| Line, 1.62 to 1.98 V | 1% | 0.197% | ss_cold |
+| Mismatch sigma between outputs | 1% | 0.279% (mean) | tt |
+| Load, 0.3 V to VDD - 0.5 V | 1% | 0.184% | ff_hot |
+| Start-up, output at 90% after a 10 us ramp | 20 us | 17.8 us | ss_cold, -40 C |
 | Start-up injection after release | 10 nA | 0.99 nA | ff_hot_high, 125 C |
-| Supply current less the outputs | 80 uA | 69.8 uA | tt |
-| PTAT loop phase margin | 45 deg | 61.4 deg | ss_cold |
-| CTAT loop phase margin | 45 deg | 68.1 deg | ss_cold |
+| Supply current less the outputs | 80 uA | 58.7 uA | tt |
+| PTAT loop phase margin | 45 deg | 61.3 deg | ss_cold |
+| CTAT loop phase margin | 45 deg | 67.6 deg | ss_cold |
 | Offset sigma of ota_ptat | 1 mV | 0.486 mV | tt |
-| Offset sigma of ota_ctat | 1 mV | 0.437 mV | tt |
+| Offset sigma of ota_ctat | 1 mV | 0.437 mV (0.70 mV over 100 seeds) | tt |
 | Chip model against transistors, -40 to 125 C, both ranges | 0.5% of each range | 0.132% | ss_hot_low |
 | Logic bench failures (model and test_ctrl in Icarus) | 0 | 0 | no corner |
 | Unknown outputs after reset (Icarus) | 0 | 0 | no corner |
@@ -69,31 +69,36 @@ The project's own rows, at every corner unless a corner is named:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Trim step error over 16 codes | 0.5% | 0.026% | ss_cold |
-| Mean output after trim, 20 seeds at tt, ss_hot_low and ff_hot_high | 9.7 to 10.3 uA | 9.803 to 10.201 uA | tt |
-| Box after trim, 20 seeds at tt, ss_hot_low and ff_hot_high | 2.5% | 1.390% | ss_hot_low |
-| Settling within 3% after a 10 us ramp, -40, 27 and 125 C | 20 us | 18.75 us | ff_hot_high, 125 C |
+| Trim step error over 16 codes | 0.5% | 0.027% | ss_cold |
+| Mean output after trim, 20 seeds at tt, ss_hot_low and ff_hot_high | 9.7 to 10.3 uA | 9.778 to 10.191 uA | ss_hot_low |
+| Box after trim, 20 seeds at tt, ss_hot_low and ff_hot_high | 2.5% | 1.495% | ss_hot_low |
+| Settling within 3% after a 10 us ramp, -40, 27 and 125 C | 20 us | 18.63 us | ff_hot_high, 125 C |
 | Peak output during start-up | 120% | 104.5% | ss_hot_low, 125 C |
-| Settling after a 1 us ramp, from VDD crossing 1.62 V | 20 us | 11.7 us | ff_hot_high, -40 C |
-| Peak after a 1 us ramp | 120% | 116.0% | ss_hot_low, 125 C |
+| Settling after a 1 us ramp, from VDD crossing 1.62 V | 20 us | 11.4 us | ss_cold, 125 C |
+| Peak after a 1 us ramp | 120% | 111.2% | ff_hot_high, 27 C |
 | Settling after a 1 ms ramp, from VDD crossing 1.62 V | 20 us | 0 us | every run |
-| Peak during a 1 ms ramp | 120% | 126.6%, missed (pending) | ff_hot_high, 125 C |
-| Settling after a 5 us dip to 0.9 V | 20 us | 9.0 us | ss_cold, 125 C |
-| Peak after a dip to 0.9 V | 120% | 116.5% | ss_hot_low, -40 C |
-| Settling after a 5 us dip to 1.2 V | 20 us | 10.0 us | tt, 27 C |
-| Peak after a dip to 1.2 V | 120% | 114.8% | ss_cold, 27 C |
+| Peak during a 1 ms ramp | 120% | 105.7% | ss_hot_low, 125 C |
+| Settling after a 5 us dip to 0.9 V | 20 us | 8.9 us | ff_hot_high, 125 C |
+| Peak after a dip to 0.9 V | 120% | 104.1% | ss_hot_low, 125 C |
+| Settling after a 5 us dip to 1.2 V | 20 us | 8.2 us | ss_cold, -40 C |
+| Peak after a dip to 1.2 V | 120% | 104.1% | ss_hot_low, 125 C |
+| Supply current less the outputs, 10 uA range | 80 uA | 75.5 uA | ff_hot |
+| Supply current less the outputs, 1 uA range | 80 uA | 75.5 uA | ff_hot |
+| Supply current less the outputs at tt (stretch) | 55 uA | 58.7 uA, missed | tt |
 | 1 uA range: each output after the 10 uA trim code, 27 C | 0.97 to 1.03 uA | 0.9899 uA (greatest 1.0048) | ss_cold |
 | 1 uA range: box, worst single output | 2.5% | 1.082% | ss_hot_low |
-| 1 uA range: line | 1% | 0.592% | ss_cold |
+| 1 uA range: line | 1% | 0.172% | ss_cold |
 | 1 uA range: load | 1% | 0.468% | ff_hot |
-| 1 uA range: mismatch sigma between outputs | 1% | 0.645% (mean) | tt |
-| Settling after RANGE changes, both ways | 20 us | 2.01 us | ss_hot_low |
-| 1 uA range: settling after a 10 us ramp | 20 us | 18.9 us | ss_cold, 125 C |
-| 1 uA range: supply current less the outputs (reported) | none | 57.0 to 88.0 uA | ss_cold, ss_hot_low |
-| 1 uA range: mean output after trim, 20 seeds at tt | 0.97 to 1.03 uA | 0.983 to 1.019 uA | tt |
-| 1 uA range: box after trim, 20 seeds at tt | 2.5% | 1.638% | tt |
+| 1 uA range: mismatch sigma between outputs | 1% | 0.543% (mean) | tt |
+| Settling after RANGE changes, both ways | 20 us | 0.99 us | ff_hot_high |
+| Peak after a RANGE change, of the larger settled value | 120% | 102.3% | ss_cold |
+| Peak after a RANGE change once within 20% of the new value | 120% | 100.0% | ss_hot_low |
+| Current into bank_g from the idle range units, 10 uA range, 125 C | 10 nA | 3.59 nA | ss_hot_low |
+| 1 uA range: settling after a 10 us ramp | 20 us | 18.5 us | ff_hot_high, 125 C |
+| 1 uA range: mean output after trim, 20 seeds at tt | 0.97 to 1.03 uA | 0.985 to 1.021 uA | tt |
+| 1 uA range: box after trim, 20 seeds at tt | 2.5% | 1.641% | tt |
 
-The trim step row guards the segments, and the mismatch rows check that the tester's reading of its test copies still trims a mismatched part correctly. The start-up rows hold the settling within 3% and the peak after every supply shape that we run. One of them, the peak during a 1 ms ramp, still misses in 9 of its 15 runs (115.6 to 126.6%), see "Start-up" below.
+The trim step row guards the segments, and the mismatch rows check that the tester's reading of its test copies still trims a mismatched part correctly. The start-up rows hold the settling within 3% and the peak after every supply shape that we run, and every one is met. The range-change rows hold the shape of a RANGE change on every output, both ways.
 
 The output after trim against temperature at every corner:
 
@@ -109,11 +114,11 @@ The plots in this datasheet are made by `make datasheet`. It runs the box bench 
 
 ## Second output range
 
-RANGE high divides every output by ten. The ratio sits in the bank's reference: one reference unit sets the outputs in the 10 uA range and ten in the 1 uA range, the nine extra units switched at their gates by standard-VT switches. The turnaround still sinks the full 10 uA sum in both ranges, so the gate lines, the trim and the tester's copies see nothing when RANGE changes, and the code that the tester finds at 10 uA serves both ranges. The ratio is 9.99 at tt and 27 C and moves by 0.045% from 27 to 125 C. Its mismatch sigma is about 0.32% on the mean of eight outputs and 0.42% on a single output at tt (`match` and `match_1ua`, 20 seeds, paired by seed). The rows of the 1 uA range are in the second table above. RANGE is static, and after it changes every output is within 3% of its new value within 2.0 us.
+RANGE high divides every output by ten. The ratio sits in the bank's reference: one reference unit sets the outputs in the 10 uA range and ten in the 1 uA range, the nine extra units switched at their gates. One 10/0.5 nfet joins their gate line to the bank's, and its own gate is ramped, so the switch turns on as a follower and a change does not throw the outputs past their new value. The turnaround still sinks the full 10 uA sum in both ranges, so the gate lines, the trim and the tester's copies see nothing when RANGE changes, and the code that the tester finds at 10 uA serves both ranges. The ratio is 9.99 at tt and 27 C and moves by 0.045% from 27 to 125 C. Its mismatch sigma is about 0.32% on the mean of eight outputs and 0.42% on a single output at tt (`match` and `match_1ua`, 20 seeds, paired by seed). The rows of the 1 uA range are in the second table above. RANGE is static. After it changes, both ways, every output is within 3% of its new value within 0.99 us, peaks at no more than 102.3% of the larger of its settled values before and after, and once within 20% of its new value stays within 100.01% of it (range_change bench at the five corners). In the 10 uA range the idle units and the switch leak 3.59 nA into the bank's gate line at 125 C, at every corner, which lowers every output by 0.04% (range_leakage bench).
 
 ## Supply current and area
 
-The supply current at tt, less the 80 uA delivered by the outputs into their loads, is 69.8 uA (iq bench, code 8, nothing selected on ITEST), and 69.7 uA in the 1 uA range. The test copies conduct all the time, into ITEST when selected and into vss otherwise, which costs about 10 uA, and the start-up's OTA replicas and supply detector about 7 uA more. At ff_hot and ss_hot_low the supply current reaches 88 uA (iq_1ua). The specification holds it at tt only.
+The supply current at tt, less the 80 uA delivered by the outputs into their loads, is 58.7 uA (iq bench, code 8, TEST_RST_N low), and the same in the 1 uA range. Over the five corners it is at most 75.5 uA (ff_hot) in either range. In mission mode the tester's copies carry nothing. In test mode, with TEST_RST_N high, they draw 8.7 to 11.9 uA more over the corners (the same test_frames run as under "Trim procedure").
 
 Only bjt_core is drawn so far. Its layout, made by `make layout` from layout/bjt_core.py, is 90.92 by 35.59 um (3,235 um2). It holds three rows of four kit pnp cells, the 3 x 3 common-centroid array with Q1 in the centre and the eight Q8 around it, and a fourth column with Q3 between two dummy cells. R1 and R2 are 29 res_high_po_1p41 stripes with four dummies, R1's two stripes placed symmetrically among R2's so that both resistors share one centroid. doc/floorplan.md plans the whole IP at about 0.056 mm2.
 
@@ -136,15 +141,15 @@ The integrated noise from 10 Hz to 1 MHz is 6.04 nA rms. The res_high_po stripes
 
 ## Start-up
 
-The start-up hands the two loops over one at a time and keeps the outputs off until both have settled. While the core is dead, or until the supply stops rising, ptat_g sits on a replica diode, ctat_g is tied to ptat_g with rc shorted to ec, both OTAs have their first stages held, and the bank's gate line is held at VDD, so the outputs carry nothing. Once the core conducts and the supply has stopped rising, a chain of three delays, charged by copies of the core's own current, releases the CTAT loop (boosted, while ptat_g stays on the replica), then the PTAT loop, then the bank. After that a supply detector, referenced to a copy of the output current through a poly stripe, sets the holds again whenever VDD falls below 1.27 to 1.45 V, so the chain runs again when the supply returns. After release the start-up leaves at most 0.99 nA in the loops (release bench).
+The start-up hands the two loops over one at a time and keeps the outputs off until both have settled. While the core is dead, or until the supply stops rising, ptat_g sits on a replica diode, ctat_g is tied to ptat_g with rc shorted to ec, both OTAs have their first stages held, and the bank's gate line is held at VDD, so the outputs carry nothing. Once the core conducts and the supply has stopped rising, a chain of three delays, charged by copies of the core's own current, releases the CTAT loop (boosted, while ptat_g stays on the replica), then the PTAT loop, then the bank. A supply detector, a bandgap comparator of its own fed from VDD, watches the supply at all times. It lets the chain run once VDD rises past 1.47 to 1.53 V, and sets every hold again, the bank's first, whenever VDD falls below 1.36 to 1.45 V, so the chain runs again when the supply returns. After release the start-up leaves at most 0.99 nA in the loops (release bench).
 
-At tt and 27 C the outputs are within 3% of their settled value 16.3 us after the start of a 10 us ramp. Over the corners and at -40, 27 and 125 C they settle within 18.75 us (ff_hot_high, 125 C), reach 90% within 17.7 us and peak at 104.5% (startup bench). After a 1 us ramp they settle within 11.7 us of VDD crossing 1.62 V and peak at 116%, and after 5 us dips to 0.9 and 1.2 V within 9.0 and 10.0 us of the supply's return, with peaks of 116.5% and 114.8%. During a 1 ms ramp the outputs come on in pulses while VDD is below the supply detector's trip, up to 126.6% of their settled value at ff_hot_high, 125 C, because the detector only acts once the PTAT loop is released. That row is still open. A load that cannot take 127% for a few microseconds during a slow power-up must wait until VDD has passed 1.62 V.
+At tt and 27 C the outputs are within 3% of their settled value 16.4 us after the start of a 10 us ramp. Over the corners and at -40, 27 and 125 C they settle within 18.63 us (ff_hot_high, 125 C), reach 90% within 17.8 us and peak at 104.5% (startup bench). After a 1 us ramp they settle within 11.4 us of VDD crossing 1.62 V and peak at 111.2%, during a 1 ms ramp they are settled as VDD crosses 1.62 V and peak at 105.7%, and after 5 us dips to 0.9 and 1.2 V they settle within 8.9 and 8.2 us of the supply's return, with peaks of 104.1% each. Below the detector's trip the outputs stay off.
 
 ![Start-up at tt](startup.png)
 
 ## Loop stability
 
-Both loops are two-stage Miller OTAs driving PMOS gate lines. The PTAT loop crosses over at 87 kHz with 62.6 deg of margin at tt, and the CTAT loop at 173 kHz with 72.2 deg (loop_ptat and loop_ctat at tt). The worst margins over the corners are 61.4 and 68.1 deg, both at ss_cold. While the start-up boosts them, measured by hand on the same decks with the boost held on, the CTAT loop keeps 54 deg at ss_cold and the PTAT loop 61 deg.
+Both loops are two-stage Miller OTAs driving PMOS gate lines. The PTAT loop crosses over at 89 kHz with 62.4 deg of margin at tt, and the CTAT loop at 172 kHz with 71.8 deg (loop_ptat and loop_ctat at tt, in mission mode). The worst margins over the corners are 61.3 and 67.6 deg, both at ss_cold. While the start-up boosts them, measured by hand on the same decks with the boost held on, the CTAT loop keeps 54 deg at ss_cold and the PTAT loop 61 deg.
 
 ![Loop gain and phase at tt](loop_gain.png)
 
@@ -170,6 +175,7 @@ Pin timing at the IP's pins, as the flow constrains them:
 | TEST_SDI, TEST_CS_N, TEST_RST_N | change on the falling TEST_SCK, within 3 ns of it |
 | TEST_CS_N low before the first rising TEST_SCK | half a period |
 | TEST_CS_N high after the last falling TEST_SCK | half a period |
+| First frame after TEST_RST_N rises | 12 us |
 | ITEST read after TEST_CS_N rises | from 7.5 us, averaged over 4 us, and checked to have settled |
 
 test_ctrl is timed in the stock OpenROAD flow on sky130hd with these constraints and a 5% derate. The tester's inputs are given 50 ns plus or minus 3 ns of pad delay against TEST_SCK, and the selects drive test_mux inside the IP. With the kit's ss 1.60 V 100 C and ff 1.95 V -40 C libraries it routes with no violation, 44.6 ns of setup slack (slow) and 0.10 ns of hold slack (fast).
@@ -178,30 +184,31 @@ test_ctrl is timed in the stock OpenROAD flow on sky130hd with these constraints
 
 The tester holds ITEST at 0.6 V and measures at 27 C, with the trim pins at code 8:
 
-1. Send 1001 and read the PTAT copy I_Pt.
-2. Send 1010 and read the CTAT copy I_Ct.
-3. Send 1000 and check that ITEST carries under 1% of I_Pt + I_Ct.
-4. Set code = clamp(round(40 x 10 uA / (I_Pt + I_Ct)) - 32, 0, 15), rounding halves away from zero, and drive the code on TRIM3..TRIM0.
-5. Record I_Pt / I_Ct, which screens parts whose weighting, and so whose drift, is off.
+1. Once the part has settled after power-up, raise TEST_RST_N and wait 12 us.
+2. Send 1001 and read the PTAT copy I_Pt.
+3. Send 1010 and read the CTAT copy I_Ct.
+4. Send 1000 and check that ITEST carries under 1% of I_Pt + I_Ct.
+5. Set code = clamp(round(40 x 10 uA / (I_Pt + I_Ct)) - 32, 0, 15), rounding halves away from zero, and drive the code on TRIM3..TRIM0, and lower TEST_RST_N.
+6. Record I_Pt / I_Ct, which screens parts whose weighting, and so whose drift, is off.
 
 For example, the tester's run at tt reads I_Pt = 5.2221 uA and I_Ct = 4.9349 uA. Their sum is 10.1570 uA, so 40 x 10 / 10.1570 = 39.38, which rounds to 39 and gives code 7. Each output then reads 9.901 uA at 27 C. The ratio I_Pt / I_Ct is 1.058.
 
-The copies are 1:1 copies of the core and converter branches, placed in output_bank among the sum copies that feed the outputs, but their mismatch against those sum copies still lands in the trimmed output. Over 20 mismatch seeds at tt, ss_hot_low and ff_hot_high the mean output after trim stays between 9.803 and 10.201 uA. The copies conduct at every select and test_mux steers them, so selecting one moves the outputs by under 0.01% (test_frames bench at tt, ss_cold and ff_hot_high), where switching the copies on and off moved them by about 3%.
+The copies are 1:1 copies of the core and converter branches, placed in output_bank among the sum copies that feed the outputs, but their mismatch against those sum copies still lands in the trimmed output. Over 20 mismatch seeds at tt, ss_hot_low and ff_hot_high the mean output after trim stays between 9.778 and 10.191 uA. The copies conduct only while TEST_RST_N is high, and test_mux then steers them, so selecting one moves the outputs by under 0.01%. Raising TEST_RST_N turns the copies on, and their channel charge moves every output once, by up to 5.1% (ss_cold), back within 0.1% in 5.5 us at worst (ff_hot_high). Lowering it moves them by up to 4.9% for up to 5.7 us (`signoff sim signoff/matte_bias.toml test_frames --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high` on 7b9e816). That is why the tester waits 12 us after raising TEST_RST_N and reads the trimmed outputs with it low.
 
 ## Integration
 
 - The outputs source current into their loads. Keep each output between 0.3 V and VDD - 0.5 V. The benches load each output with a diode-connected nfet_01v8 of w=2 l=2.
-- The trim pins and RANGE are static. Drive them from always-on logic, and set them before or at power-up. A change of code settles within the 6 us that the trim bench allows for each code, and a change of RANGE within 2.0 us.
-- In mission mode tie TEST_RST_N low and TEST_CS_N high. TEST_SCK and TEST_SDI may then toggle without effect, since the selects are held reset, but must not float.
+- The trim pins and RANGE are static. Drive them from always-on logic, and set them before or at power-up. A change of code settles within the 6 us that the trim bench allows for each code, and a change of RANGE within 1.0 us.
+- In mission mode tie TEST_RST_N low and TEST_CS_N high. TEST_SCK and TEST_SDI may then toggle without effect, since the selects are held reset and the copies are off, but must not float. TEST_RST_N is a static pin for the outputs: each of its edges moves them by up to 5.1% for up to 5.7 us.
 - ITEST expects a pad held near 0.6 V by the tester. Left open with nothing selected, it carries only the transmission gates' leakage.
-- The IP starts itself. It needs no enable or power-good input. It sets its holds again if the core dies or VDD falls below about 1.3 to 1.45 V.
+- The IP starts itself. It needs no enable or power-good input. It sets its holds again if the core dies or VDD falls below 1.36 to 1.45 V, and releases them once VDD is above 1.47 to 1.53 V.
 - The outputs carry nothing until the start-up releases the bank, 14 to 18 us after the start of a 10 us ramp.
 
 ## Chip model
 
 rtl/matte_bias_model.sv models the IP at its pins, with real-valued supply, temperature and output voltages in and real currents out. Each output is I = G(T) (32 + code)/40 (dVEB(T)/R1(T) + VEB(T)/R2(T)), times small linear terms in the supply and in the output voltage. R1 and R2 follow the fitted stripe law of one unit stripe times their designed number of stripes, dVEB and VEB(Q3) follow fitted laws in T, and G is the gain of the sum copies and bank. ITEST carries the PTAT or CTAT copy as the real test_ctrl inside the model selects it, and an unknown select or trim gives NaN. The model bench (`python3 -m tools.model`, bench model) fits every parameter at each corner from block runs of the core, its mirror, the converter, the bias, the bank and the test copies with ideal loop amplifiers, and of one unit stripe through the fitter. It then compares the model with the transistors over -40 to 125 C at the code that the tester would set from the model's own ITEST. The defaults in the model are its tt parameters.
 
-The model takes RANGE, and divides its outputs by a ratio fitted from a second bank in the 1 uA range in the block runs. model_agreement is the worse of the two ranges, each in % of its own nominal output. It is 0.036 to 0.070% at tt, ss_cold, ff_hot and ff_hot_high and 0.132% at ss_hot_low (model bench in the CI run).
+The model takes RANGE, and divides its outputs by a ratio fitted from a second bank in the 1 uA range in the block runs. model_agreement is the worse of the two ranges, each in % of its own nominal output. It is 0.132% at worst, at ss_hot_low (model bench in the CI run).
 
 The model does not model noise, start-up or any other dynamics (the outputs take their settled value once VDD passes 1.0 V), mismatch between outputs or against the tester's copies, the OTAs' offset, or the test copies' drift with temperature. Its supply and output-voltage terms come from the block runs with ideal loop amplifiers, so they leave out the OTAs' supply rejection.
 
@@ -214,6 +221,6 @@ The model does not model noise, start-up or any other dynamics (the outputs take
 - Noise is from .noise at tt only. Long-term drift, aging, ESD and latch-up are not covered.
 - The supply rejection at frequency and the output impedance at frequency are not characterised.
 - Mismatch runs are 20 fixed seeds, at tt for the matching rows and at tt, ss_hot_low and ff_hot_high for the trimmed output and the box.
-- The off-state leakage of the 1 uA range at 125 C has no row yet. By hand, removing the nine idle range units moves the 10 uA output by 0.074% at ff_hot_high, 125 C.
 - The start-up's boosted loop margins were measured by hand, not by a row.
-- The peak during a 1 ms supply ramp misses its 120% row (126.6% at worst).
+- The start-up, ramp and dip benches ran once at the split process corners (sf and fs, doc/crossings.md). There the peak during a 1 ms ramp misses 120% at sf, resistors low, -40 C (123.2% at 1.62 V). No corner of the CI run covers that case.
+- The supply current in mission mode misses the 55 uA aim at tt (58.7 uA).

@@ -327,11 +327,11 @@ Each figure is from `signoff sim signoff/matte_bias.toml range_change --corner t
 
 ## Start-up in the 1 uA range read a ringing output
 
-range_1ua_startup read 80 us at ff_hot, -40 C, because the 1 uA outputs swung by about 2% from one time step to the next at the end of the run under trapezoidal integration, so the last exit from the 3% band fell late in the run. The deck now uses gear, as the loop decks do, and the row reads 14.9 to 18.9 us at the five corners (`signoff sim signoff/matte_bias.toml startup_1ua --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high`).
+range_1ua_startup read 80 us at ff_hot, -40 C, because the 1 uA outputs swung by about 2% from one time step to the next at the end of the run under trapezoidal integration, so the last exit from the 3% band fell late in the run. The deck was then switched to gear, as the loop decks were, and the row read 14.9 to 18.9 us at the five corners (`signoff sim signoff/matte_bias.toml startup_1ua --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high`).
 
 ## Load in the 1 uA range read a ringing output
 
-The first whole run read range_1ua_load at 2.15% (ff_hot) and 2.19% (ff_hot_high). The outputs are held at 0.3 V by an ideal source through 0.1 Ohm, and under trapezoidal integration the 1 uA output current swung between 1.131 and 1.211 uA from step to step at 125 C until the held voltage began to move, so the reading at 49 us caught one side of the swing. The true level was about 1.171 uA. The deck now uses gear and reads 0.12 to 0.47% at the five corners (`signoff sim signoff/matte_bias.toml load_1ua --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high`).
+The first whole run read range_1ua_load at 2.15% (ff_hot) and 2.19% (ff_hot_high). The outputs are held at 0.3 V by an ideal source through 0.1 Ohm, and under trapezoidal integration the 1 uA output current swung between 1.131 and 1.211 uA from step to step at 125 C until the held voltage began to move, so the reading at 49 us caught one side of the swing. The true level was about 1.171 uA. The deck was then switched to gear and read 0.12 to 0.47% at the five corners (`signoff sim signoff/matte_bias.toml load_1ua --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high`).
 
 ## ota_ctat offset moved with the netlist, not the circuit
 
@@ -416,3 +416,12 @@ The divider fault is remade on the new divider, drawn upside down: its top strip
 At the split crossings the 1 ms ramp still misses at one: sf, resistors low, -40 C, at 123.2% (1.62 V) and 121.3% (1.98 V), `signoff sim design/crossings_split.toml ramp_slow` (doc/crossings.md). The bank is released at 1.53 V with bank_g at 0.11 V, and the outputs overshoot to 14.4 uA. No corner of the configuration runs it. The rising trip cannot go much higher at -40 C without crowding the 1.62 V minimum once its mismatch (15 to 18 mV sigma) is counted, so it stays listed there.
 
 The new devices sit ahead of the bank and test_mux in the netlist, so the kit draws new mismatch for everything after them. trimmed_mean_mismatch moved from 9.8026 to 10.2014 uA to 9.7776 to 10.1900 uA and box_trimmed_mismatch from 1.390% to 1.495%, while output_matching went from 0.299% to 0.279%, all from the same 20 seeds and the same bank.
+
+## Gear for every run
+
+Under trapezoidal integration the cascoded outputs alternated from one time step to the next, by 0.24% in the 10 uA range (tt, 40 to 59 us into range_change.sp) and by 2% in the 1 uA decks, so a reading taken with `find ... at=` picked one side. Three decks had set gear for themselves. Every run now takes gear and KLU from the spice options of its configuration, and the decks set neither. With KLU the tester's runs take about a quarter less time, and its readings agree with SPARSE to seven digits (a trimmed run at tt by hand). The noise deck sets SPARSE itself, because KLU breaks .noise.
+
+## Runs at once shared their folder
+
+The first clean-clone CI run after the model bench began to run its three block analyses and its eight transistor temperatures at once failed model_agreement at two of five corners. Each run wrote .spiceinit and copied the compiled test logic into the same folder as it started, so another run could read either half written. Those runs started ngspice without its compatibility mode, and their co-simulation loaded nothing, so every measure failed. The tester now writes a shared file under a name of its own and renames it over the old one, and leaves a file that already holds the same data alone. A test writes from four threads while a fifth reads, and a plain write showed 199 torn reads of 200 there. The next CI run met model_agreement at all five corners (0.132% at worst).
+
