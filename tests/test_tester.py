@@ -182,6 +182,15 @@ def pin_sources(text):
     return {line.split()[0]: line for line in text.splitlines()}
 
 
+def source_points(text, name):
+    """A deck's voltage source as (time, level) points, a DC source as one point."""
+    line = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+    if "pwl(" not in line:
+        return [(0.0, float(line.split()[-1]))]
+    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(values[::2], values[1::2]))
+
+
 def test_range_pin_stays_low_without_a_rise():
     sources = pin_sources(tester.pins_deck(1.8, 8, [], 40e-6))
     assert sources["vrange"] == "vrange drive_range 0 0"
@@ -189,9 +198,7 @@ def test_range_pin_stays_low_without_a_rise():
 
 
 def test_range_pin_rises_at_its_time():
-    line = pin_sources(tester.pins_deck(1.8, 8, [], None, 60e-6))["vrange"]
-    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
-    points = list(zip(values[::2], values[1::2]))
+    points = source_points(tester.pins_deck(1.8, 8, [], None, 60e-6), "vrange")
     assert rising_edges(points, 0.9) == [pytest.approx(60e-6, abs=1e-8)]
     assert level_at(points, 59e-6) == 0
     assert level_at(points, 61e-6) == pytest.approx(1.8)
@@ -207,15 +214,6 @@ def test_range_rise_inside_the_ramp_is_refused():
 HEADER = "* tt\n.temp 27\n.param vdd=1.8\n"
 
 
-def reset_points(text):
-    """TEST_RST_N's source as (time, level) points, from a deck's vrst line."""
-    line = next(line for line in text.splitlines() if line.startswith("vrst "))
-    if line == "vrst drive_rst 0 0":
-        return [(0.0, 0.0)]
-    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
-    return list(zip(values[::2], values[1::2]))
-
-
 def measure_windows(text):
     """(name, from, to) of every meas line in a deck."""
     windows = []
@@ -228,7 +226,7 @@ def measure_windows(text):
 
 def test_tester_raises_test_rst_n_and_waits_before_reading():
     text = tester.tester_deck((HEADER, "", 1.8))
-    points = reset_points(text)
+    points = source_points(text, "vrst")
     rises = rising_edges(points, 0.9)
     assert rises == [pytest.approx(40e-6, abs=1e-8)]
     assert level_at(points, 39e-6) == 0
@@ -236,9 +234,8 @@ def test_tester_raises_test_rst_n_and_waits_before_reading():
     windows = measure_windows(text)
     assert windows
     assert min(start for _, start, _ in windows) == pytest.approx(52e-6)
-    line = next(line for line in text.splitlines() if line.startswith("vcs "))
-    cs = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
-    first_frame = next(time for time, level in zip(cs[::2], cs[1::2]) if time > 10e-6 and level < 0.9)
+    first_frame = next(time for time, level in source_points(text, "vcs")
+                       if time > 10e-6 and level < 0.9)
     assert first_frame >= 52e-6
     # The readings follow in order: the code-8 state, then PTAT, CTAT and IDDQ
     starts = {name: start for name, start, _ in windows}
@@ -248,16 +245,14 @@ def test_tester_raises_test_rst_n_and_waits_before_reading():
 
 def test_trimmed_outputs_are_read_in_mission_mode_in_both_ranges():
     text = tester.trimmed_deck((HEADER, "", 1.8), 7, 27.0)
-    assert reset_points(text) == [(0.0, 0.0)]
+    assert source_points(text, "vrst") == [(0.0, 0.0)]
     windows = measure_windows(text)
     large = {(start, stop) for name, start, stop in windows if name.startswith("after_")}
     small = {(start, stop) for name, start, stop in windows if name.startswith("small_")}
     assert large == {(56e-6, 58e-6), (58e-6, 60e-6)}
     assert small == {(70e-6, 72e-6), (72e-6, 74e-6)}
     # RANGE rises after the 10 uA reading and well before the 1 uA one
-    line = next(line for line in text.splitlines() if line.startswith("vrange "))
-    values = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()]
-    rise = rising_edges(list(zip(values[::2], values[1::2])), 0.9)
+    rise = rising_edges(source_points(text, "vrange"), 0.9)
     assert len(rise) == 1 and 60e-6 <= rise[0] < 70e-6 - 5e-6
 
 

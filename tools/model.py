@@ -5,10 +5,10 @@ Run from the project root as a signoff command bench: `python3 -m tools.model`.
 
 import argparse
 import math
-from concurrent.futures import ThreadPoolExecutor
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 

@@ -6,11 +6,11 @@ Run from the project root as a signoff command bench:
 
 import argparse
 import os
-import threading
 import re
 import shutil
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
