@@ -126,16 +126,16 @@ Only bjt_core is drawn so far. Its layout, made by `make layout` from layout/bjt
 
 ## Output noise
 
-The output noise current of IOUT0 into its next stage, from a .noise run at tt from 10 Hz to 1 MHz (`signoff sim signoff/matte_bias.toml noise --corner tt --samples 0`, run by `make datasheet`):
+The output noise current of IOUT0 into its next stage, from a .noise run at tt from 10 Hz to 1 MHz (`signoff sim signoff/matte_bias.toml noise --corner tt --samples 0`, run by `make datasheet` on 7b9e816):
 
 | Frequency | Density |
 |---|---|
-| 10 Hz | 123.4 pA/sqrt(Hz) |
-| 1 kHz | 17.0 pA/sqrt(Hz) |
+| 10 Hz | 124.8 pA/sqrt(Hz) |
+| 1 kHz | 17.1 pA/sqrt(Hz) |
 | 100 kHz | 11.2 pA/sqrt(Hz) |
-| 1 MHz | 2.98 pA/sqrt(Hz) |
+| 1 MHz | 2.97 pA/sqrt(Hz) |
 
-The integrated noise from 10 Hz to 1 MHz is 6.04 nA rms. The res_high_po stripes do make noise in this run. At 1 kHz all the stripes give 3.4% of the noise power (R1 0.60% and R2 0.04%, in line with 4kT/R of each, the rest from the stripes of the other blocks), and the density falls from 17.0 to 16.7 pA/sqrt(Hz) when the stripes are made noiseless. We did not break the rest of the noise down by device. No clock runs in mission mode, so this is the noise of the IP in use.
+The integrated noise from 10 Hz to 1 MHz is 6.03 nA rms. The res_high_po stripes do make noise in this run. At 1 kHz all the stripes give 3.3% of the noise power (R1 0.58% and R2 0.04%, in line with 4kT/R of each, the rest from the stripes of the other blocks), and the density falls from 17.1 to 16.8 pA/sqrt(Hz) when the stripes are made noiseless. We did not break the rest of the noise down by device. No clock runs in mission mode, so this is the noise of the IP in use.
 
 ![Output noise density](output_noise.png)
 
@@ -143,7 +143,7 @@ The integrated noise from 10 Hz to 1 MHz is 6.04 nA rms. The res_high_po stripes
 
 The start-up hands the two loops over one at a time and keeps the outputs off until both have settled. While the core is dead, or until the supply stops rising, ptat_g sits on a replica diode, ctat_g is tied to ptat_g with rc shorted to ec, both OTAs have their first stages held, and the bank's gate line is held at VDD, so the outputs carry nothing. Once the core conducts and the supply has stopped rising, a chain of three delays, charged by copies of the core's own current, releases the CTAT loop (boosted, while ptat_g stays on the replica), then the PTAT loop, then the bank. A supply detector, a bandgap comparator of its own fed from VDD, watches the supply at all times. It lets the chain run once VDD rises past 1.47 to 1.53 V, and sets every hold again, the bank's first, whenever VDD falls below 1.36 to 1.45 V, so the chain runs again when the supply returns. After release the start-up leaves at most 0.99 nA in the loops (release bench).
 
-At tt and 27 C the outputs are within 3% of their settled value 16.4 us after the start of a 10 us ramp. Over the corners and at -40, 27 and 125 C they settle within 18.63 us (ff_hot_high, 125 C), reach 90% within 17.8 us and peak at 104.5% (startup bench). After a 1 us ramp they settle within 11.4 us of VDD crossing 1.62 V and peak at 111.2%, during a 1 ms ramp they are settled as VDD crosses 1.62 V and peak at 105.7%, and after 5 us dips to 0.9 and 1.2 V they settle within 8.9 and 8.2 us of the supply's return, with peaks of 104.1% each. Below the detector's trip the outputs stay off.
+At tt and 27 C the outputs are within 3% of their settled value 16.4 us after the start of a 10 us ramp (startup bench in `make datasheet`). Over the corners and at -40, 27 and 125 C they settle within 18.63 us (ff_hot_high, 125 C), reach 90% within 17.8 us and peak at 104.5% (startup bench). After a 1 us ramp they settle within 11.4 us of VDD crossing 1.62 V and peak at 111.2%, during a 1 ms ramp they are settled as VDD crosses 1.62 V and peak at 105.7%, and after 5 us dips to 0.9 and 1.2 V they settle within 8.9 and 8.2 us of the supply's return, with peaks of 104.1% each. Below the detector's trip the outputs stay off.
 
 ![Start-up at tt](startup.png)
 
