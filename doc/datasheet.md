@@ -114,7 +114,7 @@ The plots in this datasheet are made by `make datasheet`. It runs the box bench 
 
 ## Second output range
 
-RANGE high divides every output by ten. The ratio sits in the bank's reference: one reference unit sets the outputs in the 10 uA range and ten in the 1 uA range, the nine extra units switched at their gates. One 10/0.5 nfet joins their gate line to the bank's, and its own gate is ramped, so the switch turns on as a follower and a change does not throw the outputs past their new value. The turnaround still sinks the full 10 uA sum in both ranges, so the gate lines, the trim and the tester's copies see nothing when RANGE changes, and the code that the tester finds at 10 uA serves both ranges. The ratio is 9.99 at tt and 27 C and moves by 0.045% from 27 to 125 C. Its mismatch sigma is about 0.32% on the mean of eight outputs and 0.42% on a single output at tt (`match` and `match_1ua`, 20 seeds, paired by seed). The rows of the 1 uA range are in the second table above. RANGE is static. After it changes, both ways, every output is within 3% of its new value within 0.99 us, peaks at no more than 102.3% of the larger of its settled values before and after, and once within 20% of its new value stays within 100.01% of it (range_change bench at the five corners). In the 10 uA range the idle units and the switch leak 3.59 nA into the bank's gate line at 125 C, at every corner, which lowers every output by 0.04% (range_leakage bench).
+RANGE high divides every output by ten. The ratio sits in the bank's reference: one reference unit sets the outputs in the 10 uA range and ten in the 1 uA range, the nine extra units switched at their gates. One 10/0.5 nfet joins their gate line to the bank's, and its own gate is ramped, so the switch turns on as a follower and a change does not throw the outputs past their new value. The turnaround still sinks the full 10 uA sum in both ranges, so the gate lines, the trim and the tester's copies see nothing when RANGE changes, and the code that the tester finds at 10 uA serves both ranges. On 529adda, before the changes behind this datasheet's other figures, the ratio was 9.99 at tt and 27 C and moved by 0.045% from 27 to 125 C, and its mismatch sigma was about 0.32% on the mean of eight outputs and 0.42% on a single output at tt (`match` and `match_1ua`, 20 seeds, paired by seed). We have not repeated that pairing since. The rows of the 1 uA range are in the second table above. RANGE is static. After it changes, both ways, every output is within 3% of its new value within 0.99 us, peaks at no more than 102.3% of the larger of its settled values before and after, and once within 20% of its new value stays within 100.01% of it (range_change bench at the five corners). In the 10 uA range the idle units and the switch leak 3.59 nA into the bank's gate line at 125 C, at every corner, which lowers every output by 0.04% (range_leakage bench).
 
 ## Supply current and area
 
