@@ -34,9 +34,9 @@ xm5 tl vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.
 * Until the bank release, boost switches on a second lvt pair with a 1 uA tail
 * on each side and a 430 um stripe (about 400 kOhm) between its sources. It
 * adds up to 2 uA of slew current into x and d, eight times the tail, but only
-* about 2 uS of gm, so the boosted loop keeps 54 degrees at ss_cold. A tail
-* simply run at six times its current left 38 degrees at tt. The switches sit
-* in the drains of the tails, so vbn sees no charge when boost ends.
+* about 2 uS of gm. A tail simply run at six times its current left 38 degrees
+* at tt. The switches sit in the drains of the tails, so vbn sees no charge
+* when boost ends.
 xm1a x inp sa1 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2a d inn sa2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xra sa1 sa2 vss sky130_fd_pr__res_high_po_0p35 l=430
@@ -77,9 +77,19 @@ xmb7 xb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * Miller capacitor with nulling resistor
 * 70 x 70 um MIM (about 10 pF), 2.4 times ota_ptat's, for about a tenth of its
-* bandwidth. The 60 um stripe cancels the right-half-plane zero.
-xrz x z vss sky130_fd_pr__res_high_po_0p35 l=60
+* bandwidth. The 45 and 15 um stripes in series cancel the right-half-plane zero.
+xrz x zb vss sky130_fd_pr__res_high_po_0p35 l=45
+xrzb zb z vss sky130_fd_pr__res_high_po_0p35 l=15
 xcc z out sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* nulling resistor while boosted
+* The gate shorts the last 15 um while boosted. The doubled second stage
+* halves 1/gm6, and with the whole 60 um the zero fell below the crossover and
+* left 40 degrees at -40 C with fast pfets and high resistors. x sits at 0.5 to
+* 0.9 V, so the nfet carries the gate (0.8 to 3.8 kOhm against the
+* stripe's 14 kOhm).
+xrzn zb boost z vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrzp zb boost_n z vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire estimates
 cwx x vss 10f

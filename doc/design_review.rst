@@ -485,6 +485,7 @@ Stage 4 was reviewed before any more leaves are drawn, by a clean-clone CI run, 
 shapes and corners that the project does not run, and the range change with its lines
 probed. Rows 49 to 58 are its findings on the present circuits and benches, with the
 run that now covers each. Its findings on power-down and READY wait for those pins.
+Row 59 came later, from the boosted loop at a crossing.
 
 .. list-table::
    :header-rows: 1
@@ -584,6 +585,12 @@ run that now covers each. Its findings on power-down and READY wait for those pi
        the devices added ahead of its pair gave it new draws from the same 20
        seeds. Over 100 seeds it is 0.68 to 0.70 mV before and after
      - offset_ctat_ota; doc/failures.md, "ota_ctat offset moved with the netlist, not the circuit"
+   * - 59
+     - The boosted CTAT loop keeps 43.4 degrees at ff_hot_high, -40 C (40.1 at sf,
+       resistors high).
+     - blocks pm_ctat_loop_boost
+     - A gate shorts 15 of the nulling resistor's 60 um while boosted
+     - pm_ctat_loop_boost; doc/failures.md, "Boosted CTAT loop margin"
 
 Also seen: at 1.2 V the bank hold's w=4 pfet raises bank_g by only about 0.04 V in
 100 ns, so the bank is slow to cut at low supply even though the hold now comes

@@ -20,20 +20,20 @@ The specification's corners put slow transistors with high resistors and capacit
 
 Each figure is the worst that one run printed, from `signoff sim design/crossings.toml BENCH --corner NAME -j 1` on the tree of this change, with bjt_core from its extraction. The benches function and box fix their own temperatures (27 C for the trim, -40 to 125 C for the box), startup runs at -40, 27 and 125 C and release at -40 and 125 C, so crossings that differ only in temperature give the same figure there. ota_offset runs its 20 fixed seeds, and its columns are sigmas. test_frames and bank_trim are the block benches of the test path and the bank, with ideal sources for the rest of the chip. The peak output during start-up is reported and has no limit.
 
-| Crossing | iout_27c (uA) | box_trimmed (%) | trim_steps (%) | line_regulation (%) | load_regulation (%) | startup_time (us) | startup_peak (%) | startup_release (nA) | supply_current (uA) | pm_ptat_loop (deg) | pm_ctat_loop (deg) | offset_ptat_ota (mV) | offset_ctat_ota (mV) | test_frames wrong states | bank_trim worst step (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_res_nom | 9.975 | 1.07 | 0.03354 | 0.1897 | 0.1038 | 14.84 | 135 | 0.008169 | 48.6 | 56.74 | 64.64 | 0.4954 | 0.84 | 0 | 0.0274 |
-| ff_hot_low_vdd | 10.06 | 1.051 | 0.01325 | 0.1199 | 0.1302 | 10.97 | 286.4 | 0.439 | 56.84 | 61.55 | 80.39 | 0.4724 | 0.7821 | 0 | 0.017 |
-| ss_low_cold_low_vdd | 9.897 | 1.098 | 0.04272 | 0.2879 | 0.09738 | 14.12 | 122.6 | 0.008166 | 57.28 | 54.76 | 59.83 | 0.5204 | 0.8737 | 0 | 0.0274 |
-| ss_low_cold_high_vdd | 9.91 | 1.066 | 0.01453 | 0.2879 | 0.1174 | 11.15 | 132.7 | 0.008306 | 57.27 | 56.31 | 62.42 | 0.5222 | 0.8759 | 0 | 0.0109 |
-| ss_hot_low | 9.897 | 1.098 | 0.02616 | 0.1308 | 0.1528 | 14.12 | 122.6 | 0.008166 | 67.24 | 58.46 | 75.03 | 0.5069 | 0.8284 | 0 | 0.0256 |
-| ss_low_hot_high_vdd | 9.91 | 1.066 | 0.008333 | 0.1308 | 0.1704 | 11.15 | 132.7 | 0.008306 | 67.79 | 58.42 | 75.48 | 0.5072 | 0.8294 | 0 | 0.017 |
-| ff_high_cold_low_vdd | 9.946 | 1.035 | 0.0221 | 0.1781 | 0.09098 | 11.19 | 322.2 | 0.4392 | 41.56 | 60.38 | 71.72 | 0.4663 | 0.7988 | 0 | 0.0204 |
-| ff_high_cold_high_vdd | 9.962 | 1.04 | 0.01029 | 0.1781 | 0.1138 | 9.649 | 346.6 | 0.4427 | 42.97 | 61.59 | 74.3 | 0.4674 | 0.8006 | 0 | 0.0091 |
-| ff_high_hot_low_vdd | 9.946 | 1.035 | 0.01021 | 0.1213 | 0.11 | 11.19 | 322.2 | 0.4392 | 49.87 | 62.99 | 83.4 | 0.4582 | 0.7605 | 0 | 0.017 |
-| ff_hot_high | 9.962 | 1.04 | 0.008244 | 0.1213 | 0.1276 | 9.649 | 346.6 | 0.4427 | 50.35 | 63.18 | 83.83 | 0.4586 | 0.7613 | 0 | 0.0167 |
+| Crossing | iout_27c (uA) | box_trimmed (%) | trim_steps (%) | line_regulation (%) | load_regulation (%) | startup_time (us) | startup_peak (%) | startup_release (nA) | supply_current (uA) | offset_ptat_ota (mV) | offset_ctat_ota (mV) | test_frames wrong states | bank_trim worst step (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_res_nom | 9.975 | 1.07 | 0.03354 | 0.1897 | 0.1038 | 14.84 | 135 | 0.008169 | 48.6 | 0.4954 | 0.84 | 0 | 0.0274 |
+| ff_hot_low_vdd | 10.06 | 1.051 | 0.01325 | 0.1199 | 0.1302 | 10.97 | 286.4 | 0.439 | 56.84 | 0.4724 | 0.7821 | 0 | 0.017 |
+| ss_low_cold_low_vdd | 9.897 | 1.098 | 0.04272 | 0.2879 | 0.09738 | 14.12 | 122.6 | 0.008166 | 57.28 | 0.5204 | 0.8737 | 0 | 0.0274 |
+| ss_low_cold_high_vdd | 9.91 | 1.066 | 0.01453 | 0.2879 | 0.1174 | 11.15 | 132.7 | 0.008306 | 57.27 | 0.5222 | 0.8759 | 0 | 0.0109 |
+| ss_hot_low | 9.897 | 1.098 | 0.02616 | 0.1308 | 0.1528 | 14.12 | 122.6 | 0.008166 | 67.24 | 0.5069 | 0.8284 | 0 | 0.0256 |
+| ss_low_hot_high_vdd | 9.91 | 1.066 | 0.008333 | 0.1308 | 0.1704 | 11.15 | 132.7 | 0.008306 | 67.79 | 0.5072 | 0.8294 | 0 | 0.017 |
+| ff_high_cold_low_vdd | 9.946 | 1.035 | 0.0221 | 0.1781 | 0.09098 | 11.19 | 322.2 | 0.4392 | 41.56 | 0.4663 | 0.7988 | 0 | 0.0204 |
+| ff_high_cold_high_vdd | 9.962 | 1.04 | 0.01029 | 0.1781 | 0.1138 | 9.649 | 346.6 | 0.4427 | 42.97 | 0.4674 | 0.8006 | 0 | 0.0091 |
+| ff_high_hot_low_vdd | 9.946 | 1.035 | 0.01021 | 0.1213 | 0.11 | 11.19 | 322.2 | 0.4392 | 49.87 | 0.4582 | 0.7605 | 0 | 0.017 |
+| ff_hot_high | 9.962 | 1.04 | 0.008244 | 0.1213 | 0.1276 | 9.649 | 346.6 | 0.4427 | 50.35 | 0.4586 | 0.7613 | 0 | 0.0167 |
 
-ff_low_cold_high_vdd, where the first cut's loop benches failed, was run for the loops and the trim steps only: pm_ptat_loop 58.31 deg, pm_ctat_loop 65.09 deg and trim_steps 0.011%, all met.
+ff_low_cold_high_vdd, where the first cut's loop benches failed, was run for the trim steps only (0.011%, met). The loop margins at every crossing are under Loop margins below.
 
 Every row that has a limit is met at every crossing. The limits are those of signoff/matte_bias.limits.toml and the project's own trim_steps (0.5%). test_frames counts the select states that differ from the protocol, and bank_trim gives the worst step of its sum copies and output against (32 + code)/40.
 
@@ -92,4 +92,40 @@ which took 9.5 minutes on two cores. Each entry is the worst of the three temper
 
 ramp_slow_recovery is 0 us at every crossing, since the outputs are settled before VDD reaches 1.62 V. Every other figure is within its limit. The dip to 1.2 V at sf, 1.62 V, resistors high, 27 C, which peaked at 150% with the first supply detector, now peaks at 101.1%: the detector re-arms the start-up 0.3 us after VDD reaches 1.2 V and holds it until the supply is back.
 
-The 1 ms ramp misses at sf with resistors low at -40 C, at both supply ends (123.2% and 121.3%). The chain runs once, as the detector lets it go at 1.52 V, and the bank is released at 1.53 V. The untrimmed output there is 11.7 uA, bank_g falls to 0.11 V after the release, and the outputs overshoot to 14.4 uA for about 4 us before they settle. At 1.62 V the same corner peaks at 104.3% after the 10 us ramp, so the bank needs more headroom than the trip leaves at this crossing. The trip cannot rise much further at -40 C, since its rising edge is already 1.53 V with a mismatch sigma of 15 mV against the 1.62 V minimum. None of the project's corners runs this crossing, and no row covers it.
+The 1 ms ramp misses at sf with resistors low at -40 C, at both supply ends (123.2% and 121.3%). With ota_ctat's boosted nulling gate the same runs give 123.45% and 121.57%. The chain runs once, as the detector lets it go at 1.52 V, and the bank is released at 1.53 V. The untrimmed output there is 11.7 uA, bank_g falls to 0.11 V after the release, and the outputs overshoot to 14.4 uA for about 4 us before they settle. At 1.62 V the same corner peaks at 104.3% after the 10 us ramp, so the bank needs more headroom than the trip leaves at this crossing. The trip cannot rise much further at -40 C, since its rising edge is already 1.53 V with a mismatch sigma of 15 mV against the 1.62 V minimum. None of the project's corners runs this crossing, and no row covers it.
+
+## Loop margins
+
+Both loops were run at the three corners of the specification, at every crossing above and at the split crossings, on the design with ota_ctat's boosted nulling gate. The mission-mode margins are loop_ptat and loop_ctat at the crossing's own temperature. The boosted CTAT loop is loop_ctat_boost, with both OTAs boosted and the bank held as between the CTAT and bank releases, at -40, 27 and 125 C. The figures come from
+
+    signoff sim design/crossings.toml loop_ctat_boost loop_ctat loop_ptat --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high,ss_cold_res_nom,ff_hot_low_vdd,ss_low_cold_low_vdd,ss_low_cold_high_vdd,ss_low_hot_high_vdd,ff_high_cold_low_vdd,ff_high_cold_high_vdd,ff_high_hot_low_vdd,ff_low_cold_high_vdd -j 6
+    signoff sim design/crossings_split.toml loop_ctat_boost loop_ctat loop_ptat --corner sf_low_vdd_res_low,sf_low_vdd_res_high,sf_high_vdd_res_low,sf_high_vdd_res_high,fs_low_vdd_res_low,fs_low_vdd_res_high,fs_high_vdd_res_low,fs_high_vdd_res_high -j 2
+
+Every run found a live, settled and regulated operating point. Crossings that differ only in temperature give the same boosted figures, since that bench sets its own temperatures.
+
+| Corner or crossing | pm_ptat_loop (deg) | pm_ctat_loop (deg) | Boosted CTAT, -40 C (deg) | 27 C | 125 C |
+|---|---|---|---|---|---|
+| tt | 62.5 | 72.3 | 69.1 | 78.1 | 80.2 |
+| ss_cold | 61.3 | 68.2 | 71.3 | 80.7 | 83.3 |
+| ff_hot | 62.8 | 77.0 | 65.7 | 74.5 | 76.9 |
+| ss_cold_res_nom | 59.8 | 63.8 | 66.2 | 75.2 | 78.6 |
+| ff_hot_low_vdd | 64.3 | 80.0 | 68.3 | 78.8 | 82.2 |
+| ss_low_cold_low_vdd | 58.1 | 58.9 | 60.1 | 69.0 | 73.3 |
+| ss_low_cold_high_vdd | 59.6 | 61.5 | 63.7 | 71.0 | 74.0 |
+| ss_hot_low | 61.5 | 74.5 | 60.1 | 69.0 | 73.3 |
+| ss_low_hot_high_vdd | 61.5 | 74.9 | 63.7 | 71.0 | 74.0 |
+| ff_high_cold_low_vdd | 63.1 | 71.0 | 73.0 | 83.9 | 88.0 |
+| ff_high_cold_high_vdd | 64.4 | 73.7 | 75.1 | 85.3 | 89.1 |
+| ff_high_hot_low_vdd | 65.6 | 83.1 | 73.0 | 83.9 | 88.0 |
+| ff_hot_high | 66.1 | 83.5 | 75.1 | 85.3 | 89.1 |
+| ff_low_cold_high_vdd | 61.5 | 64.2 | 65.7 | 74.5 | 76.9 |
+| sf_low_vdd_res_low | 59.6 | 66.2 | 55.4 | 69.5 | 73.3 |
+| sf_low_vdd_res_high | 62.6 | 74.6 | 66.2 | 80.7 | 85.7 |
+| sf_high_vdd_res_low | 60.3 | 67.6 | 62.8 | 71.7 | 74.6 |
+| sf_high_vdd_res_high | 63.2 | 76.0 | 71.5 | 82.4 | 87.0 |
+| fs_low_vdd_res_low | 61.8 | 68.9 | 65.3 | 72.5 | 76.5 |
+| fs_low_vdd_res_high | 64.7 | 76.7 | 76.7 | 84.2 | 86.3 |
+| fs_high_vdd_res_low | 62.1 | 69.7 | 67.5 | 74.1 | 76.7 |
+| fs_high_vdd_res_high | 65.0 | 77.5 | 78.2 | 85.5 | 86.6 |
+
+Every margin is above 45 degrees. The lowest boosted margin is 55.4 degrees, at sf with resistors low, 1.62 V and -40 C. The boosted PTAT loop was not run at the crossings.

@@ -222,5 +222,5 @@ The model does not model noise, start-up or any other dynamics (the outputs take
 - The supply rejection at frequency and the output impedance at frequency are not characterised.
 - Mismatch runs are 20 fixed seeds, at tt for the matching rows and at tt, ss_hot_low and ff_hot_high for the trimmed output and the box.
 - The start-up's boosted loop margins were measured by hand, not by a row.
-- The start-up, ramp and dip benches ran once at the split process corners (sf and fs, doc/crossings.md). There the peak during a 1 ms ramp misses 120% at sf, resistors low, -40 C (123.2% at 1.62 V). No corner of the CI run covers that case.
+- The start-up, ramp and dip benches ran once at the split process corners (sf and fs, doc/crossings.md). There the peak during a 1 ms ramp misses 120% at sf, resistors low, -40 C (123.45% at 1.62 V). No corner of the CI run covers that case.
 - The supply current in mission mode misses the 55 uA aim at tt (58.7 uA).

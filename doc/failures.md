@@ -425,3 +425,37 @@ Under trapezoidal integration the cascoded outputs alternated from one time step
 
 The first clean-clone CI run after the model bench began to run its three block analyses and its eight transistor temperatures at once failed model_agreement at two of five corners. Each run wrote .spiceinit and copied the compiled test logic into the same folder as it started, so another run could read either half written. Those runs started ngspice without its compatibility mode, and their co-simulation loaded nothing, so every measure failed. The tester now writes a shared file under a name of its own and renames it over the old one, and leaves a file that already holds the same data alone. A test writes from four threads while a fifth reads, and a plain write showed 199 torn reads of 200 there. The next CI run met model_agreement at all five corners (0.132% at worst).
 
+
+## Boosted CTAT loop margin
+
+From the CTAT release to the bank release the CTAT loop regulates with ota_ctat boosted, and loop_ctat measured it only in mission mode. The boosted loop, loop_ctat_boost with both OTAs boosted and the bank held, kept 43.4 degrees at ff_hot_high, -40 C (crossover 987 kHz, the crossing ff_high_cold_high_vdd), and 40.1 and 42.0 degrees at sf with resistors high at -40 C, 1.98 and 1.62 V. Every corner lost boosted margin towards -40 C, and the one corner we had checked by hand, ss_cold, has slow transistors.
+
+The cause was the nulling zero. The boosted second stage doubles gm6, so 1/gm6 falls to about a third of the 60 um stripe, and the zero moved below the crossover. The loop gain then fell by only 7 dB from 100 to 316 kHz, where an integrator falls by 10, and crossed over among the poles near 1 MHz, where the phase dropped from -82 to -138 degrees. A gate now shorts the last 15 um of the stripe while boosted. We swept the shorted length at eight cases, by hand on the runs' own decks: ff_hot_high, tt and ss_cold at -40 C, tt at 27 C, ff_hot and ss_hot_low at 125 C, and sf and fs at 1.98 V with resistors high at -40 C.
+
+| Stripe shorted while boosted | Worst boosted margin of the eight | Where |
+|---|---|---|
+| none (before) | 40.1 deg | sf, 1.98 V, resistors high, -40 C |
+| 10 um | 65.7 deg | sf, 1.98 V, resistors high, -40 C |
+| 15 um, kept | 69.1 deg | tt, -40 C |
+| 20 um | 67.3 deg | tt, -40 C |
+| 25 um | 63.7 deg | tt, -40 C |
+| 30 um | 59.0 deg | tt, -40 C |
+| 40 um | 47.1 deg | tt, -40 C |
+
+With the gate, the boosted loop keeps 55.4 degrees at worst over the corners and every crossing of doc/crossings.md, at sf with resistors low, 1.62 V, -40 C (doc/crossings.md, Loop margins). The mission-mode margins at the five corners moved by under 0.6 degrees (loop_ptat and loop_ctat on both trees). On the same benches at the five corners (`signoff sim signoff/matte_bias.toml startup ramp_fast ramp_slow dip_deep dip_shallow startup_1ua release iq --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high -j 6`) the start-up rows moved as below, all still met.
+
+| Row | Before | After |
+|---|---|---|
+| startup_settle | 18.63 us (ff_hot_high, 125 C) | 18.75 us (ff_hot_high, 125 C) |
+| range_1ua_startup | 18.5 us (ff_hot_high, 125 C) | 18.63 us (ff_hot_high, 125 C) |
+| ramp_fast_peak | 111.2% (ff_hot_high, 27 C) | 107.5% (ss_cold, 125 C) |
+| ramp_slow_peak | 105.7% (ss_hot_low, 125 C) | 106.0% (ss_hot_low, -40 C) |
+| dip_deep_recovery | 8.9 us (ff_hot_high, 125 C) | 9.02 us (ff_hot_high, 125 C) |
+
+The before column is the CI run on 7b9e816. The supply current at tt stays at 58.74 uA against the 55 uA aim. The 1 ms ramp at sf with resistors low, -40 C peaks at 123.45% at 1.62 V, the listed miss, against 123.49% on the tree before the gate, and at 121.57% at 1.98 V against 121.12% (`signoff sim design/crossings_split.toml ramp_slow --corner sf_low_vdd_res_low,sf_high_vdd_res_low` on both). The new devices sit ahead of bias, startup, the bank and test_mux in the netlist, so those blocks draw new mismatch from the same seeds, and output_matching moved from 0.279% to 0.268% at tt. The offsets of both OTAs are unchanged.
+
+The planted fault leaves the gate open with its gates on the rails. The boosted loop then keeps 40.2 degrees at ff_hot_high, -40 C (`signoff sim signoff/matte_bias.toml loop_ctat_boost --corner ff_hot_high,tt` on a patched copy).
+
+## Transient op with a supply ramp stalled
+
+The loop decks take their operating point from ngspice's transient op. With its own 10 us supply ramp, loop_ctat_boost stopped with 'timestep too small' at tt, -40 C, and at ss_cold_res_nom, 27 C it was still running after 25 minutes. With the nulling gate in, loop_ctat stopped the same way at ss_cold. In a case that stalled, a plain transient of the same deck with a PWL supply ramp ran through in about a minute, and so did the transient op with the supply stepped on. The transient op holds a PWL source at its start value, so the deck cannot ramp the supply itself. Every loop deck now steps the supply on. Where both the ramped and the stepped op finished, the mission-mode margins agree to 0.05 degrees.
