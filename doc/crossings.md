@@ -128,4 +128,4 @@ Every run found a live, settled and regulated operating point. Crossings that di
 | fs_high_vdd_res_low | 62.1 | 69.7 | 67.5 | 74.1 | 76.7 |
 | fs_high_vdd_res_high | 65.0 | 77.5 | 78.2 | 85.5 | 86.6 |
 
-Every margin is above 45 degrees. The lowest boosted margin is 55.4 degrees, at sf with resistors low, 1.62 V and -40 C. The boosted PTAT loop was not run at the crossings.
+Every margin is above 45 degrees. The lowest boosted margin is 55.4 degrees, at sf with resistors low, 1.62 V and -40 C. The boosted PTAT loop has no bench and was not run at the crossings. The datasheet's Loop stability section gives what we measured of it by hand.

@@ -38,7 +38,7 @@ The PTAT loop forces ea = eb, so the core carries I_P = dVEB/R1. The CTAT loop f
 
 ## Performance
 
-Every figure below comes from one run of `signoff run signoff/matte_bias.toml` inside `.ci/run` on a clean clone of main at 7b9e816, from the table that it leaves in build/signoff/matte_bias/spec/table.md and the benches' logs beside it. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 125 C, low), and two crossings of the ranges, ss_hot_low (ss, 1.62 V, 125 C, low) and ff_hot_high (ff, 1.98 V, 125 C, high). Every transistor-level figure comes from bjt_core's drawn layout (Magic extraction, capacitance only) with every other block as its schematic with junction areas and wire estimates. Every run uses gear integration. The model row is rtl/matte_bias_model.sv in Icarus against those transistors, the logic rows are test_ctrl in Icarus, and the flow rows the routed output of the OpenROAD flow. The benches are those of signoff/matte_bias.toml.
+Every figure below comes from one run of `signoff run signoff/matte_bias.toml` inside `.ci/run` on a clean clone of main at 5abb7e2, from the table that it leaves in build/signoff/matte_bias/spec/table.md and the benches' logs beside it. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 125 C, low), and two crossings of the ranges, ss_hot_low (ss, 1.62 V, 125 C, low) and ff_hot_high (ff, 1.98 V, 125 C, high). Every transistor-level figure comes from bjt_core's drawn layout (Magic extraction, capacitance only) with every other block as its schematic with junction areas and wire estimates. Every run uses gear integration. The model row is rtl/matte_bias_model.sv in Icarus against those transistors, the logic rows are test_ctrl in Icarus, and the flow rows the routed output of the OpenROAD flow. The benches are those of signoff/matte_bias.toml.
 
 The specification's rows:
 
@@ -49,13 +49,13 @@ The specification's rows:
 | Error before trim at 27 C (reported) | none | -11.45 to +19.92% | ff_hot_high, ss_hot_low |
 | Box variation after trim, -40 to 125 C, worst single output | 2.5% (stretch 1.5%) | 1.100% | ss_hot_low |
 | Line, 1.62 to 1.98 V | 1% | 0.197% | ss_cold |
-| Mismatch sigma between outputs | 1% | 0.279% (mean) | tt |
+| Mismatch sigma between outputs | 1% | 0.268% (mean) | tt |
 | Load, 0.3 V to VDD - 0.5 V | 1% | 0.184% | ff_hot |
 | Start-up, output at 90% after a 10 us ramp | 20 us | 17.8 us | ss_cold, -40 C |
 | Start-up injection after release | 10 nA | 0.99 nA | ff_hot_high, 125 C |
 | Supply current less the outputs | 80 uA | 58.7 uA | tt |
 | PTAT loop phase margin | 45 deg | 61.3 deg | ss_cold |
-| CTAT loop phase margin | 45 deg | 67.6 deg | ss_cold |
+| CTAT loop phase margin | 45 deg | 68.2 deg | ss_cold |
 | Offset sigma of ota_ptat | 1 mV | 0.486 mV | tt |
 | Offset sigma of ota_ctat | 1 mV | 0.437 mV (0.70 mV over 100 seeds) | tt |
 | Chip model against transistors, -40 to 125 C, both ranges | 0.5% of each range | 0.132% | ss_hot_low |
@@ -70,18 +70,19 @@ The project's own rows, at every corner unless a corner is named:
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Trim step error over 16 codes | 0.5% | 0.027% | ss_cold |
-| Mean output after trim, 20 seeds at tt, ss_hot_low and ff_hot_high | 9.7 to 10.3 uA | 9.778 to 10.191 uA | ss_hot_low |
-| Box after trim, 20 seeds at tt, ss_hot_low and ff_hot_high | 2.5% | 1.495% | ss_hot_low |
-| Settling within 3% after a 10 us ramp, -40, 27 and 125 C | 20 us | 18.63 us | ff_hot_high, 125 C |
+| Mean output after trim, 20 seeds at tt, ss_hot_low and ff_hot_high | 9.7 to 10.3 uA | 9.778 to 10.107 uA | ss_hot_low |
+| Box after trim, 20 seeds at tt, ss_hot_low and ff_hot_high | 2.5% | 1.586% | ss_hot_low |
+| Settling within 3% after a 10 us ramp, -40, 27 and 125 C | 20 us | 18.75 us | ff_hot_high, 125 C |
 | Peak output during start-up | 120% | 104.5% | ss_hot_low, 125 C |
-| Settling after a 1 us ramp, from VDD crossing 1.62 V | 20 us | 11.4 us | ss_cold, 125 C |
-| Peak after a 1 us ramp | 120% | 111.2% | ff_hot_high, 27 C |
+| Settling after a 1 us ramp, from VDD crossing 1.62 V | 20 us | 11.3 us | ss_cold, 125 C |
+| Peak after a 1 us ramp | 120% | 107.5% | ss_cold, 125 C |
 | Settling after a 1 ms ramp, from VDD crossing 1.62 V | 20 us | 0 us | every run |
-| Peak during a 1 ms ramp | 120% | 105.7% | ss_hot_low, 125 C |
-| Settling after a 5 us dip to 0.9 V | 20 us | 8.9 us | ff_hot_high, 125 C |
-| Peak after a dip to 0.9 V | 120% | 104.1% | ss_hot_low, 125 C |
-| Settling after a 5 us dip to 1.2 V | 20 us | 8.2 us | ss_cold, -40 C |
-| Peak after a dip to 1.2 V | 120% | 104.1% | ss_hot_low, 125 C |
+| Peak during a 1 ms ramp | 120% | 106.0% | ss_hot_low, -40 C |
+| Settling after a 5 us dip to 0.9 V | 20 us | 9.0 us | ff_hot_high, 125 C |
+| Peak after a dip to 0.9 V | 120% | 104.15% | ss_hot_low, 125 C |
+| Settling after a 5 us dip to 1.2 V | 20 us | 8.1 us | ss_hot_low, 125 C |
+| Peak after a dip to 1.2 V | 120% | 104.05% | ss_hot_low, 125 C |
+| Boosted CTAT loop phase margin, -40, 27 and 125 C | 45 deg | 60.1 deg | ss_hot_low, -40 C |
 | Supply current less the outputs, 10 uA range | 80 uA | 75.5 uA | ff_hot |
 | Supply current less the outputs, 1 uA range | 80 uA | 75.5 uA | ff_hot |
 | Supply current less the outputs at tt (stretch) | 55 uA | 58.7 uA, missed | tt |
@@ -89,14 +90,14 @@ The project's own rows, at every corner unless a corner is named:
 | 1 uA range: box, worst single output | 2.5% | 1.082% | ss_hot_low |
 | 1 uA range: line | 1% | 0.172% | ss_cold |
 | 1 uA range: load | 1% | 0.468% | ff_hot |
-| 1 uA range: mismatch sigma between outputs | 1% | 0.543% (mean) | tt |
+| 1 uA range: mismatch sigma between outputs | 1% | 0.521% (mean) | tt |
 | Settling after RANGE changes, both ways | 20 us | 0.99 us | ff_hot_high |
 | Peak after a RANGE change, of the larger settled value | 120% | 102.3% | ss_cold |
 | Peak after a RANGE change once within 20% of the new value | 120% | 100.0% | ss_hot_low |
 | Current into bank_g from the idle range units, 10 uA range, 125 C | 10 nA | 3.59 nA | ss_hot_low |
-| 1 uA range: settling after a 10 us ramp | 20 us | 18.5 us | ff_hot_high, 125 C |
-| 1 uA range: mean output after trim, 20 seeds at tt | 0.97 to 1.03 uA | 0.985 to 1.021 uA | tt |
-| 1 uA range: box after trim, 20 seeds at tt | 2.5% | 1.641% | tt |
+| 1 uA range: settling after a 10 us ramp | 20 us | 18.6 us | ff_hot_high, 125 C |
+| 1 uA range: mean output after trim, 20 seeds at tt | 0.97 to 1.03 uA | 0.983 to 1.013 uA | tt |
+| 1 uA range: box after trim, 20 seeds at tt | 2.5% | 1.614% | tt |
 
 The trim step row guards the segments, and the mismatch rows check that the tester's reading of its test copies still trims a mismatched part correctly. The start-up rows hold the settling within 3% and the peak after every supply shape that we run, and every one is met. The range-change rows hold the shape of a RANGE change on every output, both ways.
 
@@ -126,11 +127,11 @@ Only bjt_core is drawn so far. Its layout, made by `make layout` from layout/bjt
 
 ## Output noise
 
-The output noise current of IOUT0 into its next stage, from a .noise run at tt from 10 Hz to 1 MHz (`signoff sim signoff/matte_bias.toml noise --corner tt --samples 0`, run by `make datasheet` on 7b9e816):
+The output noise current of IOUT0 into its next stage, from a .noise run at tt from 10 Hz to 1 MHz (`signoff sim signoff/matte_bias.toml noise --corner tt --samples 0`, run by `make datasheet` on 5abb7e2):
 
 | Frequency | Density |
 |---|---|
-| 10 Hz | 124.8 pA/sqrt(Hz) |
+| 10 Hz | 124.4 pA/sqrt(Hz) |
 | 1 kHz | 17.1 pA/sqrt(Hz) |
 | 100 kHz | 11.2 pA/sqrt(Hz) |
 | 1 MHz | 2.97 pA/sqrt(Hz) |
@@ -143,13 +144,15 @@ The integrated noise from 10 Hz to 1 MHz is 6.03 nA rms. The res_high_po stripes
 
 The start-up hands the two loops over one at a time and keeps the outputs off until both have settled. While the core is dead, or until the supply stops rising, ptat_g sits on a replica diode, ctat_g is tied to ptat_g with rc shorted to ec, both OTAs have their first stages held, and the bank's gate line is held at VDD, so the outputs carry nothing. Once the core conducts and the supply has stopped rising, a chain of three delays, charged by copies of the core's own current, releases the CTAT loop (boosted, while ptat_g stays on the replica), then the PTAT loop, then the bank. A supply detector, a bandgap comparator of its own fed from VDD, watches the supply at all times. It lets the chain run once VDD rises past 1.47 to 1.53 V, and sets every hold again, the bank's first, whenever VDD falls below 1.36 to 1.45 V, so the chain runs again when the supply returns. After release the start-up leaves at most 0.99 nA in the loops (release bench).
 
-At tt and 27 C the outputs are within 3% of their settled value 16.4 us after the start of a 10 us ramp (startup bench in `make datasheet`). Over the corners and at -40, 27 and 125 C they settle within 18.63 us (ff_hot_high, 125 C), reach 90% within 17.8 us and peak at 104.5% (startup bench). After a 1 us ramp they settle within 11.4 us of VDD crossing 1.62 V and peak at 111.2%, during a 1 ms ramp they are settled as VDD crosses 1.62 V and peak at 105.7%, and after 5 us dips to 0.9 and 1.2 V they settle within 8.9 and 8.2 us of the supply's return, with peaks of 104.1% each. Below the detector's trip the outputs stay off.
+At tt and 27 C the outputs are within 3% of their settled value 16.4 us after the start of a 10 us ramp (startup bench in `make datasheet`). Over the corners and at -40, 27 and 125 C they settle within 18.75 us (ff_hot_high, 125 C), reach 90% within 17.8 us and peak at 104.5% (startup bench). After a 1 us ramp they settle within 11.3 us of VDD crossing 1.62 V and peak at 107.5%, during a 1 ms ramp they are settled as VDD crosses 1.62 V and peak at 106.0%, and after 5 us dips to 0.9 and 1.2 V they settle within 9.0 and 8.1 us of the supply's return, with peaks of 104.15% and 104.05%. Below the detector's trip the outputs stay off.
 
 ![Start-up at tt](startup.png)
 
 ## Loop stability
 
-Both loops are two-stage Miller OTAs driving PMOS gate lines. The PTAT loop crosses over at 89 kHz with 62.4 deg of margin at tt, and the CTAT loop at 172 kHz with 71.8 deg (loop_ptat and loop_ctat at tt, in mission mode). The worst margins over the corners are 61.3 and 67.6 deg, both at ss_cold. While the start-up boosts them, measured by hand on the same decks with the boost held on, the CTAT loop keeps 54 deg at ss_cold and the PTAT loop 61 deg.
+Both loops are two-stage Miller OTAs driving PMOS gate lines. In mission mode the PTAT loop crosses over at 87 kHz with 62.5 deg of margin at tt, and the CTAT loop at 173 kHz with 72.3 deg (loop_ptat and loop_ctat at tt). The worst mission-mode margins over the corners are 61.3 and 68.2 deg, both at ss_cold.
+
+From the CTAT release to the bank release the start-up boosts both OTAs. ota_ctat then adds a degenerated slew pair and a second output stage, and shorts 15 of its nulling resistor's 60 um, so that the zero stays near the output pole while the second stage's gm is doubled. The boosted CTAT loop crosses over at 439 kHz with 78.1 deg at tt and 27 C, and keeps at least 60.1 deg over the corners at -40, 27 and 125 C, at ss_hot_low and -40 C (loop_ctat_boost, with the boost held on and the bank held). At every crossing of doc/crossings.md it keeps at least 55.4 deg, at sf with resistors low, 1.62 V and -40 C. The boosted PTAT loop has no bench of its own. Measured by hand on loop_ptat's deck with the boost held on and the bank held, it kept 50.7 to 63.2 deg at tt, 27 C and at -40 C at tt, ss_cold, ff_hot, ss_hot_low, ff_hot_high, and sf with resistors high at 1.98 V and low at 1.62 V, the lowest at sf with resistors low.
 
 ![Loop gain and phase at tt](loop_gain.png)
 
@@ -193,7 +196,7 @@ The tester holds ITEST at 0.6 V and measures at 27 C, with the trim pins at code
 
 For example, the tester's run at tt reads I_Pt = 5.2221 uA and I_Ct = 4.9349 uA. Their sum is 10.1570 uA, so 40 x 10 / 10.1570 = 39.38, which rounds to 39 and gives code 7. Each output then reads 9.901 uA at 27 C. The ratio I_Pt / I_Ct is 1.058.
 
-The copies are 1:1 copies of the core and converter branches, placed in output_bank among the sum copies that feed the outputs, but their mismatch against those sum copies still lands in the trimmed output. Over 20 mismatch seeds at tt, ss_hot_low and ff_hot_high the mean output after trim stays between 9.778 and 10.191 uA. The copies conduct only while TEST_RST_N is high, and test_mux then steers them, so selecting one moves the outputs by under 0.01%. Raising TEST_RST_N turns the copies on, and their channel charge moves every output once, by up to 5.1% (ss_cold), back within 0.1% in 5.5 us at worst (ff_hot_high). Lowering it moves them by up to 4.9% for up to 5.7 us (`signoff sim signoff/matte_bias.toml test_frames --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high` on 7b9e816). That is why the tester waits 12 us after raising TEST_RST_N and reads the trimmed outputs with it low.
+The copies are 1:1 copies of the core and converter branches, placed in output_bank among the sum copies that feed the outputs, but their mismatch against those sum copies still lands in the trimmed output. Over 20 mismatch seeds at tt, ss_hot_low and ff_hot_high the mean output after trim stays between 9.778 and 10.107 uA. The copies conduct only while TEST_RST_N is high, and test_mux then steers them, so selecting one moves the outputs by under 0.01%. Raising TEST_RST_N turns the copies on, and their channel charge moves every output once, by up to 5.1% (ss_cold), back within 0.1% in 5.5 us at worst (ff_hot_high). Lowering it moves them by up to 4.9% for up to 5.7 us (`signoff sim signoff/matte_bias.toml test_frames --corner tt,ss_cold,ff_hot,ss_hot_low,ff_hot_high` on 7b9e816). That is why the tester waits 12 us after raising TEST_RST_N and reads the trimmed outputs with it low.
 
 ## Integration
 
@@ -221,6 +224,6 @@ The model does not model noise, start-up or any other dynamics (the outputs take
 - Noise is from .noise at tt only. Long-term drift, aging, ESD and latch-up are not covered.
 - The supply rejection at frequency and the output impedance at frequency are not characterised.
 - Mismatch runs are 20 fixed seeds, at tt for the matching rows and at tt, ss_hot_low and ff_hot_high for the trimmed output and the box.
-- The start-up's boosted loop margins were measured by hand, not by a row.
+- The boosted PTAT loop's margin was measured by hand at eight cases only, and no row holds it.
 - The start-up, ramp and dip benches ran once at the split process corners (sf and fs, doc/crossings.md). There the peak during a 1 ms ramp misses 120% at sf, resistors low, -40 C (123.45% at 1.62 V). No corner of the CI run covers that case.
 - The supply current in mission mode misses the 55 uA aim at tt (58.7 uA).

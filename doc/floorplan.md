@@ -48,7 +48,7 @@ The table above was counted before the 1 uA range and the start-up hand-over wer
 |---|---|---|---|
 | output_bank | 6,245 | 9,130 | nine range reference units with their cascodes, 2,880 um2 of gate |
 | ota_ptat | 1,217 | 1,346 | boost tail fingers, stripes across the load resistors |
-| ota_ctat | 641 | 1,065 | boost pair and second output stage, 430 um boost stripe |
+| ota_ctat | 641 | 1,066 | boost pair and second output stage, 430 um boost stripe, the gate across the nulling resistor |
 | startup | 593 | 828 | MIM from 484 to 1,793 um2 (slew detector and three delays), supply detector stripes |
 
 At 40% density the gate alone adds about 9,200 um2, and the start-up's stripes about 1,200 um2. That takes the block to about 0.063 mm2 if none of it fits the 4,500 um2 left free in the middle band, over the 0.06 mm2 budget. The range units are large devices (w=40 l=7) that draw nearer 60% density than 40%, which saves about 2,400 um2, and the start-up's growth fits the free middle band, so we expect about 0.056 mm2. That holds only if the start-up's MIMs sit over its devices as the other MIMs do. The floorplan above keeps its bands, and output_bank grows to about 256 by 85 um.

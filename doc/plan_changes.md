@@ -35,7 +35,7 @@ The start-up hands the loops over one at a time, and the outputs stay off until 
 | hold_ptat (second delay) | Keeps ptat_g on the replica (a 36 um stripe) and holds ota_ptat's first stage. Its end is the PTAT release |
 | hold (third delay) | Pulls bank_g to VDD through a pfet_01v8 w=4 l=0.5 in output_bank, and boosts both OTAs. Its end is the bank release |
 | OTA holds | x is tied to a replica of the OTA's own second stage (full size in ota_ctat, a quarter in ota_ptat), so the output stage sources what it sinks when the hold ends. The replicas stay on, about 3 uA together, so the open hold switches have no voltage across them |
-| ota_ctat boost | A second lvt pair with 1 uA tails and a 430 um stripe between its sources (up to 2 uA of slew current, little gm), a second 28/16 output stage, and the load resistors shorted |
+| ota_ctat boost | A second lvt pair with 1 uA tails and a 430 um stripe between its sources (up to 2 uA of slew current, little gm), a second 28/16 output stage, the load resistors shorted, and 15 of the nulling resistor's 60 um shorted |
 | ota_ptat boost | Sixteen more tail fingers (three times the tail), and a 28 um stripe across each load resistor |
 
 ### Delays charged by the core's current
